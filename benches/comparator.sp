@@ -1,0 +1,54 @@
+comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV overdrive
+.include fixture.spice
+.include ../cells/ninecornercomp.spice
+
+.param step_upper=0.005 step_lower=-0.005 od=0.01
+.options method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+vref_sup vrs 0 {vdd}
+vcm cm 0 {vcm}
+xref vrs 0 ibias reference
+xdrive cm vid inp inn 0 drive
+xdut vdd 0 inp inn ibias out ninecornercomp
+xload vdd 0 out load
+
+* rise edge at 200 ns, fall edge at 900 ns, 500 ns windows so a slow part still prints
+vstep vid 0 dc 0 pwl(0 {step_lower-0.1} 200n {step_lower-0.1} 201n {step_upper+od} 700n {step_upper+od}
++ 701n {step_upper+0.1} 900n {step_upper+0.1} 901n {step_lower-od} 1400n {step_lower-od})
+
+.save v(inp) v(inn) v(out) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* static trip points, one DC sweep in each direction
+dc vstep -0.06 0.06 0.05m
+let vid = v(inp) - v(inn)
+let out = v(out)
+let vdd = v(vdd)
+wrdata trip_up.txt vid out vdd
+let half = vdd[0] / 2
+meas dc step_upper find vid when out=half rise=1
+dc vstep 0.06 -0.06 -0.05m
+let vid = v(inp) - v(inn)
+let out = v(out)
+let vdd = v(vdd)
+wrdata trip_down.txt vid out vdd
+meas dc step_lower find vid when out=half fall=1
+alterparam step_upper = $&step_upper
+alterparam step_lower = $&step_lower
+
+* steps at each overdrive
+foreach overdrive 5 10 50
+  alterparam od = $overdrive\m
+  reset
+  tran 0.1n 1400n
+  let vid = v(inp) - v(inn)
+  let out = v(out)
+  let vdd = v(vdd)
+  wrdata step_{$overdrive}mv.txt vid out vdd
+end
+.endc
+.end

@@ -1,0 +1,47 @@
+function: power-up with supply and reference ramping, then crossings at 50, 10 and 5 mV overdrive
+.include fixture.spice
+.include ../cells/ninecornercomp.spice
+
+.param step_upper=0.005 step_lower=-0.005 band_mid=0
+
+* Supply and reference ramp together over 10 us with the input held low.
+* The levels of function_checks.txt follow this pattern.
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vcm cm 0 {vcm}
+xref vdd 0 ibias reference
+xdrive cm vid inp inn 0 drive
+xdut vdd 0 inp inn ibias out ninecornercomp
+xload vdd 0 out load
+
+vstep vid 0 dc -0.1 pwl(0 -0.1 15u -0.1
++ 15.001u {step_upper+0.05} 18u {step_upper+0.05} 18.001u {step_lower-0.05}
++ 21u {step_lower-0.05} 21.001u {step_upper+0.01} 24u {step_upper+0.01} 24.001u {step_lower-0.01}
++ 27u {step_lower-0.01} 27.001u {step_upper+0.005} 30u {step_upper+0.005} 30.001u {step_lower-0.005}
++ 33u {step_lower-0.005} 33.001u {band_mid} 36u {band_mid} 36.001u {step_upper+0.01}
++ 39u {step_upper+0.01} 39.001u {band_mid} 42u {band_mid})
+
+.options method=gear reltol=1e-4
+.save v(inp) v(inn) v(out) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* trip points at the final supply, from DC sweeps in each direction
+dc vstep -0.06 0.06 0.05m
+let half = v(vdd)[0] / 2
+meas dc step_upper find v(inp,inn) when v(out)=half rise=1
+dc vstep 0.06 -0.06 -0.05m
+meas dc step_lower find v(inp,inn) when v(out)=half fall=1
+alterparam step_upper = $&step_upper
+alterparam step_lower = $&step_lower
+let mid = (step_upper + step_lower) / 2
+alterparam band_mid = $&mid
+reset
+
+tran 10n 42u
+let out = v(out)
+let vdd = v(vdd)
+wrdata function.txt out vdd
+.endc
+.end
