@@ -1,0 +1,1 @@
+"""ninecornercomp: sizing and measurement scripts of the comparator macro."""

@@ -1,0 +1,339 @@
+"""Post scripts of the ninecornercomp benches: read the wrdata tables of a run, print its figures."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+class Missing(MeasureError):
+    """A file or an edge that is not there."""
+
+
+# wrdata tables
+
+class Table:
+    def __init__(self, name, columns, data):
+        self.name = name
+        self.columns = columns
+        self.data = data
+
+    def __getitem__(self, column):
+        count = self.columns.count(column)
+        if count != 1:
+            problem = "no column" if count == 0 else f"{count} columns named"
+            raise MeasureError(f"{self.name}: {problem} {column}")
+        return self.data[:, self.columns.index(column)]
+
+
+def read_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise Missing(f"{path.name}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path.name}: cannot read ({error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path.name}: empty file")
+    columns = rows[0][1]
+    if all(is_number(field) for field in columns):
+        raise MeasureError(f"{path.name}: no header line of column names")
+
+    data = []
+    for number, fields in rows[1:]:
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(columns):
+            raise MeasureError(f"{path.name} line {number}: not a row of {len(columns)} numbers")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name} line {number}: NaN or infinite value")
+        data.append(values)
+    if not data:
+        raise MeasureError(f"{path.name}: no rows")
+    return Table(path.name, columns, np.array(data))
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def increasing(table, column):
+    values = table[column]
+    if np.any(np.diff(values) < 0):
+        raise MeasureError(f"{table.name}: {column} goes backwards")
+    return values
+
+
+# crossings and integrals
+
+def crossings(values, level):
+    """Fractional sample positions where values cross level, and the direction (+1 up, -1 down) of each."""
+    distance = values - level
+    above = distance >= 0
+    up = ~above[:-1] & above[1:]
+    down = above[:-1] & ~above[1:]
+    index = np.nonzero(up | down)[0]
+    position = index + distance[index] / (distance[index] - distance[index + 1])
+    return position, np.where(up[index], 1, -1)
+
+
+def at(position, values):
+    return np.interp(position, np.arange(len(values)), values)
+
+
+def first_after(positions, start, end=math.inf):
+    later = positions[(positions > start) & (positions < end)]
+    return later[0] if len(later) else None
+
+
+def trapezoid(x, y):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def window(scale, start, stop):
+    """Sample points of scale inside start..stop, with both ends added."""
+    inside = (scale > start) & (scale < stop)
+    return np.concatenate(([start], scale[inside], [stop]))
+
+
+# output
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
+
+
+# benches
+
+def trip_point(table, direction):
+    vid, out, vdd = table["vid"], table["out"], table["vdd"]
+    position, sense = crossings(out, vdd / 2)
+    if len(position) == 0:
+        raise Missing(f"{table.name}: out never crosses vdd/2")
+    if sense[0] != direction:
+        way = "upward" if direction > 0 else "downward"
+        raise MeasureError(f"{table.name}: out first crosses vdd/2 the wrong way (expected {way})")
+    return 1000 * at(position[0], vid)
+
+
+def trip_figures(folder):
+    upper = trip_point(read_table(folder / "trip_up.txt"), +1)
+    lower = trip_point(read_table(folder / "trip_down.txt"), -1)
+    figure("trip_upper_mv", upper)
+    figure("trip_lower_mv", lower)
+    figure("hysteresis_mv", upper - lower)
+    figure("offset_mv", (upper + lower) / 2)
+    return upper, lower
+
+
+def trip(folder, options):
+    trip_figures(folder)
+
+
+def step_delays(folder, overdrive, upper, lower):
+    table = read_table(folder / f"step_{overdrive}mv.txt")
+    time = increasing(table, "time")
+    vid, out, vdd = table["vid"], table["out"], table["vdd"]
+
+    # input edges through the trip points
+    upper_position, upper_sense = crossings(vid, upper / 1000)
+    lower_position, lower_sense = crossings(vid, lower / 1000)
+    rise_in = first_after(upper_position[upper_sense > 0], -1)
+    if rise_in is None:
+        raise Missing(f"{table.name}: vid never rises through the upper trip point")
+    fall_in = first_after(lower_position[lower_sense < 0], rise_in)
+    if fall_in is None:
+        raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise")
+    next_in = first_after(upper_position[upper_sense > 0], fall_in)
+    next_in = len(time) if next_in is None else next_in
+
+    # output edges between them
+    out_position, out_sense = crossings(out, vdd / 2)
+    rise_out = first_after(out_position[out_sense > 0], rise_in, fall_in)
+    fall_out = first_after(out_position[out_sense < 0], fall_in, next_in)
+    for edge, found, start in (("rise", rise_out, rise_in), ("fall", fall_out, fall_in)):
+        if found is None:
+            moment = 1e9 * at(start, time)
+            raise Missing(f"{table.name}: no {edge} of out after the input edge at {moment:.4g} ns")
+    rise = 1e9 * (at(rise_out, time) - at(rise_in, time))
+    fall = 1e9 * (at(fall_out, time) - at(fall_in, time))
+    return rise, fall
+
+
+def comparator(folder, options):
+    upper, lower = trip_figures(folder)
+    for overdrive in (5, 10, 50):
+        try:
+            rise, fall = step_delays(folder, overdrive, upper, lower)
+        except Missing as error:
+            if overdrive != 5:
+                raise
+            note(f"delay_5mv not measured ({error})")
+            continue
+        figure(f"delay_{overdrive}mv_rise_ns", rise)
+        figure(f"delay_{overdrive}mv_fall_ns", fall)
+        figure(f"delay_{overdrive}mv_ns", max(rise, fall))
+
+
+def tail(folder, options):
+    table = read_table(folder / "tail.txt")
+    vdd, current = table["vdd"], table["itail"]
+    if np.any(current <= 0):
+        raise MeasureError(f"{table.name}: itail is not positive everywhere")
+    inside = (vdd >= 2.2 - 1e-6) & (vdd <= 3.6 + 1e-6)
+    if not inside.any() or vdd[inside].min() > 2.2 + 1e-3 or vdd[inside].max() < 3.6 - 1e-3:
+        raise MeasureError(f"{table.name}: the sweep does not reach both 2.2 V and 3.6 V")
+    vdd, current = vdd[inside], 1e6 * current[inside]
+    figure("tail_change_pct", 100 * (current.max() - current.min()) / current.min())
+    figure("tail_low_vdd_ua", current[np.argmin(vdd)])
+    figure("tail_high_vdd_ua", current[np.argmax(vdd)])
+
+
+def noise(folder, options):
+    table = read_table(folder / "noise.txt")
+    frequency = increasing(table, "frequency")
+    density = table["inoise"]
+    low, high = 1e3, 1e7
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"{table.name}: the data do not span 1 kHz to 10 MHz")
+    band = window(frequency, low, high)
+    power = np.interp(band, frequency, density**2)
+    figure("vn_in_uvrms", 1e6 * math.sqrt(trapezoid(band, power)))
+    note("vn_in_uvrms is an estimate from .noise")
+
+
+def supply(folder, options):
+    table = read_table(folder / "supply.txt")
+    time = increasing(table, "time")
+    idd, out, vdd, vbias = (table[name] for name in ("idd", "out", "vdd", "vbias"))
+    averages, lowest = {}, []
+    for state, (start, stop) in (("high", options.high), ("low", options.low)):
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"{table.name}: the {state} window {start:g}:{stop:g} s is outside the run")
+        points = window(time, start, stop)
+        out_now, vdd_now = np.interp(points, time, out), np.interp(points, time, vdd)
+        forced = out_now > 0.9 * vdd_now if state == "high" else out_now < 0.1 * vdd_now
+        if not forced.all():
+            raise MeasureError(f"{table.name}: out is not {state} throughout {start:g}:{stop:g} s")
+        averages[state] = 1e6 * trapezoid(points, np.interp(points, time, idd)) / (stop - start)
+        lowest.append(np.interp(points, time, vbias).min())
+    figure("idd_high_ua", averages["high"])
+    figure("idd_low_ua", averages["low"])
+    figure("idd_ua", max(averages.values()))
+    figure("ibias_pin_v", min(lowest))
+
+
+def read_checks(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"checks file {path}: cannot read ({error})") from None
+    checkpoints, edges = [], []
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        count = fields[-1]
+        if len(fields) == 3 and fields[0] == "edges" and is_number(fields[1]) and count.isdecimal():
+            edges.append((float(fields[1]), int(count)))
+        elif len(fields) == 2 and is_number(fields[0]) and fields[1] in ("0", "1"):
+            checkpoints.append((float(fields[0]), int(fields[1])))
+        else:
+            raise MeasureError(f"checks file {path} line {number}: not 'TIME LEVEL' or 'edges AFTER COUNT'")
+    if len(edges) != 1:
+        raise MeasureError(f"checks file {path}: needs exactly one 'edges AFTER COUNT' line, has {len(edges)}")
+    if not all(math.isfinite(time) for time, _ in checkpoints + edges):
+        raise MeasureError(f"checks file {path}: a time is not finite")
+    return checkpoints, edges[0]
+
+
+def function(folder, options):
+    checkpoints, (after, count) = read_checks(options.checks)
+    table = read_table(folder / "function.txt")
+    time = increasing(table, "time")
+    out, vdd = table["out"], table["vdd"]
+
+    errors = 0
+    for moment, level in checkpoints:
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{table.name}: checkpoint {moment:g} s is outside the run")
+        value, supply_now = np.interp(moment, time, out), np.interp(moment, time, vdd)
+        if (value > 0.9 * supply_now) if level else (value < 0.1 * supply_now):
+            continue
+        errors += 1
+        print(f"function: out is {value:.3g} V at {moment:g} s, expected {'high' if level else 'low'}",
+              file=sys.stderr)
+
+    position, _ = crossings(out, vdd / 2)
+    edges = int(np.sum(at(position, time) > after))
+    errors += abs(edges - count)
+    figure("errors", errors)
+    figure("edges", edges)
+
+
+BENCHES = {"trip": trip, "comparator": comparator, "tail": tail, "noise": noise,
+           "supply": supply, "function": function}
+
+
+def span(text):
+    try:
+        start, stop = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not T0:T1 in seconds") from None
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise argparse.ArgumentTypeError(f"{text!r} needs finite T0 < T1")
+    return start, stop
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    top = argparse.ArgumentParser(prog="python3 -m ninecornercomp.measure")
+    benches = top.add_subparsers(dest="bench", required=True)
+    for name in ("trip", "comparator", "tail", "noise"):
+        benches.add_parser(name, parents=[common])
+    states = benches.add_parser("supply", parents=[common])
+    for state in ("high", "low"):
+        states.add_argument(f"--{state}", type=span, required=True, metavar="T0:T1",
+                            help=f"window in seconds where out is {state}")
+    pattern = benches.add_parser("function", parents=[common])
+    pattern.add_argument("--checks", type=Path, required=True, metavar="FILE",
+                         help="lines 'TIME LEVEL' and one 'edges AFTER COUNT'")
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"measure {options.bench}: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[options.bench](Path(folder), options)
+    except MeasureError as error:
+        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,436 @@
+import math
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ninecornercomp import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 3.3
+
+
+def write(path, columns):
+    """Write columns (first is the scale) in the layout of ngspice wrdata with wr_vecnames."""
+    length = max(np.size(values) for values in columns.values())
+    data = np.column_stack([np.broadcast_to(np.asarray(values, dtype=float), (length,))
+                            for values in columns.values()])
+    lines = ["".join(f" {name:<15}" for name in columns)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@dataclass
+class Result:
+    code: int
+    figures: dict
+    notes: list
+    error: str
+
+
+@pytest.fixture
+def run(capsys):
+    def run(bench, folder, *options):
+        code = measure.main([bench, "--dir", str(folder), *options])
+        captured = capsys.readouterr()
+        figures, notes = {}, []
+        for line in captured.out.splitlines():
+            if line.startswith("note: "):
+                notes.append(line[len("note: "):])
+            else:
+                name, value = line.split(" = ")
+                figures[name] = float(value)
+        return Result(code, figures, notes, captured.err)
+    return run
+
+
+def failed(result):
+    return result.code != 0 and result.error.strip() != ""
+
+
+# trip points
+
+def write_trips(folder, upper_mv, lower_mv, up_out=None):
+    vid = np.arange(-60, 60.01, 0.5) * 1e-3
+    ramp = 1e-3
+    rising = np.interp(vid, [upper_mv * 1e-3 - ramp, upper_mv * 1e-3 + ramp], [0, VDD])
+    write(folder / "trip_up.txt", {"v-sweep": vid, "vid": vid, "out": rising if up_out is None else up_out,
+                                   "vdd": VDD})
+    down = vid[::-1]
+    falling = np.interp(down, [lower_mv * 1e-3 - ramp, lower_mv * 1e-3 + ramp], [0, VDD])
+    write(folder / "trip_down.txt", {"v-sweep": down, "vid": down, "out": falling, "vdd": VDD})
+
+
+@pytest.mark.parametrize("upper, lower, offset", [(7.0, -3.0, 2.0), (3.0, -7.0, -2.0)])
+def test_trip_points(tmp_path, run, upper, lower, offset):
+    write_trips(tmp_path, upper, lower)
+    result = run("trip", tmp_path)
+    assert result.code == 0
+    assert result.figures["trip_upper_mv"] == pytest.approx(upper, abs=1e-6)
+    assert result.figures["trip_lower_mv"] == pytest.approx(lower, abs=1e-6)
+    assert result.figures["hysteresis_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert result.figures["offset_mv"] == pytest.approx(offset, abs=1e-6)
+
+
+def test_trip_points_of_a_handmade_table(run):
+    # v-sweep sits 0.1 mV off vid, so reading the wrong column shows
+    result = run("trip", CASES / "trip")
+    assert result.code == 0
+    assert result.figures == pytest.approx({"trip_upper_mv": 7.0, "trip_lower_mv": -3.0,
+                                            "hysteresis_mv": 10.0, "offset_mv": 2.0})
+
+
+def test_trip_without_a_crossing_fails(tmp_path, run):
+    write_trips(tmp_path, 7, -3, up_out=np.zeros(241))
+    result = run("trip", tmp_path)
+    assert failed(result) and result.figures == {}
+
+
+def test_trip_crossing_the_wrong_way_fails(tmp_path, run):
+    vid = np.arange(-60, 60.01, 0.5) * 1e-3
+    write_trips(tmp_path, 7, -3, up_out=np.interp(vid, [0.006, 0.008], [VDD, 0]))
+    result = run("trip", tmp_path)
+    assert failed(result) and "wrong way" in result.error
+    assert result.figures == {}
+
+
+# propagation delay
+
+def crossing_time(start, stop, value_start, value_stop, level):
+    return start + (level - value_start) / (value_stop - value_start) * (stop - start)
+
+
+def write_step(folder, overdrive_mv, rise_ns, fall_ns, upper_mv=7.0, lower_mv=-3.0, swapped=False, out=None):
+    """The comparator bench's step, with out edges a given time after the input crossings."""
+    upper, lower, overdrive = upper_mv * 1e-3, lower_mv * 1e-3, overdrive_mv * 1e-3
+    corners_ns = [0, 200, 201, 700, 701, 900, 901, 1400]
+    levels = [lower - 0.1, lower - 0.1, upper + overdrive, upper + overdrive, upper + 0.1, upper + 0.1,
+              lower - overdrive, lower - overdrive]
+    time_ns = np.arange(0, 1400.01, 0.5)
+    rise_in = crossing_time(200, 201, levels[1], levels[2], upper)
+    fall_in = crossing_time(900, 901, levels[5], levels[6], lower)
+    rise_out, fall_out = rise_in + rise_ns, fall_in + fall_ns
+    high = np.interp(time_ns, [rise_out - 2, rise_out + 2, fall_out - 2, fall_out + 2], [0, VDD, VDD, 0])
+    if out is None:
+        out = VDD - high if swapped else high
+    write(folder / f"step_{overdrive_mv}mv.txt",
+          {"time": time_ns * 1e-9, "vid": np.interp(time_ns, corners_ns, levels), "out": out, "vdd": VDD})
+
+
+def write_comparator(folder, rise_ns=12.0, fall_ns=12.0):
+    write_trips(folder, 7.0, -3.0)
+    for overdrive in (5, 10, 50):
+        write_step(folder, overdrive, rise_ns, fall_ns)
+
+
+def test_delay_of_a_12_ns_lag(tmp_path, run):
+    write_comparator(tmp_path)
+    result = run("comparator", tmp_path)
+    assert result.code == 0 and result.notes == []
+    assert result.figures["hysteresis_mv"] == pytest.approx(10.0)
+    for overdrive in (5, 10, 50):
+        for edge in ("_rise", "_fall", ""):
+            assert result.figures[f"delay_{overdrive}mv{edge}_ns"] == pytest.approx(12.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(10.0, 20.0), (20.0, 10.0)])
+def test_delay_is_the_worse_edge(tmp_path, run, rise, fall):
+    write_comparator(tmp_path, rise, fall)
+    result = run("comparator", tmp_path)
+    assert result.code == 0
+    assert result.figures["delay_10mv_rise_ns"] == pytest.approx(rise, abs=1e-6)
+    assert result.figures["delay_10mv_fall_ns"] == pytest.approx(fall, abs=1e-6)
+    assert result.figures["delay_10mv_ns"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_delay_uses_the_measured_trip_points(tmp_path, run):
+    write_trips(tmp_path, 3.0, -7.0)
+    for overdrive in (5, 10, 50):
+        write_step(tmp_path, overdrive, 15.0, 25.0, upper_mv=3.0, lower_mv=-7.0)
+    result = run("comparator", tmp_path)
+    assert result.code == 0
+    assert result.figures["delay_50mv_rise_ns"] == pytest.approx(15.0, abs=1e-6)
+    assert result.figures["delay_50mv_fall_ns"] == pytest.approx(25.0, abs=1e-6)
+
+
+def test_swapped_edge_fails(tmp_path, run):
+    write_comparator(tmp_path)
+    write_step(tmp_path, 10, 12.0, 12.0, swapped=True)
+    result = run("comparator", tmp_path)
+    assert failed(result)
+    assert not any(name.startswith("delay_10mv") or name.startswith("delay_50mv") for name in result.figures)
+
+
+@pytest.mark.parametrize("rise, fall", [(-5.0, 12.0), (12.0, -50.0)])
+def test_output_edge_before_the_input_fails(tmp_path, run, rise, fall):
+    write_comparator(tmp_path)
+    write_step(tmp_path, 10, rise, fall)
+    result = run("comparator", tmp_path)
+    assert failed(result) and "delay_10mv_ns" not in result.figures
+
+
+def test_output_edge_after_the_next_input_edge_fails(tmp_path, run):
+    # out rises only after the input has fallen again, then falls
+    write_comparator(tmp_path)
+    time_ns = np.arange(0, 1400.01, 0.5)
+    write_step(tmp_path, 10, 0, 0, out=np.interp(time_ns, [1000, 1004, 1100, 1104], [0, VDD, VDD, 0]))
+    result = run("comparator", tmp_path)
+    assert failed(result) and "delay_10mv_ns" not in result.figures
+
+
+def test_missing_5mv_file_is_a_note(tmp_path, run):
+    write_comparator(tmp_path)
+    (tmp_path / "step_5mv.txt").unlink()
+    result = run("comparator", tmp_path)
+    assert result.code == 0
+    assert len(result.notes) == 1 and result.notes[0].startswith("delay_5mv not measured (")
+    assert not any(name.startswith("delay_5mv") for name in result.figures)
+    assert result.figures["delay_10mv_ns"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_missing_5mv_edge_is_a_note(tmp_path, run):
+    write_comparator(tmp_path)
+    write_step(tmp_path, 5, 12.0, 12.0, out=np.zeros(2801))
+    result = run("comparator", tmp_path)
+    assert result.code == 0
+    assert len(result.notes) == 1 and "delay_5mv not measured" in result.notes[0]
+    assert not any(name.startswith("delay_5mv") for name in result.figures)
+    assert "delay_50mv_ns" in result.figures
+
+
+def test_missing_5mv_fall_prints_no_5mv_figure(tmp_path, run):
+    write_comparator(tmp_path)
+    write_step(tmp_path, 5, 12.0, 700.0)
+    result = run("comparator", tmp_path)
+    assert result.code == 0 and len(result.notes) == 1
+    assert not any(name.startswith("delay_5mv") for name in result.figures)
+
+
+def test_missing_10mv_file_fails(tmp_path, run):
+    write_comparator(tmp_path)
+    (tmp_path / "step_10mv.txt").unlink()
+    result = run("comparator", tmp_path)
+    assert failed(result) and "step_10mv.txt" in result.error
+    assert "delay_10mv_ns" not in result.figures and "delay_50mv_ns" not in result.figures
+
+
+def test_missing_10mv_edge_fails(tmp_path, run):
+    write_comparator(tmp_path)
+    write_step(tmp_path, 10, 12.0, 12.0, out=np.zeros(2801))
+    assert failed(run("comparator", tmp_path))
+
+
+# tail current against supply
+
+def test_tail_change_of_a_ramp(tmp_path, run):
+    vdd = np.linspace(2.2, 3.6, 15)
+    write(tmp_path / "tail.txt", {"v-sweep": vdd, "vdd": vdd, "itail": np.linspace(1.0e-6, 1.02e-6, 15)})
+    result = run("tail", tmp_path)
+    assert result.code == 0
+    assert result.figures["tail_change_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert result.figures["tail_low_vdd_ua"] == pytest.approx(1.0)
+    assert result.figures["tail_high_vdd_ua"] == pytest.approx(1.02)
+
+
+def test_tail_change_is_a_magnitude_over_the_range(tmp_path, run):
+    vdd = np.linspace(2.0, 3.8, 19)
+    current = np.where((vdd > 2.15) & (vdd < 3.65), np.interp(vdd, [2.2, 3.6], [10.2e-6, 10.0e-6]), 5e-6)
+    write(tmp_path / "tail.txt", {"v-sweep": vdd, "vdd": vdd, "itail": current})
+    result = run("tail", tmp_path)
+    assert result.code == 0
+    assert result.figures["tail_change_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert result.figures["tail_low_vdd_ua"] == pytest.approx(10.2)
+
+
+def test_tail_sweep_short_of_the_range_fails(tmp_path, run):
+    vdd = np.linspace(2.2, 3.5, 14)
+    write(tmp_path / "tail.txt", {"v-sweep": vdd, "vdd": vdd, "itail": 10e-6})
+    result = run("tail", tmp_path)
+    assert failed(result) and result.figures == {}
+
+
+def test_tail_current_of_the_wrong_sign_fails(tmp_path, run):
+    vdd = np.linspace(2.2, 3.6, 15)
+    write(tmp_path / "tail.txt", {"v-sweep": vdd, "vdd": vdd, "itail": -10e-6})
+    assert failed(run("tail", tmp_path))
+
+
+# noise
+
+def log_sweep(start, stop, per_decade):
+    return np.logspace(math.log10(start), math.log10(stop), int(per_decade * math.log10(stop / start)) + 1)
+
+
+def test_noise_of_a_flat_density(tmp_path, run):
+    frequency = log_sweep(100, 1e8, 10)
+    write(tmp_path / "noise.txt", {"frequency": frequency, "inoise": 1e-6})
+    result = run("noise", tmp_path)
+    assert result.code == 0
+    assert result.figures["vn_in_uvrms"] == pytest.approx(math.sqrt(9.999e6), rel=1e-6)
+    assert result.notes == ["vn_in_uvrms is an estimate from .noise"]
+
+
+def test_noise_band_ends_are_interpolated(tmp_path, run):
+    # density squared rises linearly with frequency, which the trapezoid integrates exactly
+    frequency = log_sweep(150, 1.5e8, 7)
+    write(tmp_path / "noise.txt", {"frequency": frequency, "inoise": np.sqrt(1e-18 * frequency)})
+    result = run("noise", tmp_path)
+    expected = math.sqrt(1e-18 / 2 * (1e7**2 - 1e3**2))
+    assert result.figures["vn_in_uvrms"] == pytest.approx(1e6 * expected, rel=1e-6)
+
+
+def test_noise_short_of_the_band_fails(tmp_path, run):
+    frequency = log_sweep(2e3, 1e8, 10)
+    write(tmp_path / "noise.txt", {"frequency": frequency, "inoise": 1e-6})
+    result = run("noise", tmp_path)
+    assert failed(result) and "vn_in_uvrms" not in result.figures
+
+
+# supply current
+
+def write_supply(folder):
+    # dense samples where idd ramps, sparse where it is flat, so a plain mean would be wrong
+    time = np.unique(np.concatenate([np.linspace(0, 8e-6, 17), np.linspace(8e-6, 9e-6, 101),
+                                     np.linspace(9e-6, 12e-6, 4)]))
+    idd = np.interp(time, [0, 3e-6, 5e-6, 8e-6, 9e-6, 12e-6], [10e-6, 10e-6, 30e-6, 40e-6, 60e-6, 60e-6])
+    out = np.interp(time, [6e-6, 6.5e-6], [0, VDD])
+    vbias = np.interp(time, [0, 3.5e-6, 4e-6, 4.5e-6, 12e-6], [0.9, 0.9, 0.85, 0.9, 0.9])
+    write(folder / "supply.txt", {"time": time, "idd": idd, "out": out, "vdd": VDD, "vbias": vbias})
+
+
+def test_supply_current_in_both_states(tmp_path, run):
+    write_supply(tmp_path)
+    result = run("supply", tmp_path, "--low", "3e-6:5e-6", "--high", "8e-6:10e-6")
+    assert result.code == 0
+    assert result.figures["idd_low_ua"] == pytest.approx(20.0, abs=1e-6)
+    assert result.figures["idd_high_ua"] == pytest.approx(55.0, abs=1e-6)
+    assert result.figures["idd_ua"] == pytest.approx(55.0, abs=1e-6)
+    assert result.figures["ibias_pin_v"] == pytest.approx(0.85, abs=1e-9)
+
+
+def test_supply_state_not_forced_fails(tmp_path, run):
+    write_supply(tmp_path)
+    result = run("supply", tmp_path, "--low", "3e-6:5e-6", "--high", "5e-6:7e-6")
+    assert failed(result) and "not high" in result.error
+    assert "idd_ua" not in result.figures
+
+
+def test_supply_window_outside_the_run_fails(tmp_path, run):
+    write_supply(tmp_path)
+    assert failed(run("supply", tmp_path, "--low", "3e-6:5e-6", "--high", "10e-6:13e-6"))
+
+
+def test_supply_window_must_be_two_times(tmp_path, run):
+    write_supply(tmp_path)
+    with pytest.raises(SystemExit) as exit:
+        run("supply", tmp_path, "--low", "3e-6", "--high", "8e-6:10e-6")
+    assert exit.value.code != 0
+
+
+# function
+
+def write_function(folder):
+    # a power-up glitch before 1 us, then one pulse from 5 to 12 us
+    time = np.linspace(0, 20e-6, 2001)
+    out = np.interp(time, [0.2e-6, 0.3e-6, 0.5e-6, 0.6e-6, 5e-6, 5.1e-6, 12e-6, 12.1e-6],
+                    [0, VDD, VDD, 0, 0, VDD, VDD, 0])
+    write(folder / "function.txt", {"time": time, "out": out, "vdd": VDD})
+
+
+def checks(folder, text):
+    path = folder / "checks.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_function_without_errors(tmp_path, run):
+    write_function(tmp_path)
+    result = run("function", tmp_path, "--checks", str(CASES / "function_checks.txt"))
+    assert result.code == 0
+    assert result.figures == {"errors": 0, "edges": 2}
+
+
+def test_function_counts_wrong_levels_and_edges(tmp_path, run):
+    write_function(tmp_path)
+    result = run("function", tmp_path, "--checks", checks(tmp_path, "7e-6 0\n2e-6 1\n14e-6 0\nedges 0 5\n"))
+    assert result.code == 0
+    assert result.figures == {"errors": 3, "edges": 4}
+
+
+def test_function_level_between_thresholds_is_an_error(tmp_path, run):
+    write_function(tmp_path)
+    # 5.05 us is halfway up the edge
+    result = run("function", tmp_path, "--checks", checks(tmp_path, "5.05e-6 1\n5.05e-6 0\nedges 1e-6 2\n"))
+    assert result.figures["errors"] == 2
+
+
+@pytest.mark.parametrize("name", ["function_checks_garbled.txt", "function_checks_no_edges.txt"])
+def test_garbled_checks_fail(tmp_path, run, name):
+    write_function(tmp_path)
+    result = run("function", tmp_path, "--checks", str(CASES / name))
+    assert failed(result) and result.figures == {}
+
+
+def test_checkpoint_outside_the_run_fails(tmp_path, run):
+    write_function(tmp_path)
+    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "30e-6 0\nedges 1e-6 2\n")))
+
+
+# tables that cannot be read
+
+def tail_table(folder, text):
+    (folder / "tail.txt").write_text(text)
+
+
+HEADER = " v-sweep         vdd             itail\n"
+ROWS = " 2.20000000e+00  2.20000000e+00  1.00000000e-05\n 3.60000000e+00  3.60000000e+00  1.01000000e-05\n"
+
+
+def test_well_formed_table_passes(tmp_path, run):
+    tail_table(tmp_path, HEADER + ROWS)
+    result = run("tail", tmp_path)
+    assert result.code == 0 and result.figures["tail_change_pct"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text, words", [
+    (HEADER.replace("itail", "iout") + ROWS, "no column itail"),
+    (HEADER + ROWS + " 3.00000000e+00  3.00000000e+00  1.0e-05 junk\n", "line 4"),
+    (HEADER + " 2.20000000e+00  2.20000000e+00\n" + ROWS, "line 2"),
+    (HEADER + ROWS.replace("1.01000000e-05", "nan"), "NaN"),
+    (HEADER, "no rows"),
+    ("", "empty"),
+    (ROWS, "no header"),
+    (" v-sweep         vdd             vdd\n" + ROWS, "2 columns named vdd"),
+])
+def test_unreadable_table_fails(tmp_path, run, text, words):
+    tail_table(tmp_path, text)
+    result = run("tail", tmp_path)
+    assert failed(result) and words in result.error
+    assert result.figures == {}
+
+
+def test_missing_file_fails(tmp_path, run):
+    result = run("tail", tmp_path)
+    assert failed(result) and "tail.txt" in result.error
+
+
+# command line
+
+def test_command_line_reads_signoff_dir():
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "trip"))
+    result = subprocess.run([sys.executable, "-m", "ninecornercomp.measure", "trip"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "offset_mv = 2\n" in result.stdout
+
+
+def test_command_line_without_a_folder_fails():
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "ninecornercomp.measure", "tail"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
