@@ -30,19 +30,24 @@ let out = v(out)
 let vdd = v(vdd)
 wrdata trip_up.txt vid out vdd
 let half = vdd[0] / 2
-meas dc step_upper find vid when out=half rise=1
+meas dc upper find vid when out=half rise=1
+set upper = "$&upper"
 dc vstep 0.06 -0.06 -0.05m
 let vid = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
 wrdata trip_down.txt vid out vdd
-meas dc step_lower find vid when out=half fall=1
-alterparam step_upper = $&step_upper
-alterparam step_lower = $&step_lower
+let half = vdd[0] / 2
+meas dc lower find vid when out=half fall=1
+set lower = "$&lower"
+alterparam step_upper = $upper
+alterparam step_lower = $lower
 
 * steps at each overdrive
 foreach overdrive 5 10 50
-  alterparam od = $overdrive\m
+  let od = $overdrive / 1000
+  set od = "$&od"
+  alterparam od = $od
   reset
   tran 0.1n 1400n
   let vid = v(inp) - v(inn)

@@ -29,14 +29,20 @@ set wr_vecnames
 
 * trip points at the final supply, from DC sweeps in each direction
 dc vstep -0.06 0.06 0.05m
+let vid = v(inp) - v(inn)
 let half = v(vdd)[0] / 2
-meas dc step_upper find v(inp,inn) when v(out)=half rise=1
+meas dc upper find vid when v(out)=half rise=1
+set upper = "$&upper"
 dc vstep 0.06 -0.06 -0.05m
-meas dc step_lower find v(inp,inn) when v(out)=half fall=1
-alterparam step_upper = $&step_upper
-alterparam step_lower = $&step_lower
-let mid = (step_upper + step_lower) / 2
-alterparam band_mid = $&mid
+let vid = v(inp) - v(inn)
+let half = v(vdd)[0] / 2
+meas dc lower find vid when v(out)=half fall=1
+let mid = ($upper + lower) / 2
+set lower = "$&lower"
+set mid = "$&mid"
+alterparam step_upper = $upper
+alterparam step_lower = $lower
+alterparam band_mid = $mid
 reset
 
 tran 10n 42u

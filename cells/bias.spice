@@ -1,0 +1,69 @@
+* bias: triode-referenced high-swing cascode bias
+.subckt bias vdd vss ibias vbp vbpc vbn vbnc
+
+* pin diode MN0, the ibias line gates every NMOS feed
+* 8 sink units for 1:8 copies, and the pin at 0.6 to 0.8 V leaves the reference mirror saturated at 2.2 V
+xmn0 ibias ibias vss vss sg13_hv_nmos w=28.8u l=3u ng=8
+
+* cascode gate vcn0 for the NMOS feeds
+* The copies here are left uncascoded because this branch only sets a gate voltage.
+* sink unit
+xcg_sink cgp ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+* PMOS source units, 1.25 uA
+xcg_diode cgp cgp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xcg_copy vcn0 cgp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+* W/L 1/6 for about 0.4 V overdrive, which holds the feed sinks 0.11 to 0.14 V above V_Dsat
+xcg_ref vcn0 vcn0 vss vss sg13_hv_nmos w=1u l=6u ng=1
+
+* NMOS feeds, sink unit under cascode unit
+xsink_vbp nfeed_vbp ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+xcasc_vbp vbp vcn0 nfeed_vbp vss sg13_hv_nmos w=4u l=1u ng=1
+xsink_m7p nfeed_m7p ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+xcasc_m7p vg7p vcn0 nfeed_m7p vss sg13_hv_nmos w=4u l=1u ng=1
+xsink_vbpc nfeed_vbpc ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+xcasc_vbpc vbpc vcn0 nfeed_vbpc vss sg13_hv_nmos w=4u l=1u ng=1
+
+* vbp replica, source unit under cascode unit as in the preamp tail
+xrep_source rep_psrc vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xrep_pcasc vbp vbpc rep_psrc vdd sg13_hv_pmos w=5u l=0.5u ng=1
+
+* PMOS gate reference and triode
+* After High-Swing Bias 4 in EECS 240 Analog Integrated Circuits, Lecture 7: Current Sources.
+* M7p W/L 1/4 for an overdrive of about 0.55 V
+xm7p vg7p vg7p vdd vdd sg13_hv_pmos w=1u l=4u ng=1
+* m = L6/L7 = 0.875 sets V_SD6 0.1 to 0.15 V above the source unit's V_Dsat
+* V_SD6 is steep in m near 1, so M6p and M7p must be drawn as a matched pair.
+xm6p p6 vg7p vdd vdd sg13_hv_pmos w=1u l=3.5u ng=1
+* cascode unit replica
+xm5p vbpc vbpc p6 vdd sg13_hv_pmos w=5u l=0.5u ng=1
+
+* PMOS feeds, source unit under cascode unit
+xsource_vbn pfeed_vbn vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xpcasc_vbn vbn vbpc pfeed_vbn vdd sg13_hv_pmos w=5u l=0.5u ng=1
+xsource_m7n pfeed_m7n vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xpcasc_m7n vg7n vbpc pfeed_m7n vdd sg13_hv_pmos w=5u l=0.5u ng=1
+xsource_vbnc pfeed_vbnc vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xpcasc_vbnc vbnc vbpc pfeed_vbnc vdd sg13_hv_pmos w=5u l=0.5u ng=1
+
+* vbn replica, sink unit under cascode unit as in the fold
+xrep_sink rep_nsink vbn vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+xrep_ncasc vbn vbnc rep_nsink vss sg13_hv_nmos w=4u l=1u ng=1
+
+* NMOS gate reference and triode
+* M7n W/L 1/8 for an overdrive of about 0.5 V
+* A larger overdrive would widen the margin spread over temperature.
+xm7n vg7n vg7n vss vss sg13_hv_nmos w=1u l=8u ng=1
+* m = L6/L7 = 0.906, matched pair with M7n as on the PMOS side
+xm6n n6 vg7n vss vss sg13_hv_nmos w=1u l=7.25u ng=1
+* cascode unit replica
+xm5n vbnc vbnc n6 vss sg13_hv_nmos w=4u l=1u ng=1
+
+* wire loads
+xcw_ibias ibias vss cparasitic c=5f
+xcw_vcn0 vcn0 vss cparasitic c=4f
+xcw_cgp cgp vss cparasitic c=2f
+xcw_vg7p vg7p vss cparasitic c=2f
+xcw_vg7n vg7n vss cparasitic c=2f
+xcw_p6 p6 vss cparasitic c=1f
+xcw_n6 n6 vss cparasitic c=1f
+.ends bias
