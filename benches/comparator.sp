@@ -3,7 +3,9 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 .include ../cells/ninecornercomp.spice
 
 .param step_upper=0.005 step_lower=-0.005 od=0.01
-.options method=gear reltol=1e-4
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
+* which may land on the other branch inside the hysteresis band: allow more steps.
+.options method=gear reltol=1e-4 itl2=500
 
 vsup vdd 0 {vdd}
 vref_sup vrs 0 {vdd}

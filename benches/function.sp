@@ -20,7 +20,9 @@ vstep vid 0 dc -0.1 pwl(0 -0.1 15u -0.1
 + 33u {step_lower-0.005} 33.001u {band_mid} 36u {band_mid} 36.001u {step_upper+0.01}
 + 39u {step_upper+0.01} 39.001u {band_mid} 42u {band_mid})
 
-.options method=gear reltol=1e-4
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
+* which may land on the other branch inside the hysteresis band: allow more steps.
+.options method=gear reltol=1e-4 itl2=500
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control

@@ -10,6 +10,9 @@ xdrive cm vid inp inn 0 drive
 xdut vdd 0 inp inn ibias out ninecornercomp
 xload vdd 0 out load
 vstep vid 0 dc 0
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
+* which may land on the other branch inside the hysteresis band: allow more steps.
+.options itl2=500
 
 .save v(inp) v(inn) v(out) v(vdd)
 

@@ -46,7 +46,7 @@ xsource_vbnc pfeed_vbnc vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
 xpcasc_vbnc vbnc vbpc pfeed_vbnc vdd sg13_hv_pmos w=5u l=0.5u ng=1
 
 * vbn replica, sink unit under cascode unit as in the fold
-xrep_sink rep_nsink vbn vss vss sg13_hv_nmos w=3.6u l=3u ng=1
+xrep_sink rep_nsink vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 xrep_ncasc vbn vbnc rep_nsink vss sg13_hv_nmos w=4u l=1u ng=1
 
 * NMOS gate reference and triode

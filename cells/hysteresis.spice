@@ -19,18 +19,20 @@ xdecn decn ioutn tail tail sg13_hv_pmos w=20u l=0.5u ng=4
 * cross-coupled load, alpha = 1.5
 * Diode and cross device are built from equal 0.6 um fingers (2 and 3), because
 * unequal widths let the narrow-width effect move alpha, and the hysteresis, with the corner.
-* L of 0.9 um balances their offset share against the decision-node capacitance.
-xdiodep decp decp vss vss sg13_hv_nmos w=1.2u l=0.9u ng=2
-xdioden decn decn vss vss sg13_hv_nmos w=1.2u l=0.9u ng=2
-xcrossp decp decn vss vss sg13_hv_nmos w=1.8u l=0.9u ng=3
-xcrossn decn decp vss vss sg13_hv_nmos w=1.8u l=0.9u ng=3
+* L of 1.8 um: their current mismatch, divided by the decision pair's Gm and the preamp gain,
+* was the second offset term at L = 0.9 um; twice the length halves it (lower Gm, more area)
+* for twice the decision-node capacitance.
+xdiodep decp decp vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
+xdioden decn decn vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
+xcrossp decp decn vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
+xcrossn decn decp vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
 
 * push-pull
 * one load finger per mirror, half the diode current, 5 uA settled
-xmirror pgate decp vss vss sg13_hv_nmos w=0.6u l=0.9u ng=1
+xmirror pgate decp vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
 xpdiode pgate pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpullup hout pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xpulldown hout decn vss vss sg13_hv_nmos w=0.6u l=0.9u ng=1
+xpulldown hout decn vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
 
 * wire loads
 xcw_tail tail vss cparasitic c=3f

@@ -7,14 +7,16 @@ xtail tsrc vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 xtailc tail vbpc tsrc vdd sg13_hv_pmos w=40u l=0.5u ng=8
 
 * input pair, wells on the common source
-* W L of 40 um2 for a 0.7 mV sigma, W/L 40 keeps it near weak inversion for Gm
-xinp foldp inp tail tail sg13_hv_pmos w=40u l=1u ng=4
-xinn foldn inn tail tail sg13_hv_pmos w=40u l=1u ng=4
+* W/L 80 moves it deeper into weak inversion, for about 90 uS instead of 75 uS at W/L 40,
+* which divides every later offset term; W L of 180 um2 for a 0.34 mV threshold sigma
+xinp foldp inp tail tail sg13_hv_pmos w=120u l=1.5u ng=12
+xinn foldn inn tail tail sg13_hv_pmos w=120u l=1.5u ng=12
 
-* fold sinks, 10 NMOS sink units each
-* 12.5 uA at 0.13 to 0.15 V overdrive, W L of 108 um2 for matching
-xsinkp foldp vbn vss vss sg13_hv_nmos w=36u l=3u ng=10
-xsinkn foldn vbn vss vss sg13_hv_nmos w=36u l=3u ng=10
+* fold sinks, 10 NMOS sink units (7.2/6) each
+* 12.5 uA at 0.13 to 0.15 V overdrive gives Gm near 130 uS, more than the pair's,
+* so their threshold mismatch is the largest offset term: W L of 432 um2 holds it to 0.34 mV
+xsinkp foldp vbn vss vss sg13_hv_nmos w=72u l=6u ng=10
+xsinkn foldn vbn vss vss sg13_hv_nmos w=72u l=6u ng=10
 
 * fold cascodes, 10 NMOS cascode units each
 * 7.5 uA at balance, 12.5 uA at full steer

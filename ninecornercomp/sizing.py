@@ -23,6 +23,12 @@ def transconductance(current, kp, wl):
     return math.sqrt(2 * kp * wl * current)
 
 
+# moderate inversion: I / gm = n U_T + V_ov / 2, weak inversion below, square law above
+
+def moderate_transconductance(current, kp, wl, n_ut):
+    return current / (n_ut + overdrive(current, kp, wl) / 2)
+
+
 # triode
 
 def triode_current(kp, wl, vov, vds):
@@ -73,8 +79,9 @@ def input_hysteresis(decision_current, alpha, decision_gm, gain):
 
 
 # design report
-# The report works in uA, uA/V2, V, uS, um and mV um, so sigma_VT comes out in mV. Every gm is from
-# square law, which puts the pair (near weak inversion) low and the sink and load offset ratios high.
+# The report works in uA, uA/V2, V, uS, um and mV um, so sigma_VT comes out in mV. Each gm is from
+# I / gm = n U_T + V_ov / 2, since the input and decision pairs run near weak inversion, where
+# square law overstates their gm and so understates every offset term that it divides.
 
 class ConfigError(Exception):
     pass
@@ -102,6 +109,7 @@ def report(config):
     kp = {"n": number(config, "kit.kp_n_ua_v2"), "p": number(config, "kit.kp_p_ua_v2")}
     vth = {"n": number(config, "kit.vth_n_v"), "p": number(config, "kit.vth_p_v")}
     avt = {"n": number(config, "kit.avt_n_mv_um"), "p": number(config, "kit.avt_p_mv_um")}
+    n_ut = number(config, "kit.n_ut_v")
     sink_vov = number(config, "targets.sink_overdrive_v")
     vov7 = number(config, "targets.reference_overdrive_v")
     margin = number(config, "targets.margin_v")
@@ -139,15 +147,24 @@ def report(config):
     sink_w, sink_l = device(config, "preamp.sink")
     load_w, load_l = device(config, "hysteresis.load")
     decision_w, decision_l = device(config, "hysteresis.decision_pair")
+    diode_w, diode_l = device(config, "hysteresis.diode")
     if sink <= tail / 2:
         raise ConfigError("preamp.sink_ua must exceed half of preamp.tail_ua, or the fold carries no current")
-    pair_gm = transconductance(tail / 2, kp["p"], pair_w / pair_l)
-    sink_gm = transconductance(sink, kp["n"], sink_w / sink_l)
-    load_gm = transconductance(sink - tail / 2, kp["p"], load_w / load_l)
-    decision_gm = transconductance(decision_tail / 2, kp["p"], decision_w / decision_l)
+    if alpha <= 1:
+        raise ConfigError("hysteresis.alpha must exceed 1, or the decision stage has no hysteresis")
+    gm = lambda current, polarity, w, l: moderate_transconductance(current, kp[polarity], w / l, n_ut)
+    pair_gm = gm(tail / 2, "p", pair_w, pair_l)
+    sink_gm = gm(sink, "n", sink_w, sink_l)
+    load_gm = gm(sink - tail / 2, "p", load_w, load_l)
+    decision_gm = gm(decision_tail / 2, "p", decision_w, decision_l)
+    # at balance each side's current splits 1 : alpha between its diode and its cross device,
+    # which is alpha times as wide
+    diode_current = decision_tail / 2 / (1 + alpha)
+    diode_gm = gm(diode_current, "n", diode_w, diode_l)
+    cross_gm = gm(alpha * diode_current, "n", alpha * diode_w, diode_l)
     gain = pair_gm / load_gm
     figures.update(pair_gm_us=pair_gm, sink_gm_us=sink_gm, load_gm_us=load_gm,
-                   decision_gm_us=decision_gm, preamp_gain=gain)
+                   decision_gm_us=decision_gm, diode_gm_us=diode_gm, cross_gm_us=cross_gm, preamp_gain=gain)
 
     # input-referred offset, both devices of each pair
     offsets = {
@@ -155,6 +172,10 @@ def report(config):
         "offset_sink_mv": math.sqrt(2) * threshold_sigma(avt["n"], sink_w, sink_l) * sink_gm / pair_gm,
         "offset_load_mv": math.sqrt(2) * threshold_sigma(avt["p"], load_w, load_l) * load_gm / pair_gm,
         "offset_decision_mv": math.sqrt(2) * threshold_sigma(avt["p"], decision_w, decision_l) / gain,
+        # the loads' current errors, divided by the decision pair's gm and the preamp gain
+        "offset_decision_load_mv": math.sqrt(2) * math.hypot(
+            threshold_sigma(avt["n"], diode_w, diode_l) * diode_gm,
+            threshold_sigma(avt["n"], alpha * diode_w, diode_l) * cross_gm) / decision_gm / gain,
     }
     offset = math.sqrt(sum(value**2 for value in offsets.values()))
     figures.update(offsets)

@@ -59,6 +59,20 @@ def test_square_law_and_its_inverses():
     assert sizing.transconductance(1.25, 105.0, 1.2) == pytest.approx(2 * 1.25 / vov)
 
 
+def test_moderate_inversion_gm():
+    # where V_ov / 2 equals n U_T, gm is half of the weak-inversion I / (n U_T)
+    current, kp, n_ut = 5.0, 26.0, 0.034
+    wl = 2 * current / (kp * (2 * n_ut) ** 2)
+    assert sizing.moderate_transconductance(current, kp, wl, n_ut) == pytest.approx(current / (2 * n_ut))
+    # very wide: weak inversion, I / (n U_T)
+    assert sizing.moderate_transconductance(current, kp, 1e8, n_ut) == pytest.approx(current / n_ut, rel=1e-3)
+    # narrow, V_ov far above n U_T: square law, 2 I / V_ov
+    vov = sizing.overdrive(current, kp, 0.01)
+    assert sizing.moderate_transconductance(current, kp, 0.01, n_ut) == pytest.approx(2 * current / vov, rel=0.02)
+    # never above the square-law gm
+    assert sizing.moderate_transconductance(current, kp, 40.0, n_ut) < sizing.transconductance(current, kp, 40.0)
+
+
 def test_hysteresis_at_the_input():
     # 10 uA decision tail, alpha 1.5, 100 uS, gain 4: 40 mV at the pair, 10 mV at the input
     assert sizing.input_hysteresis(10.0, 1.5, 100.0, 4.0) == pytest.approx(0.010)
@@ -107,7 +121,7 @@ def test_design_report(capsys):
     assert figures["p_vds6_margin_v"] == pytest.approx(0.12, abs=1e-3)
     assert 0 < figures["n_m"] <= 1 and 0 < figures["p_m"] <= 1
     assert figures["n_m6_wl"] == pytest.approx(figures["n_m7_wl"] / figures["n_m"], rel=1e-3)
-    parts = [figures[f"offset_{part}_mv"] for part in ("pair", "sink", "load", "decision")]
+    parts = [figures[f"offset_{part}_mv"] for part in ("pair", "sink", "load", "decision", "decision_load")]
     assert figures["offset_sigma_mv"] == pytest.approx(math.sqrt(sum(part**2 for part in parts)), rel=1e-3)
     assert 0 < figures["offset_yield_pct"] < 100
     assert figures["hysteresis_mv"] > 0
@@ -132,9 +146,12 @@ def broken(tmp_path, old, new):
     ("kp_n_ua_v2 = 105.0\n", "", "missing key kit.kp_n_ua_v2"),
     ("kp_p_ua_v2 = 26.0", 'kp_p_ua_v2 = "26"', "kit.kp_p_ua_v2 must be a number"),
     ("margin_v = 0.12", "margin_v = true", "targets.margin_v must be a number"),
-    ("nmos_sink = { w = 3.6", "nmos_sink = { w = -3.6", "units.nmos_sink.w must be a positive number"),
-    ("load = { w = 6.0", "load = { w = 0", "hysteresis.load.w must be a positive number"),
-    ("pair = { w = 40.0, l = 1.0 }", "pair = 40.0", "missing key preamp.pair.w"),
+    ("nmos_sink = { w = 7.2", "nmos_sink = { w = -7.2", "units.nmos_sink.w must be a positive number"),
+    ("load = { w = 2.6", "load = { w = 0", "hysteresis.load.w must be a positive number"),
+    ("pair = { w = 120.0, l = 1.5 }", "pair = 120.0", "missing key preamp.pair.w"),
+    ("diode = { w = 1.2, l = 1.8 }\n", "", "missing key hysteresis.diode.w"),
+    ("alpha = 1.5", "alpha = 0.9", "hysteresis.alpha must exceed 1"),
+    ("n_ut_v = 0.034", "n_ut_v = 0", "kit.n_ut_v must be a positive number"),
     ("alpha = 1.5", "alpha = 1.5 +", "not valid TOML"),
     ("margin_v = 0.12", "margin_v = 0.6", "outside 0 < m <= 1"),
 ])
