@@ -20,16 +20,23 @@ vstep vid 0 dc 0
 set wr_singlescale
 set wr_vecnames
 
-* one DC sweep in each direction, so no ramp lag enters
-dc vstep -0.06 0.06 0.05m
-let vid = v(inp) - v(inn)
-let out = v(out)
-let vdd = v(vdd)
-wrdata trip_up.txt vid out vdd
-dc vstep 0.06 -0.06 -0.05m
-let vid = v(inp) - v(inn)
-let out = v(out)
-let vdd = v(vdd)
-wrdata trip_down.txt vid out vdd
+* Three DC sweeps in each direction, on grids of 0.045, 0.05 and 0.055 mV, so no ramp lag enters.
+* Newton can leave a branch of the bistable circuit early (seen at one grid and not at its
+* neighbours) but never late, since a branch ends at its trip point; the post script takes the
+* latest crossing of each direction.
+foreach i 1 2 3
+  let st = 40e-6 + $i * 5e-6
+  set st = "$&st"
+  dc vstep -0.06 0.06 $st
+  let vid = v(inp) - v(inn)
+  let out = v(out)
+  let vdd = v(vdd)
+  wrdata trip_up_{$i}.txt vid out vdd
+  dc vstep 0.06 -0.06 -$st
+  let vid = v(inp) - v(inn)
+  let out = v(out)
+  let vdd = v(vdd)
+  wrdata trip_down_{$i}.txt vid out vdd
+end
 .endc
 .end

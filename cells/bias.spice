@@ -50,11 +50,16 @@ xrep_sink rep_nsink vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 xrep_ncasc vbn vbnc rep_nsink vss sg13_hv_nmos w=4u l=1u ng=1
 
 * NMOS gate reference and triode
-* M7n W/L 1/8 for an overdrive of about 0.5 V
-* A larger overdrive would widen the margin spread over temperature.
-xm7n vg7n vg7n vss vss sg13_hv_nmos w=1u l=8u ng=1
-* m = L6/L7 = 0.906, matched pair with M7n as on the PMOS side
-xm6n n6 vg7n vss vss sg13_hv_nmos w=1u l=7.25u ng=1
+* M6n stays in triode only while I6 / I7 < 1 / m, and I6 and I7 come from two feeds that
+* mismatch by about 3 % sigma. At m = 0.925 (L 7.4 and 8 um) that margin was 8 %, and one trip
+* sample in 30 left M6n saturated, vbnc at the rail and the input pair off. m = 0.75 leaves 33 %.
+* M7n W/L 1/24 then gives the overdrive that puts V_DS6 as high as before:
+* the fold sink at full steer sits 94 to 176 mV above V_Dsat over the corners (make margins).
+* V_DS6 follows M7n's overdrive, which rises faster with temperature than the sink's V_Dsat,
+* so that spread grows with V_DS6 itself.
+xm7n vg7n vg7n vss vss sg13_hv_nmos w=1u l=24u ng=1
+* m = L6/L7 = 0.75, matched pair with M7n
+xm6n n6 vg7n vss vss sg13_hv_nmos w=1u l=18u ng=1
 * cascode unit replica
 xm5n vbnc vbnc n6 vss sg13_hv_nmos w=4u l=1u ng=1
 

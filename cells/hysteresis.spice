@@ -3,9 +3,10 @@
 
 * diode loads
 * W/L of 1 runs 7.5 uA at about 0.75 V overdrive, so Gm / g_diode is near 4,
-* and 6.8 um2 holds their share of the input offset near 0.6 mV
-xloadp ioutp ioutp vdd vdd sg13_hv_pmos w=2.6u l=2.6u ng=1
-xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=2.6u l=2.6u ng=1
+* and 13 um2 holds their share of the input offset near 0.45 mV; each doubling of area
+* adds about 2 ns to the slow corner's 10 mV delay
+xloadp ioutp ioutp vdd vdd sg13_hv_pmos w=3.6u l=3.6u ng=1
+xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=3.6u l=3.6u ng=1
 
 * decision tail, 8 PMOS source units, 10 uA
 xtail tail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8

@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-The plan was read by reviewers who had no part in it, working concrete cases by hand. The table
-keeps each fault they could show, what changed, and the bench or run that now covers it. DR1 to
-DR10 came from the first plan, DR11 to DR15 from the revised one, and DR16 from a second reading
-of the revised plan.
+The design review of the plan worked concrete cases by hand; nothing was simulated for it. The
+table keeps each fault it could show, what changed, and the bench or run that now covers it. DR1
+to DR10 came from the first plan, DR11 to DR15 from the revised one, and DR16 from a second
+reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +103,9 @@ of the revised plan.
    * - DR15
      - The sinks' gm is 1.3 to 1.7 times the pair's, so they add 1.3 to 1.7 mV of offset
      - minor
-     - Offset budget restated at 1.9 to 2.2 mV; the stretch row will likely stay listed
-     - trip bench, offset_sigma rows
+     - Offset budget restated at 1.9 to 2.2 mV; the first cut then measured 3.1 mV, and the sinks
+       went to four times the area (unit 7.2/6) and the pair to W/L 80 (see design failures)
+     - trip bench, offset_sigma rows, make mc
    * - DR16
      - Printing the offset as a magnitude makes the sigma over samples about 0.60 of the true
        sigma, so a 4.5 mV part would pass the 3 mV row

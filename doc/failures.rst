@@ -43,3 +43,44 @@ loads and the push-pull mirrors to L = 1.8 um. The sizing code now takes each gm
 I / gm = n U_T + V_ov / 2 and counts the decision loads; it estimates 1.34 mV. The whole signoff
 run then gave 1.51 mV at tt and 1.63 mV at ff_hot, with the 10 mV delay up from 29 to 34 ns at
 worst.
+
+The stretch row for the typical corner, 1.5 mV, was still missed at 1.51 mV. The second attempt
+doubled the area of the preamp's PMOS diode loads (3.6/3.6 for 2.6/2.6): 1.45 mV at tt from the
+trip bench's 30 samples, for 36.4 ns instead of 33.9 ns of 10 mV delay and 47.3 ns instead of
+44.5 ns of 5 mV delay at ss_cold, 125 C, 2.2 V, 0 V common mode (comparator bench, schematic).
+
+One mismatch sample in 30 with the preamp switched off
+------------------------------------------------------
+After the offset fix, the whole signoff run voided the trip rows: in sample 3 at tt, ``out`` never
+crossed vdd/2 in either sweep. The operating point of that sample had ``vbnc`` at 3.07 V and the
+fold nodes at 1.9 V, so the input pair had no V_SD and carried nothing. The cause was in the bias:
+the triode device M6n stays in triode only while I6 / I7 < 1 / m, and I6 and I7 come from two PMOS
+feeds of 5/1 whose currents mismatch by about 3 % sigma with M6n and M7n. With m = 0.925 the room
+was 8 %; in sample 3 the vbnc feed gave 1.276 uA and the m7n feed 1.152 uA (11 %), M6n saturated,
+and vbnc rose until its feed ran out of V_SD. The same sample number had failed at ff_hot in the
+first run, with m = 0.906.
+
+A first fix, feeds of 26/4 for a quarter of the mismatch, passed the 30 samples but moved the
+feed current's temperature behaviour away from the tail's and widened the NMOS margin spread to
+80 to 181 mV. The fix kept is the one the lecture's own example takes (High-Swing Bias 4 in
+EECS 240 Analog Integrated Circuits, Lecture 7: Current Sources, with m = 0.5): m = 0.75, which
+leaves 33 % of room, with M7n at W/L 1/24 for a larger overdrive so that V_DS6 stays where it was.
+The PMOS side keeps m = 0.875, 14 % of room against about 3 % sigma. ``make mc`` records the
+300-sample runs in ``doc/mc.txt``.
+
+Trip points read early by a DC sweep
+------------------------------------
+The first ``make mc`` run (300 samples at ss_cold) gave 5 samples with hysteresis under 5 mV
+(3.45 to 4.85 mV), against 8.2 mV typical and a sigma of 0.9 mV. Sample 131 swept upward on the
+bench's 0.05 mV grid tripped at 1.45 mV; on grids of 0.02, 0.1, 0.25 and 0.5 mV it tripped at 5.58
+to 6.0 mV, with the decision node still at 0.12 V at the early trip where it reaches 0.48 V just
+before the others. A Newton step had landed on the other branch of the bistable circuit with no
+convergence failure to show for it; ``itl2`` does not help. Two samples of that run had also been
+solved again from scratch (gmin and transient fallback) and landed on the other branch.
+
+A sweep can leave a branch early but never late, since the branch ends at the trip point. The
+trip, comparator and function benches now sweep three times each way, on grids of 0.045, 0.05 and
+0.055 mV, and take the latest crossing of each direction; the measurement prints a note when the
+sweeps disagree by more than 0.2 mV. In the next 30-sample trip run at ss_cold, 2 samples had one
+sweep of three leave early (-0.40 against 3.72 mV, and 0.42 against 3.33 mV), and the other two
+agreed. The trip bench takes 42 s instead of 17 s for 30 samples on 7 cores.

@@ -135,9 +135,38 @@ def trip_point(table, direction):
     return 1000 * at(position[0], vid)
 
 
+def sweep_tables(folder, prefix):
+    """The tables PREFIX_1.txt, PREFIX_2.txt, ... of one run, numbered from 1 without a gap."""
+    numbers = []
+    for path in folder.glob(f"{prefix}_*.txt"):
+        number = path.stem[len(prefix) + 1:]
+        if not number.isdigit():
+            raise MeasureError(f"{path.name}: not a numbered sweep")
+        numbers.append(int(number))
+    if not numbers:
+        raise Missing(f"{prefix}_1.txt: no such file")
+    numbers.sort()
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise Missing(f"{prefix}_{len(numbers)}.txt: the sweeps are not numbered 1 to {len(numbers)}")
+    return [read_table(folder / f"{prefix}_{number}.txt") for number in numbers]
+
+
 def trip_figures(folder):
-    upper = trip_point(read_table(folder / "trip_up.txt"), +1)
-    lower = trip_point(read_table(folder / "trip_down.txt"), -1)
+    """Trip points from one or more DC sweeps each way. A sweep can leave a branch of the bistable
+    circuit early (a Newton step that lands on the other branch) but never late, since the branch
+    ends at the trip point: the upper trip point is the latest upward crossing, the lower the latest
+    downward one."""
+    ups = sweep_tables(folder, "trip_up")
+    downs = sweep_tables(folder, "trip_down")
+    if len(ups) != len(downs):
+        raise MeasureError(f"{len(ups)} upward sweeps but {len(downs)} downward ones")
+    uppers = [trip_point(table, +1) for table in ups]
+    lowers = [trip_point(table, -1) for table in downs]
+    upper, lower = max(uppers), min(lowers)
+    for way, values in (("upward", uppers), ("downward", lowers)):
+        if max(values) - min(values) > 0.2:
+            listed = ", ".join(f"{value:.4g}" for value in values)
+            note(f"{way} sweeps disagree ({listed} mV); the latest crossing is taken")
     figure("trip_upper_mv", upper)
     figure("trip_lower_mv", lower)
     figure("hysteresis_mv", upper - lower)

@@ -55,15 +55,15 @@ def failed(result):
 
 # trip points
 
-def write_trips(folder, upper_mv, lower_mv, up_out=None):
+def write_trips(folder, upper_mv, lower_mv, up_out=None, number=1):
     vid = np.arange(-60, 60.01, 0.5) * 1e-3
     ramp = 1e-3
     rising = np.interp(vid, [upper_mv * 1e-3 - ramp, upper_mv * 1e-3 + ramp], [0, VDD])
-    write(folder / "trip_up.txt", {"v-sweep": vid, "vid": vid, "out": rising if up_out is None else up_out,
-                                   "vdd": VDD})
+    write(folder / f"trip_up_{number}.txt", {"v-sweep": vid, "vid": vid,
+                                             "out": rising if up_out is None else up_out, "vdd": VDD})
     down = vid[::-1]
     falling = np.interp(down, [lower_mv * 1e-3 - ramp, lower_mv * 1e-3 + ramp], [0, VDD])
-    write(folder / "trip_down.txt", {"v-sweep": down, "vid": down, "out": falling, "vdd": VDD})
+    write(folder / f"trip_down_{number}.txt", {"v-sweep": down, "vid": down, "out": falling, "vdd": VDD})
 
 
 @pytest.mark.parametrize("upper, lower, offset", [(7.0, -3.0, 2.0), (3.0, -7.0, -2.0)])
@@ -85,10 +85,61 @@ def test_trip_points_of_a_handmade_table(run):
                                             "hysteresis_mv": 10.0, "offset_mv": 2.0})
 
 
+@pytest.mark.parametrize("early_first", [True, False])
+def test_trip_takes_the_latest_crossing_of_each_way(tmp_path, run, early_first):
+    # one sweep left each branch 4 mV early; the others agree
+    early, late = (1, 2) if early_first else (2, 1)
+    write_trips(tmp_path, 3.0, 1.0, number=early)
+    write_trips(tmp_path, 7.0, -3.0, number=late)
+    write_trips(tmp_path, 6.9, -2.9, number=3)
+    result = run("trip", tmp_path)
+    assert result.code == 0
+    assert result.figures["trip_upper_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert result.figures["trip_lower_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert result.figures["hysteresis_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert any("upward sweeps disagree" in text for text in result.notes)
+    assert any("downward sweeps disagree" in text for text in result.notes)
+
+
+def test_trip_sweeps_that_agree_print_no_note(tmp_path, run):
+    write_trips(tmp_path, 7.0, -3.0, number=1)
+    write_trips(tmp_path, 7.05, -3.05, number=2)
+    result = run("trip", tmp_path)
+    assert result.code == 0 and result.notes == []
+    assert result.figures["trip_upper_mv"] == pytest.approx(7.05, abs=1e-6)
+
+
+def test_trip_with_a_gap_in_the_sweeps_fails(tmp_path, run):
+    write_trips(tmp_path, 7.0, -3.0, number=1)
+    write_trips(tmp_path, 7.0, -3.0, number=3)
+    result = run("trip", tmp_path)
+    assert failed(result) and "not numbered 1 to 2" in result.error
+
+
+def test_trip_with_unequal_sweep_counts_fails(tmp_path, run):
+    write_trips(tmp_path, 7.0, -3.0, number=1)
+    write_trips(tmp_path, 7.0, -3.0, number=2)
+    (tmp_path / "trip_down_2.txt").unlink()
+    result = run("trip", tmp_path)
+    assert failed(result) and "2 upward sweeps but 1 downward" in result.error
+
+
+def test_trip_without_sweeps_fails(tmp_path, run):
+    result = run("trip", tmp_path)
+    assert failed(result) and "trip_up_1.txt" in result.error and result.figures == {}
+
+
 def test_trip_without_a_crossing_fails(tmp_path, run):
     write_trips(tmp_path, 7, -3, up_out=np.zeros(241))
     result = run("trip", tmp_path)
     assert failed(result) and result.figures == {}
+
+
+def test_trip_without_a_crossing_in_one_sweep_fails(tmp_path, run):
+    write_trips(tmp_path, 7, -3, number=1)
+    write_trips(tmp_path, 7, -3, up_out=np.zeros(241), number=2)
+    result = run("trip", tmp_path)
+    assert failed(result) and "trip_up_2.txt" in result.error and result.figures == {}
 
 
 def test_trip_crossing_the_wrong_way_fails(tmp_path, run):

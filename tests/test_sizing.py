@@ -147,7 +147,7 @@ def broken(tmp_path, old, new):
     ("kp_p_ua_v2 = 26.0", 'kp_p_ua_v2 = "26"', "kit.kp_p_ua_v2 must be a number"),
     ("margin_v = 0.12", "margin_v = true", "targets.margin_v must be a number"),
     ("nmos_sink = { w = 7.2", "nmos_sink = { w = -7.2", "units.nmos_sink.w must be a positive number"),
-    ("load = { w = 2.6", "load = { w = 0", "hysteresis.load.w must be a positive number"),
+    ("load = { w = 3.6", "load = { w = 0", "hysteresis.load.w must be a positive number"),
     ("pair = { w = 120.0, l = 1.5 }", "pair = 120.0", "missing key preamp.pair.w"),
     ("diode = { w = 1.2, l = 1.8 }\n", "", "missing key hysteresis.diode.w"),
     ("alpha = 1.5", "alpha = 0.9", "hysteresis.alpha must exceed 1"),
