@@ -40,7 +40,33 @@ cross-coupled loads turns into a push-pull swing on `hout`. Two inverters drive 
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/ninecornercomp.toml` on the cells of this commit, run on
+2026-12-25 with `-j 7`; every figure is from the schematic netlists (no cell is drawn or extracted
+yet, so the rows that the specification holds on extracted transistors are judged on the
+schematic for now). Corners tt, ss_cold and ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and
+0.8 V common mode where the row sweeps them; mismatch rows use 30 fixed-seed samples a corner.
+
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| delay at 10 mV overdrive, worse edge | at most 50 ns | 36.5 ns | ss_cold, 125 C, 2.2 V, 0 V | schematic | met (extracted run not built) |
+| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.54 (36.5 / 23.7 ns) | all corners | schematic | met |
+| hysteresis | 5 to 20 mV | 7.9 to 14.0 mV | least at ff_hot, -40 C, 2.2 V | schematic | met (extracted run not built) |
+| untrimmed offset sigma | at most 3 mV | 1.56 mV | ff_hot | schematic | met |
+| tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | schematic | met |
+| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 138 uV | ff_hot, 125 C, 0 V | schematic | met |
+| supply current, typical, 3.3 V, 27 C | at most 120 uA | 49.3 uA | tt | schematic | met |
+| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | schematic | met |
+| model against transistors, delay at 10 mV | within 15 % | none | - | - | pending: the model is not built |
+| delay at 5 mV overdrive (stretch) | at most 50 ns | 47.6 ns | ss_cold, 125 C, 2.2 V, 0 V | schematic | met |
+| offset sigma at typical (stretch) | at most 1.5 mV | 1.45 mV | tt | schematic | met |
+| hysteresis of each mismatch sample (own row) | 5 to 20 mV | 8.3 mV | tt | schematic | met |
+| mean offset of the mismatch samples (own row) | -1 to 1 mV | 0.23 mV | tt | schematic | met |
+
+`make mc` (300 samples a corner, schematic, recorded in `doc/mc.txt`) gives an offset sigma of
+1.15 mV at tt, 1.07 mV at ss_cold and 1.26 mV at ff_hot, and hysteresis from 6.4 mV (ss_cold) to
+14.4 mV (ff_hot) over all 900 samples. `make margins` records each current source's V_DS - V_Dsat
+in `doc/margins.txt`; `doc/margins.rst` reads it. The verdict of that run is SIGNOFF OPEN: all that
+fails is on `signoff/pending`, which also lists every part not built yet.
 
 ## Use
 
@@ -50,7 +76,10 @@ Two commands do all the set-up and the main work on a fresh machine:
     make test    # the Python tests, then signoff run on every configuration in signoff/
 
 `make margins` runs the margins bench on the schematic at each corner and writes
-`doc/margins.txt`, and `make sizing` prints the hand sizing of `design/sizing.toml`.
+`doc/margins.txt`; `make mc` runs the trip bench over 300 fixed-seed mismatch samples at each
+corner (about 20 minutes on 7 cores) and writes `doc/mc.txt`; `make sizing` prints the hand
+sizing of `design/sizing.toml`. `make typ` and `make test` make a venv in `build/` with NumPy and
+pytest from PyPI on first use.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and
 pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` ends with
@@ -68,4 +97,4 @@ listed in `signoff/pending`, which holds every row not met yet and every part no
 | `design/` | sizing targets |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests and their hand-made inputs |
-| `doc/` | design review findings, design failures, recorded margins |
+| `doc/` | design review findings, design failures, recorded margins and mismatch runs |
