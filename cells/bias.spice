@@ -54,7 +54,7 @@ xrep_ncasc vbn vbnc rep_nsink vss sg13_hv_nmos w=4u l=1u ng=1
 * mismatch by about 3 % sigma. At m = 0.925 (L 7.4 and 8 um) that margin was 8 %, and one trip
 * sample in 30 left M6n saturated, vbnc at the rail and the input pair off. m = 0.75 leaves 33 %.
 * M7n W/L 1/24 then gives the overdrive that puts V_DS6 as high as before:
-* the fold sink at full steer sits 94 to 176 mV above V_Dsat over the corners (make margins).
+* the fold sink at full steer sits 94 to 186 mV above V_Dsat over the corners (make margins).
 * V_DS6 follows M7n's overdrive, which rises faster with temperature than the sink's V_Dsat,
 * so that spread grows with V_DS6 itself.
 xm7n vg7n vg7n vss vss sg13_hv_nmos w=1u l=24u ng=1

@@ -45,11 +45,13 @@ full 12.5 uA of its sink and the ``foldp`` cascode only 2.5 uA. The sink under t
      - 71 and up
      - ff_hot, 125 C, 3.6 V
 
-The PMOS side holds the technique's 0.1 to 0.15 V at every point. The NMOS side does not: its
-margin rises 70 to 90 mV from -40 to 125 C, more than the 50 mV window. V_DS6 of the triode
-device follows the overdrive of its gate-reference diode M7n, which rises faster with temperature
-than the sink's V_Dsat, so the spread grows with V_DS6 itself (seen at four settings of M7n and
-M6n: 58 to 62 mV of spread at V_DS6 for a 68 mV cold margin, 70 to 75 mV at 85 mV). The design
-puts the cold end near 0.1 V, where a sink that leaves saturation would cost gain and delay,
-and lets the hot end run to 0.19 to 0.21 V, which costs only headroom: at 2.2 V and 125 C the
-fold cascode still has 90 mV. The NMOS spread is open and listed in ``signoff/pending``.
+The PMOS side holds the technique's 0.1 to 0.15 V at every point. The NMOS side does not: at
+2.2 V and 0 V common mode the full-steer sink's margin rises 70 to 75 mV from -40 to 125 C, more
+than the 50 mV window, and 3.6 V adds about 10 mV more. V_DS6 of the triode device follows the
+overdrive of its gate-reference diode M7n, which rises faster with temperature than the sink's
+V_Dsat, so the spread grows with V_DS6 itself. Margins runs at 2.2 V and 0 V with M7n and M6n at
+L = 20 and 15 um gave 77 to 135 mV (ff_hot) and 83 to 145 mV (ss_cold); at 24 and 18 um, the
+cells' sizes, 94 to 164 and 101 to 176 mV. The design puts the cold end near 0.1 V, where a sink
+that left saturation would cost gain and delay, and lets the hot end run to 0.19 to 0.21 V, which
+costs only headroom: at 2.2 V and 125 C the fold cascode still has 90 mV. The NMOS spread is open
+and listed in ``signoff/pending``.
