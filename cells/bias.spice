@@ -16,6 +16,7 @@ xcg_copy vcn0 cgp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
 xcg_ref vcn0 vcn0 vss vss sg13_hv_nmos w=1u l=6u ng=1
 
 * NMOS feeds, sink unit under cascode unit
+* cascode unit 4/1: 1.25 uA at about 0.08 V overdrive, so it takes little of the stack's headroom
 xsink_vbp nfeed_vbp ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
 xcasc_vbp vbp vcn0 nfeed_vbp vss sg13_hv_nmos w=4u l=1u ng=1
 xsink_m7p nfeed_m7p ibias vss vss sg13_hv_nmos w=3.6u l=3u ng=1
@@ -33,11 +34,14 @@ xrep_pcasc vbp vbpc rep_psrc vdd sg13_hv_pmos w=5u l=0.5u ng=1
 xm7p vg7p vg7p vdd vdd sg13_hv_pmos w=1u l=4u ng=1
 * m = L6/L7 = 0.875 sets V_SD6 0.1 to 0.15 V above the source unit's V_Dsat
 * V_SD6 is steep in m near 1, so M6p and M7p must be drawn as a matched pair.
+* M6p stays in triode while I6 / I7 < 1 / m = 1.14: 14 % of room against about 3 % sigma of
+* the vbpc and m7p feeds' ratio.
 xm6p p6 vg7p vdd vdd sg13_hv_pmos w=1u l=3.5u ng=1
 * cascode unit replica
 xm5p vbpc vbpc p6 vdd sg13_hv_pmos w=5u l=0.5u ng=1
 
 * PMOS feeds, source unit under cascode unit
+* cascode unit 5/0.5: 1.25 uA at about 0.1 V overdrive, short since it sets no current
 xsource_vbn pfeed_vbn vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
 xpcasc_vbn vbn vbpc pfeed_vbn vdd sg13_hv_pmos w=5u l=0.5u ng=1
 xsource_m7n pfeed_m7n vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1

@@ -12,7 +12,8 @@ xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=3.6u l=3.6u ng=1
 xtail tail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 
 * decision pair
-* W/L of 40 gives about 90 uS at 5 uA, which sets 40 mV of hysteresis here.
+* W/L of 40 gives about 77 uS at 5 uA (operating point, tt), which sets about 43 mV of
+* hysteresis here, 10 mV at the input.
 * L stays at 0.5 um because at 0.4 um the length mismatch raised the pair's offset by half.
 xdecp decp ioutp tail tail sg13_hv_pmos w=20u l=0.5u ng=4
 xdecn decn ioutn tail tail sg13_hv_pmos w=20u l=0.5u ng=4

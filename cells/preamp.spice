@@ -14,7 +14,8 @@ xinn foldn inn tail tail sg13_hv_pmos w=120u l=1.5u ng=12
 
 * fold sinks, 10 NMOS sink units (7.2/6) each
 * 12.5 uA at 0.13 to 0.15 V overdrive gives Gm near 130 uS, more than the pair's,
-* so their threshold mismatch is the largest offset term: W L of 432 um2 holds it to 0.34 mV
+* so their threshold mismatch is the largest offset term: W L of 432 um2 gives 0.34 mV
+* threshold sigma each, about 0.7 mV at the input for the two
 xsinkp foldp vbn vss vss sg13_hv_nmos w=72u l=6u ng=10
 xsinkn foldn vbn vss vss sg13_hv_nmos w=72u l=6u ng=10
 
