@@ -42,11 +42,11 @@ xm5p vbpc vbpc p6 vdd sg13_hv_pmos w=5u l=0.5u ng=1
 
 * PMOS feeds, source unit under cascode unit
 * cascode unit 5/0.5: 1.25 uA at about 0.1 V overdrive, short since it sets no current
-xsource_vbn pfeed_vbn vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xsource_vbn pfeed_vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 xpcasc_vbn vbn vbpc pfeed_vbn vdd sg13_hv_pmos w=5u l=0.5u ng=1
-xsource_m7n pfeed_m7n vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xsource_m7n pfeed_m7n vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 xpcasc_m7n vg7n vbpc pfeed_m7n vdd sg13_hv_pmos w=5u l=0.5u ng=1
-xsource_vbnc pfeed_vbnc vbp vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+xsource_vbnc pfeed_vbnc vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 xpcasc_vbnc vbnc vbpc pfeed_vbnc vdd sg13_hv_pmos w=5u l=0.5u ng=1
 
 * vbn replica, sink unit under cascode unit as in the fold
@@ -54,25 +54,25 @@ xrep_sink rep_nsink vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 xrep_ncasc vbn vbnc rep_nsink vss sg13_hv_nmos w=4u l=1u ng=1
 
 * NMOS gate reference and triode
-* M6n stays in triode only while I6 / I7 < 1 / m, and I6 and I7 come from two feeds that
-* mismatch by about 3 % sigma. At m = 0.925 (L 7.4 and 8 um) that margin was 8 %, and one trip
-* sample in 30 left M6n saturated, vbnc at the rail and the input pair off. m = 0.75 leaves 33 %.
-* M7n W/L 1/24 then gives the overdrive that puts V_DS6 as high as before:
-* the fold sink at full steer sits 94 to 186 mV above V_Dsat over the corners (make margins).
-* V_DS6 follows M7n's overdrive, which rises faster with temperature than the sink's V_Dsat,
-* so that spread grows with V_DS6 itself.
-xm7n vg7n vg7n vss vss sg13_hv_nmos w=1u l=24u ng=1
-* m = L6/L7 = 0.75, matched pair with M7n
-xm6n n6 vg7n vss vss sg13_hv_nmos w=1u l=18u ng=1
+* M7n is ten series units of 1/2.5. The upper units sit on their own drop, and their body
+* effect, which grows with temperature, offsets the rise of V_ov7, so V_DS6 tracks the sinks'
+* V_Dsat: 112 to 141 mV of margin over process and -40 to 125 C, against 104 to 173 mV for one
+* long device.
+xm7n_1 vg7n vg7n m7n_1 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_2 m7n_1 vg7n m7n_2 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_3 m7n_2 vg7n m7n_3 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_4 m7n_3 vg7n m7n_4 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_5 m7n_4 vg7n m7n_5 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_6 m7n_5 vg7n m7n_6 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_7 m7n_6 vg7n m7n_7 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_8 m7n_7 vg7n m7n_8 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_9 m7n_8 vg7n m7n_9 vss sg13_hv_nmos w=1u l=2.5u ng=1
+xm7n_10 m7n_9 vg7n vss vss sg13_hv_nmos w=1u l=2.5u ng=1
+* M6n, two series units of 1/8.5, nominal m = 0.68. M6n saturates once I6 / I7 rises
+* about 18 % above nominal, so its two feeds are source units of 10/2 (2 % sigma).
+xm6n_1 n6 vg7n m6n_1 vss sg13_hv_nmos w=1u l=9u ng=1
+xm6n_2 m6n_1 vg7n vss vss sg13_hv_nmos w=1u l=9u ng=1
 * cascode unit replica
 xm5n vbnc vbnc n6 vss sg13_hv_nmos w=4u l=1u ng=1
 
-* wire loads
-xcw_ibias ibias vss cparasitic c=5f
-xcw_vcn0 vcn0 vss cparasitic c=4f
-xcw_cgp cgp vss cparasitic c=2f
-xcw_vg7p vg7p vss cparasitic c=2f
-xcw_vg7n vg7n vss cparasitic c=2f
-xcw_p6 p6 vss cparasitic c=1f
-xcw_n6 n6 vss cparasitic c=1f
 .ends bias

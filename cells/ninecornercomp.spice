@@ -2,7 +2,7 @@
 .subckt ninecornercomp vdd vss inp inn ibias out
 xbias vdd vss ibias vbp vbpc vbn vbnc bias
 xpreamp vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc preamp
-xhysteresis vdd vss ioutp ioutn vbp hout hysteresis
+xhysteresis vdd vss ioutp ioutn vbp vbn hout hysteresis
 xbuffer vdd vss hout out buffer
 
 * wire loads between blocks
