@@ -26,3 +26,15 @@ binn sn vss v = v(cm, vss) - 0.5 * v(vid, vss)
 rinp sp inp 1k
 rinn sn inn 1k
 .ends drive
+
+* The common testbench around the macro: supply, reference from its own source
+* (so vsup carries the macro alone), drive, macro and load. The deck drives vid.
+.subckt harness vdd vss vid inp inn ibias out
+vsup vdd vss {vdd}
+vref_sup vrs vss {vdd}
+vcm cm vss {vcm}
+xref vrs vss ibias reference
+xdrive cm vid inp inn vss drive
+xdut vdd vss inp inn ibias out ninecornercomp
+xload vdd vss out load
+.ends harness

@@ -1,24 +1,27 @@
-function: power-up with supply and reference ramping, then crossings at 50, 10 and 5 mV overdrive
+function: power-up with the reference on time, late and absent, then crossings at 50, 10 and 5 mV overdrive
 .include fixture.spice
 .include ../cells/ninecornercomp.spice
 
-.param step_upper=0.005 step_lower=-0.005 band_mid=0
+.param step_upper=0.005 step_lower=-0.005 band_mid=0 ref_on=0 shift=0 ramp=10u
 
-* Supply and reference ramp together over 10 us with the input held low.
+* The supply ramps over 10 us (100 ns in the fast case) with the input held low. The reference
+* has its own supply, which ramps ref_on later: 12 us for a late reference, 1 s for none.
+* The input pattern starts shift later, so a late reference has settled before it.
 * The levels of function_checks.txt follow this pattern.
-vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vref_sup vrs 0 dc {vdd} pwl(0 0 {ref_on+1n} 0 {ref_on+ramp} {vdd})
 vcm cm 0 {vcm}
-xref vdd 0 ibias reference
+xref vrs 0 ibias reference
 xdrive cm vid inp inn 0 drive
 xdut vdd 0 inp inn ibias out ninecornercomp
 xload vdd 0 out load
 
-vstep vid 0 dc -0.1 pwl(0 -0.1 15u -0.1
-+ 15.001u {step_upper+0.05} 18u {step_upper+0.05} 18.001u {step_lower-0.05}
-+ 21u {step_lower-0.05} 21.001u {step_upper+0.01} 24u {step_upper+0.01} 24.001u {step_lower-0.01}
-+ 27u {step_lower-0.01} 27.001u {step_upper+0.005} 30u {step_upper+0.005} 30.001u {step_lower-0.005}
-+ 33u {step_lower-0.005} 33.001u {band_mid} 36u {band_mid} 36.001u {step_upper+0.01}
-+ 39u {step_upper+0.01} 39.001u {band_mid} 42u {band_mid})
+vstep vid 0 dc -0.1 pwl(0 -0.1 {shift+15u} -0.1
++ {shift+15.001u} {step_upper+0.05} {shift+18u} {step_upper+0.05} {shift+18.001u} {step_lower-0.05}
++ {shift+21u} {step_lower-0.05} {shift+21.001u} {step_upper+0.01} {shift+24u} {step_upper+0.01} {shift+24.001u} {step_lower-0.01}
++ {shift+27u} {step_lower-0.01} {shift+27.001u} {step_upper+0.005} {shift+30u} {step_upper+0.005} {shift+30.001u} {step_lower-0.005}
++ {shift+33u} {step_lower-0.005} {shift+33.001u} {band_mid} {shift+36u} {band_mid} {shift+36.001u} {step_upper+0.01}
++ {shift+39u} {step_upper+0.01} {shift+39.001u} {band_mid} {shift+42u} {band_mid})
 
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
 * which may land on the other branch inside the hysteresis band: allow more steps.
@@ -68,11 +71,36 @@ set mid = "$&mid"
 alterparam step_upper = $upper
 alterparam step_lower = $lower
 alterparam band_mid = $mid
-reset
 
-tran 10n 42u
-let out = v(out)
-let vdd = v(vdd)
-wrdata function.txt out vdd
+* normal, late and absent reference, fast supply ramp
+foreach index 0 1 2 3
+  let index = $index
+  if index = 0
+    set case = normal
+    alterparam ref_on = 0
+    alterparam shift = 0
+  end
+  if index = 1
+    set case = late
+    alterparam ref_on = 12u
+    alterparam shift = 20u
+  end
+  if index = 2
+    set case = none
+    alterparam ref_on = 1
+    alterparam shift = 0
+  end
+  if index = 3
+    set case = fast
+    alterparam ref_on = 0
+    alterparam ramp = 100n
+  end
+  reset
+  let stop = 42e-6 + 20e-6 * (index = 1)
+  tran 10n $&stop
+  let out = v(out)
+  let vdd = v(vdd)
+  wrdata function_{$case}.txt out vdd
+end
 .endc
 .end

@@ -1,9 +1,9 @@
-margins: V_DS - V_Dsat of every bias and preamp current source, schematic only
+margins: V_DS - V_Dsat of every bias, preamp and hysteresis device at balance and at full steer
 .include fixture.spice
 .include ../cells/ninecornercomp.spice
 
 * Device probes break on extracted netlists, so this bench is in no row and
-* runs with --schematic from make margins. Input at -50 mV, out settled low.
+* runs with --schematic from make margins.
 vsup vdd 0 {vdd}
 vref_sup vrs 0 {vdd}
 vcm cm 0 {vcm}
@@ -11,37 +11,51 @@ xref vrs 0 ibias reference
 xdrive cm vid inp inn 0 drive
 xdut vdd 0 inp inn ibias out ninecornercomp
 xload vdd 0 out load
-vstep vid 0 -0.05
+vstep vid 0 0
+* At ff, -40 C and 3.6 V the operating point does not converge at reltol=1e-4; 1e-3 is
+* about 1 mV on a margin.
+.options itl1=500 reltol=1e-3
 
 .control
-op
+* balance, then the whole tail in each side of the pair
+foreach level 0 -0.3 0.3
+  alter vstep dc = $level
+  let level = $level
+  set state = balance
+  if level < 0
+    set state = steer_down
+  end
+  if level > 0
+    set state = steer_up
+  end
+  op
 
-* preamp, in mV
-let tail_source_mv = 1000 * (@n.xdut.xpreamp.xtail.nsg13_hv_pmos[vds] - @n.xdut.xpreamp.xtail.nsg13_hv_pmos[vdss])
-let tail_cascode_mv = 1000 * (@n.xdut.xpreamp.xtailc.nsg13_hv_pmos[vds] - @n.xdut.xpreamp.xtailc.nsg13_hv_pmos[vdss])
-let sink_p_mv = 1000 * (@n.xdut.xpreamp.xsinkp.nsg13_hv_nmos[vds] - @n.xdut.xpreamp.xsinkp.nsg13_hv_nmos[vdss])
-let sink_n_mv = 1000 * (@n.xdut.xpreamp.xsinkn.nsg13_hv_nmos[vds] - @n.xdut.xpreamp.xsinkn.nsg13_hv_nmos[vdss])
-let fold_cascode_p_mv = 1000 * (@n.xdut.xpreamp.xcasp.nsg13_hv_nmos[vds] - @n.xdut.xpreamp.xcasp.nsg13_hv_nmos[vdss])
-let fold_cascode_n_mv = 1000 * (@n.xdut.xpreamp.xcasn.nsg13_hv_nmos[vds] - @n.xdut.xpreamp.xcasn.nsg13_hv_nmos[vdss])
-print tail_source_mv tail_cascode_mv sink_p_mv sink_n_mv fold_cascode_p_mv fold_cascode_n_mv
-* bias, in mV
-let sink_vbp_mv = 1000 * (@n.xdut.xbias.xsink_vbp.nsg13_hv_nmos[vds] - @n.xdut.xbias.xsink_vbp.nsg13_hv_nmos[vdss])
-let sink_m7p_mv = 1000 * (@n.xdut.xbias.xsink_m7p.nsg13_hv_nmos[vds] - @n.xdut.xbias.xsink_m7p.nsg13_hv_nmos[vdss])
-let sink_vbpc_mv = 1000 * (@n.xdut.xbias.xsink_vbpc.nsg13_hv_nmos[vds] - @n.xdut.xbias.xsink_vbpc.nsg13_hv_nmos[vdss])
-let casc_vbp_mv = 1000 * (@n.xdut.xbias.xcasc_vbp.nsg13_hv_nmos[vds] - @n.xdut.xbias.xcasc_vbp.nsg13_hv_nmos[vdss])
-let casc_m7p_mv = 1000 * (@n.xdut.xbias.xcasc_m7p.nsg13_hv_nmos[vds] - @n.xdut.xbias.xcasc_m7p.nsg13_hv_nmos[vdss])
-let casc_vbpc_mv = 1000 * (@n.xdut.xbias.xcasc_vbpc.nsg13_hv_nmos[vds] - @n.xdut.xbias.xcasc_vbpc.nsg13_hv_nmos[vdss])
-let rep_sink_mv = 1000 * (@n.xdut.xbias.xrep_sink.nsg13_hv_nmos[vds] - @n.xdut.xbias.xrep_sink.nsg13_hv_nmos[vdss])
-let rep_ncasc_mv = 1000 * (@n.xdut.xbias.xrep_ncasc.nsg13_hv_nmos[vds] - @n.xdut.xbias.xrep_ncasc.nsg13_hv_nmos[vdss])
-let source_vbn_mv = 1000 * (@n.xdut.xbias.xsource_vbn.nsg13_hv_pmos[vds] - @n.xdut.xbias.xsource_vbn.nsg13_hv_pmos[vdss])
-let source_m7n_mv = 1000 * (@n.xdut.xbias.xsource_m7n.nsg13_hv_pmos[vds] - @n.xdut.xbias.xsource_m7n.nsg13_hv_pmos[vdss])
-let source_vbnc_mv = 1000 * (@n.xdut.xbias.xsource_vbnc.nsg13_hv_pmos[vds] - @n.xdut.xbias.xsource_vbnc.nsg13_hv_pmos[vdss])
-let pcasc_vbn_mv = 1000 * (@n.xdut.xbias.xpcasc_vbn.nsg13_hv_pmos[vds] - @n.xdut.xbias.xpcasc_vbn.nsg13_hv_pmos[vdss])
-let pcasc_m7n_mv = 1000 * (@n.xdut.xbias.xpcasc_m7n.nsg13_hv_pmos[vds] - @n.xdut.xbias.xpcasc_m7n.nsg13_hv_pmos[vdss])
-let pcasc_vbnc_mv = 1000 * (@n.xdut.xbias.xpcasc_vbnc.nsg13_hv_pmos[vds] - @n.xdut.xbias.xpcasc_vbnc.nsg13_hv_pmos[vdss])
-let rep_source_mv = 1000 * (@n.xdut.xbias.xrep_source.nsg13_hv_pmos[vds] - @n.xdut.xbias.xrep_source.nsg13_hv_pmos[vdss])
-let rep_pcasc_mv = 1000 * (@n.xdut.xbias.xrep_pcasc.nsg13_hv_pmos[vds] - @n.xdut.xbias.xrep_pcasc.nsg13_hv_pmos[vdss])
-print sink_vbp_mv sink_m7p_mv sink_vbpc_mv casc_vbp_mv casc_m7p_mv casc_vbpc_mv rep_sink_mv rep_ncasc_mv
-print source_vbn_mv source_m7n_mv source_vbnc_mv pcasc_vbn_mv pcasc_m7n_mv pcasc_vbnc_mv rep_source_mv rep_pcasc_mv
+  foreach device tail tailc inp inn
+    let margin = 1000 * (@n.xdut.xpreamp.x{$device}.nsg13_hv_pmos[vds] - @n.xdut.xpreamp.x{$device}.nsg13_hv_pmos[vdss])
+    echo "{$state}_preamp_{$device} = $&margin"
+  end
+  foreach device sinkp sinkn casp casn
+    let margin = 1000 * (@n.xdut.xpreamp.x{$device}.nsg13_hv_nmos[vds] - @n.xdut.xpreamp.x{$device}.nsg13_hv_nmos[vdss])
+    echo "{$state}_preamp_{$device} = $&margin"
+  end
+
+  foreach device cg_diode cg_copy rep_source rep_pcasc m7p m6p m5p source_vbn pcasc_vbn source_m7n pcasc_m7n source_vbnc pcasc_vbnc
+    let margin = 1000 * (@n.xdut.xbias.x{$device}.nsg13_hv_pmos[vds] - @n.xdut.xbias.x{$device}.nsg13_hv_pmos[vdss])
+    echo "{$state}_bias_{$device} = $&margin"
+  end
+  foreach device mn0 cg_sink cg_ref sink_vbp casc_vbp sink_m7p casc_m7p sink_vbpc casc_vbpc rep_sink rep_ncasc m7n_1 m7n_10 m6n_1 m6n_2 m5n
+    let margin = 1000 * (@n.xdut.xbias.x{$device}.nsg13_hv_nmos[vds] - @n.xdut.xbias.x{$device}.nsg13_hv_nmos[vdss])
+    echo "{$state}_bias_{$device} = $&margin"
+  end
+
+  foreach device loadp loadn tail decp decn pdiode pullup
+    let margin = 1000 * (@n.xdut.xhysteresis.x{$device}.nsg13_hv_pmos[vds] - @n.xdut.xhysteresis.x{$device}.nsg13_hv_pmos[vdss])
+    echo "{$state}_hysteresis_{$device} = $&margin"
+  end
+  foreach device diodep dioden crossp crossn mirror pulldown
+    let margin = 1000 * (@n.xdut.xhysteresis.x{$device}.nsg13_hv_nmos[vds] - @n.xdut.xhysteresis.x{$device}.nsg13_hv_nmos[vdss])
+    echo "{$state}_hysteresis_{$device} = $&margin"
+  end
+end
 .endc
 .end

@@ -13,7 +13,7 @@ vstep vid 0 -0.05
 
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 xpreamp vdd_tail 0 inp inn ioutp ioutn vbp vbpc vbn vbnc preamp
-xhysteresis vdd 0 ioutp ioutn vbp hout hysteresis
+xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis
 xbuffer vdd 0 hout out buffer
 xload vdd 0 out load
 

@@ -271,52 +271,99 @@ def supply(folder, options):
     figure("ibias_pin_v", min(lowest))
 
 
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checkpoints, self.windows, self.edges = [], [], []
+
+
 def read_checks(path):
+    """Sections 'case NAME', each with lines 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"checks file {path}: cannot read ({error})") from None
-    checkpoints, edges = [], []
+    cases = []
     for number, line in enumerate(lines, 1):
         fields = line.split("#")[0].split()
         if not fields:
             continue
-        count = fields[-1]
-        if len(fields) == 3 and fields[0] == "edges" and is_number(fields[1]) and count.isdecimal():
-            edges.append((float(fields[1]), int(count)))
+        if len(fields) == 2 and fields[0] == "case" and fields[1].isidentifier():
+            cases.append(Case(fields[1]))
+            continue
+        if not cases:
+            raise MeasureError(f"checks file {path} line {number}: a check before the first 'case NAME'")
+        case = cases[-1]
+        if len(fields) == 3 and fields[0] == "edges" and is_number(fields[1]) and fields[2].isdecimal():
+            case.edges.append((float(fields[1]), int(fields[2])))
+        elif len(fields) == 3 and fields[0] == "low" and is_number(fields[1]) and is_number(fields[2]):
+            case.windows.append((float(fields[1]), float(fields[2])))
         elif len(fields) == 2 and is_number(fields[0]) and fields[1] in ("0", "1"):
-            checkpoints.append((float(fields[0]), int(fields[1])))
+            case.checkpoints.append((float(fields[0]), int(fields[1])))
         else:
-            raise MeasureError(f"checks file {path} line {number}: not 'TIME LEVEL' or 'edges AFTER COUNT'")
-    if len(edges) != 1:
-        raise MeasureError(f"checks file {path}: needs exactly one 'edges AFTER COUNT' line, has {len(edges)}")
-    if not all(math.isfinite(time) for time, _ in checkpoints + edges):
-        raise MeasureError(f"checks file {path}: a time is not finite")
-    return checkpoints, edges[0]
+            raise MeasureError(f"checks file {path} line {number}: not 'case NAME', 'TIME LEVEL', "
+                               "'low FROM TO' or 'edges AFTER COUNT'")
+    if not cases:
+        raise MeasureError(f"checks file {path}: no 'case NAME' line")
+    for case in cases:
+        if len(case.edges) != 1:
+            raise MeasureError(f"checks file {path}: case {case.name} needs exactly one "
+                               f"'edges AFTER COUNT' line, has {len(case.edges)}")
+        times = [time for time, _ in case.checkpoints + case.edges] + [t for window in case.windows for t in window]
+        if not all(math.isfinite(time) for time in times):
+            raise MeasureError(f"checks file {path}: a time in case {case.name} is not finite")
+        if any(start >= stop for start, stop in case.windows):
+            raise MeasureError(f"checks file {path}: a low window of case {case.name} does not run forward")
+    return cases
 
 
-def function(folder, options):
-    checkpoints, (after, count) = read_checks(options.checks)
-    table = read_table(folder / "function.txt")
+def case_errors(folder, case):
+    """Errors of one run: checkpoints at the wrong level (below 10 % or above 90 % of vdd), low windows
+    where out ever rises past vdd/2 (and 0.1 V), and the difference from the expected count of output edges."""
+    table = read_table(folder / f"function_{case.name}.txt")
     time = increasing(table, "time")
     out, vdd = table["out"], table["vdd"]
 
     errors = 0
-    for moment, level in checkpoints:
+    for moment, level in case.checkpoints:
         if not time[0] <= moment <= time[-1]:
             raise MeasureError(f"{table.name}: checkpoint {moment:g} s is outside the run")
         value, supply_now = np.interp(moment, time, out), np.interp(moment, time, vdd)
         if (value > 0.9 * supply_now) if level else (value < 0.1 * supply_now):
             continue
         errors += 1
-        print(f"function: out is {value:.3g} V at {moment:g} s, expected {'high' if level else 'low'}",
-              file=sys.stderr)
+        print(f"function {case.name}: out is {value:.3g} V at {moment:g} s, expected "
+              f"{'high' if level else 'low'}", file=sys.stderr)
 
+    for start, stop in case.windows:
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"{table.name}: low window {start:g}:{stop:g} s is outside the run")
+        points = window(time, start, stop)
+        # a floor of 0.1 V, since out and vdd both start at zero
+        limit = np.maximum(np.interp(points, time, vdd) / 2, 0.1)
+        over = np.interp(points, time, out) - limit
+        if over.max() > 0:
+            errors += 1
+            print(f"function {case.name}: out rises past vdd/2 at {points[np.argmax(over > 0)]:g} s "
+                  f"inside the low window {start:g}:{stop:g} s", file=sys.stderr)
+
+    after, count = case.edges[0]
     position, _ = crossings(out, vdd / 2)
     edges = int(np.sum(at(position, time) > after))
-    errors += abs(edges - count)
-    figure("errors", errors)
-    figure("edges", edges)
+    if edges != count:
+        print(f"function {case.name}: {edges} output edges after {after:g} s, expected {count}",
+              file=sys.stderr)
+    return errors + abs(edges - count), edges
+
+
+def function(folder, options):
+    total = 0
+    for case in read_checks(options.checks):
+        errors, edges = case_errors(folder, case)
+        total += errors
+        figure(f"errors_{case.name}", errors)
+        figure(f"edges_{case.name}", edges)
+    figure("errors", total)
 
 
 BENCHES = {"trip": trip, "comparator": comparator, "tail": tail, "noise": noise,
@@ -346,7 +393,7 @@ def parser():
                             help=f"window in seconds where out is {state}")
     pattern = benches.add_parser("function", parents=[common])
     pattern.add_argument("--checks", type=Path, required=True, metavar="FILE",
-                         help="lines 'TIME LEVEL' and one 'edges AFTER COUNT'")
+                         help="sections 'case NAME' of 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'")
     return top
 
 

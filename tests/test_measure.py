@@ -385,12 +385,17 @@ def test_supply_window_must_be_two_times(tmp_path, run):
 
 # function
 
-def write_function(folder):
+def write_function(folder, name="normal"):
     # a power-up glitch before 1 us, then one pulse from 5 to 12 us
     time = np.linspace(0, 20e-6, 2001)
     out = np.interp(time, [0.2e-6, 0.3e-6, 0.5e-6, 0.6e-6, 5e-6, 5.1e-6, 12e-6, 12.1e-6],
                     [0, VDD, VDD, 0, 0, VDD, VDD, 0])
-    write(folder / "function.txt", {"time": time, "out": out, "vdd": VDD})
+    write(folder / f"function_{name}.txt", {"time": time, "out": out, "vdd": VDD})
+
+
+def write_quiet(folder, name):
+    time = np.linspace(0, 20e-6, 2001)
+    write(folder / f"function_{name}.txt", {"time": time, "out": 0.02 * VDD, "vdd": VDD})
 
 
 def checks(folder, text):
@@ -403,24 +408,46 @@ def test_function_without_errors(tmp_path, run):
     write_function(tmp_path)
     result = run("function", tmp_path, "--checks", str(CASES / "function_checks.txt"))
     assert result.code == 0
-    assert result.figures == {"errors": 0, "edges": 2}
+    assert result.figures == {"errors_normal": 0, "edges_normal": 2, "errors": 0}
 
 
 def test_function_counts_wrong_levels_and_edges(tmp_path, run):
     write_function(tmp_path)
-    result = run("function", tmp_path, "--checks", checks(tmp_path, "7e-6 0\n2e-6 1\n14e-6 0\nedges 0 5\n"))
+    text = "case normal\n7e-6 0\n2e-6 1\n14e-6 0\nedges 0 5\n"
+    result = run("function", tmp_path, "--checks", checks(tmp_path, text))
     assert result.code == 0
-    assert result.figures == {"errors": 3, "edges": 4}
+    assert result.figures["errors"] == 3 and result.figures["edges_normal"] == 4
 
 
 def test_function_level_between_thresholds_is_an_error(tmp_path, run):
     write_function(tmp_path)
     # 5.05 us is halfway up the edge
-    result = run("function", tmp_path, "--checks", checks(tmp_path, "5.05e-6 1\n5.05e-6 0\nedges 1e-6 2\n"))
+    text = "case normal\n5.05e-6 1\n5.05e-6 0\nedges 1e-6 2\n"
+    result = run("function", tmp_path, "--checks", checks(tmp_path, text))
     assert result.figures["errors"] == 2
 
 
-@pytest.mark.parametrize("name", ["function_checks_garbled.txt", "function_checks_no_edges.txt"])
+def test_low_window_catches_a_power_up_glitch(tmp_path, run):
+    write_function(tmp_path)
+    glitch = run("function", tmp_path, "--checks", checks(tmp_path, "case normal\nlow 0 1e-6\nedges 1e-6 2\n"))
+    after = run("function", tmp_path, "--checks", checks(tmp_path, "case normal\nlow 1e-6 4e-6\nedges 1e-6 2\n"))
+    assert glitch.figures["errors"] == 1
+    assert after.figures["errors"] == 0
+
+
+def test_errors_add_up_over_cases_in_either_order(tmp_path, run):
+    write_function(tmp_path, "late")
+    write_quiet(tmp_path, "none")
+    bad_late = "case late\n7e-6 0\nedges 1e-6 2\n"
+    good_none = "case none\nlow 0 20e-6\nedges 0 0\n"
+    for text in (bad_late + good_none, good_none + bad_late):
+        result = run("function", tmp_path, "--checks", checks(tmp_path, text))
+        assert result.figures["errors"] == 1
+        assert result.figures["errors_late"] == 1 and result.figures["errors_none"] == 0
+
+
+@pytest.mark.parametrize("name", ["function_checks_garbled.txt", "function_checks_no_edges.txt",
+                                  "function_checks_no_case.txt"])
 def test_garbled_checks_fail(tmp_path, run, name):
     write_function(tmp_path)
     result = run("function", tmp_path, "--checks", str(CASES / name))
@@ -429,7 +456,17 @@ def test_garbled_checks_fail(tmp_path, run, name):
 
 def test_checkpoint_outside_the_run_fails(tmp_path, run):
     write_function(tmp_path)
-    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "30e-6 0\nedges 1e-6 2\n")))
+    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "case normal\n30e-6 0\nedges 1e-6 2\n")))
+
+
+def test_missing_case_table_fails(tmp_path, run):
+    write_function(tmp_path)
+    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "case late\nedges 1e-6 2\n")))
+
+
+def test_backward_low_window_fails(tmp_path, run):
+    write_function(tmp_path)
+    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "case normal\nlow 4e-6 1e-6\nedges 1e-6 2\n")))
 
 
 # tables that cannot be read
