@@ -1,0 +1,237 @@
+# Draws the bias and preamp cells from the kit's PCells, with sizes read from cells/*.spice.
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py [-rd cells=bias]
+
+import fnmatch
+import os
+import re
+
+import pya
+
+GATPOLY = (5, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+
+UNIT_GAP = 0.5
+TAP_GAP = 1.0
+# The bias lines are quiet, so only the preamp spreads its tracks against coupling.
+TRACK_PITCH = {"bias": 0.6, "preamp": 1.0}
+TRACK_WIDTH = 0.3
+TRUNK_PITCH = {"bias": 0.7, "preamp": 1.0}
+TRUNK_WIDTH = 0.26
+ROW_GAP = 2.0
+
+# Every unit is a single-finger PCell, so columns and gate sit at fixed offsets from its left edge.
+COLUMN = 0.07
+COLUMN_WIDTH = 0.16
+GATE_START = 0.34
+
+
+def micron(text):
+    found = re.fullmatch(r"([0-9.]+)u", text)
+    if not found:
+        raise ValueError(f"can't read the size '{text}'")
+    return float(found.group(1))
+
+
+def read_cell(cell):
+    text = open(f"cells/{cell}.spice").read()
+    found = re.search(rf"^\.subckt {cell} ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+    ports, devices = found.group(1).split(), {}
+    for line in found.group(2).splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words[6:] if "=" in word)
+        if (len(words) < 6 or words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos")
+                or len(values) != len(words) - 6 or not {"w", "l"} <= set(values) <= {"w", "l", "ng"}):
+            raise ValueError(f"cells/{cell}.spice: can't draw '{line}'")
+        name, drain, gate, source, body, model = words[:6]
+        fingers = int(values.get("ng", "1"))
+        width = round(micron(values["w"]) / fingers, 4)
+        if abs(width * 100 - round(width * 100)) > 1e-6:
+            raise ValueError(f"{name}: finger width {width} um is no multiple of 10 nm")
+        devices[name] = dict(model=model, nets=(source, gate, drain), body=body,
+                             w=width, l=micron(values["l"]), units=fingers)
+    return ports, devices
+
+
+# Unit orders
+
+def names(devices, *patterns):
+    return [name for pattern in patterns for name in devices if fnmatch.fnmatchcase(name, pattern)]
+
+
+def line(devices, *patterns):
+    return [name for name in names(devices, *patterns) for _ in range(devices[name]["units"])]
+
+
+def spread(devices, *patterns):
+    units = [((index + 0.5) / devices[name]["units"], order, name)
+             for order, name in enumerate(names(devices, *patterns)) for index in range(devices[name]["units"])]
+    return [name for _, _, name in sorted(units)]
+
+
+def around(devices, outer, inner):
+    ring = line(devices, outer)
+    return ring[:len(ring) // 2] + line(devices, inner) + ring[len(ring) // 2:]
+
+
+def centroid(devices, first, second, flip):
+    """One of two rows of ABBA (flip: BAAB), which together hold both devices' units."""
+    count = devices[first]["units"]
+    assert devices[second]["units"] == count, f"{first} and {second} differ in units"
+    pair = (second, first) if flip else (first, second)
+    return [pair[0] if index % 4 in (0, 3) else pair[1] for index in range(count)]
+
+
+ROWS = {
+    "bias": [
+        ("nmos", "vss", lambda d: spread(d, "xmn0", "xcg_sink", "xsink_*")),
+        ("nmos", "vss", lambda d: line(d, "xcg_ref", "xcasc_*", "xm5n", "xrep_ncasc", "xrep_sink")),
+        ("nmos", "vss", lambda d: around(d, "xm7n_*", "xm6n_*")),
+        ("pmos", "vdd", lambda d: line(d, "xpcasc_vbn", "xsource_vbn", "xsource_m7n", "xsource_vbnc",
+                                       "xpcasc_m7n", "xpcasc_vbnc")),
+        ("pmos", "vdd", lambda d: line(d, "xcg_diode", "xcg_copy", "xrep_source", "xrep_pcasc",
+                                       "xm7p", "xm6p", "xm5p")),
+    ],
+    "preamp": [
+        ("nmos", "vss", lambda d: centroid(d, "xsinkp", "xsinkn", False)),
+        ("nmos", "vss", lambda d: centroid(d, "xsinkp", "xsinkn", True)),
+        ("nmos", "vss", lambda d: spread(d, "xcasp", "xcasn")),
+        ("pmos", "tail", lambda d: centroid(d, "xinp", "xinn", False)),
+        ("pmos", "tail", lambda d: centroid(d, "xinp", "xinn", True)),
+        ("pmos", "vdd", lambda d: spread(d, "xtail", "xtailc")),
+    ],
+}
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.layout = pya.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(cell)
+        self.stubs = []  # row, net, x, y where an M1 stub starts
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
+
+    def place(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, "SG13_dev", params)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+
+    def via(self, x, y):
+        self.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1}, x, y, 90)
+
+    def unit(self, row, model, nets, w, l, x, y):
+        self.place("nmosHV" if model.endswith("nmos") else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+
+        # gate contact above the active
+        gate = x + GATE_START + l / 2
+        self.box(GATPOLY, x + GATE_START, y + w, x + GATE_START + l, y + w + 0.45)
+        self.place("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
+                   gate, y + w + 0.3, 90)
+
+        source, drain = x + COLUMN + COLUMN_WIDTH / 2, x + GATE_START + l + 0.11 + COLUMN_WIDTH / 2
+        self.stubs += [(row, nets[0], source, y + w), (row, nets[1], gate, y + w + 0.3),
+                       (row, nets[2], drain, y + w)]
+        return x + GATE_START + l + 0.34
+
+
+def draw(cell):
+    ports, devices = read_cell(cell)
+    drawing = Drawing(cell)
+    placed = {name: 0 for name in devices}
+    tracks, y, right = [], 0.0, 0.0
+
+    for row, (kind, rail, order) in enumerate(ROWS[cell]):
+        units = []
+        for name in order(devices):
+            device = devices[name]
+            assert device["model"] == f"sg13_hv_{kind}" and device["body"] == rail, f"{name} is out of row {row}"
+            placed[name] += 1
+            units.append((device["model"], device["nets"], device["w"], device["l"]))
+        # dummies at both ends, shorted to the rail so that LVS drops them
+        dummy = (f"sg13_hv_{kind}", (rail,) * 3)
+        units = [dummy + units[0][2:]] + units + [dummy + units[-1][2:]]
+
+        # tie strip under the row, joined at its left end
+        # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
+        tap_height = 1.0 if kind == "pmos" else 0.6
+        base = y + tap_height + TAP_GAP
+        x = UNIT_GAP + 0.5
+        for model, nets, w, l in units:
+            x = drawing.unit(row, model, nets, w, l, x, base) + UNIT_GAP
+        drawing.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{x:.2f}u", "l": f"{tap_height}u"}, 0, y)
+        drawing.box(METAL1, 0.08, y + 0.1, 0.34, base)
+        drawing.stubs.append((row, rail, 0.21, base))
+
+        tallest = max(w for _, _, w, _ in units)
+        if kind == "pmos":
+            drawing.box(PSD, 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2, base + tallest + 0.4)
+            drawing.box(NWELL, -1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+        drawing.box(THICK_OXIDE, -1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+
+        # one M2 track a net above the row
+        channel = base + tallest + 1.0
+        nets = list(dict.fromkeys(net for stub_row, net, _, _ in drawing.stubs if stub_row == row))
+        for index, net in enumerate(nets):
+            tracks.append((row, net, channel + TRACK_PITCH[cell] * (index + 0.5)))
+        y = channel + TRACK_PITCH[cell] * len(nets) + ROW_GAP
+        right = max(right, x)
+
+    missing = [name for name in devices if placed[name] != devices[name]["units"]]
+    assert not missing, f"units placed and netlist differ for {missing}"
+
+    # stubs up to their tracks
+    level = {(row, net): track_y for row, net, track_y in tracks}
+    for row, net, x, start in drawing.stubs:
+        drawing.box(METAL1, x - COLUMN_WIDTH / 2, start, x + COLUMN_WIDTH / 2, level[row, net] + 0.145)
+        drawing.via(x, level[row, net])
+
+    # M1 trunks at the right join the tracks of a net that spans rows
+    rows_of = {}
+    for row, net, track_y in tracks:
+        rows_of.setdefault(net, []).append(track_y)
+    trunks = [net for net, levels in rows_of.items() if len(levels) > 1]
+    trunk_x = {net: right + 1.0 + TRUNK_PITCH[cell] * index for index, net in enumerate(trunks)}
+    for net in trunks:
+        low, high = min(rows_of[net]), max(rows_of[net])
+        x = trunk_x[net]
+        drawing.box(METAL1, x - TRUNK_WIDTH / 2, low - 0.145, x + TRUNK_WIDTH / 2, high + 0.145)
+        for track_y in rows_of[net]:
+            drawing.via(x, track_y)
+
+    # tracks, and a pin on each port's first one
+    labelled = set()
+    for row, net, track_y in tracks:
+        xs = [x for stub_row, stub_net, x, _ in drawing.stubs if (stub_row, stub_net) == (row, net)]
+        x1, x2 = min(xs) - 0.15, max(xs + [trunk_x.get(net, 0)]) + 0.15
+        drawing.box(METAL2, x1, track_y - TRACK_WIDTH / 2, x2, track_y + TRACK_WIDTH / 2)
+        if net in ports and net not in labelled:
+            labelled.add(net)
+            drawing.box(METAL2_PIN, x1, track_y - TRACK_WIDTH / 2, x2, track_y + TRACK_WIDTH / 2)
+            drawing.top.shapes(drawing.layout.layer(*METAL2_TEXT)).insert(pya.DText(net, (x1 + x2) / 2, track_y))
+    assert labelled == set(ports), f"ports without metal: {set(ports) - labelled}"
+
+    os.makedirs("build/gds", exist_ok=True)
+    drawing.layout.write(f"build/gds/{cell}.gds")
+    return f"build/gds/{cell}.gds"
+
+
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 480, 480)
+
+
+for cell in globals().get("cells", "bias,preamp").split(","):
+    picture(draw(cell), f"doc/layout_{cell}.png")
+    print(f"wrote build/gds/{cell}.gds and doc/layout_{cell}.png")
