@@ -9,7 +9,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/ninecornercomp.toml
 
-.PHONY: typ test unit signoff margins mc sizing clean
+.PHONY: typ test unit signoff layout rules extract margins mc sizing clean
 
 $(VENV)/ready:
 	python3 -m venv --system-site-packages $(VENV)
@@ -23,25 +23,55 @@ typ: $(VENV)/ready
 	signoff sim $(MAIN) comparator $(TYPICAL) --out build/typ
 	@cat build/typ/spec/comparator/*/post.log
 
-test: unit signoff
+test: unit rules signoff
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-# V_DS - V_Dsat of every current source, schematic only, recorded in doc/margins.txt
+# bias and preamp from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+# LU.b and the wide-metal spacings of the drawn cells, by our own script
+rules: $(VENV)/ready layout
+	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds
+
+# delay and hysteresis on the extracted core and on the schematic, with each drawn cell's
+# area and wiring capacitance, recorded in doc/extract.txt
+EXTRACT_AT := --at vdd=2.2,3.6 --at temp=-40,125 --at vcm=0.0,0.8
+extract: $(VENV)/ready layout
+	@{ echo "# Written by make extract: comparator bench on the extracted bias and preamp, then on the schematic."; \
+	for netlist in extracted schematic; do \
+		flag=$$([ $$netlist = schematic ] && echo --schematic || true); \
+		for corner in tt ss_cold ff_hot; do \
+			signoff sim $(MAIN) comparator --corner $$corner $$flag $(EXTRACT_AT) --out build/extract/$$netlist \
+				| grep "^comparator" | sed "s/^/$$netlist /"; \
+		done; \
+	done; \
+	for cell in bias preamp; do \
+		signoff run signoff/$$cell.toml --out build/extract/$$cell > build/extract-$$cell.log 2>&1 || true; \
+		python3 -c "import json, sys; figures = json.load(open(sys.argv[1]))['figures']; \
+			print(sys.argv[2], ', '.join(f'{k} = {v}' for k, v in figures.items() if k.endswith(('area_um2', 'wiring_fF'))))" \
+			build/extract/$$cell/report.json $$cell; \
+	done; } > doc/extract.txt
+	@cat doc/extract.txt
+
+# V_DS - V_Dsat of every device at balance and full steer, schematic only, recorded in
+# doc/margins.txt (a line a point) and doc/margins_summary.txt (least and largest a device)
 margins: $(VENV)/ready
-	@{ echo "# Written by make margins: V_DS - V_Dsat in mV from the margins bench, schematic."; \
+	rm -rf build/margins
 	for corner in tt ss_cold ff_hot; do \
-		signoff sim $(MAIN) margins --corner $$corner --schematic --out build/margins \
-			--at vdd=2.2,3.6 --at temp=-40,125 --at vcm=0.0,0.8 | grep "^margins"; \
-	done; } > doc/margins.txt
-	@cat doc/margins.txt
+		signoff sim $(MAIN) margins --corner $$corner --schematic --out build/margins/$$corner \
+			--at vdd=2.2,3.6 --at temp=-40,125 --at vcm=0.0,0.8 > /dev/null; \
+	done
+	$(PYTHON) -m ninecornercomp.margins build/margins/*/spec/margins --raw doc/margins.txt \
+		| tee doc/margins_summary.txt
 
 # fixed-seed mismatch run of the trip bench, 300 samples at each corner, recorded in doc/mc.txt
 # with each corner's exit status: a missed row or a failed run is recorded, not hidden.
