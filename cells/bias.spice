@@ -41,7 +41,9 @@ xm6p p6 vg7p vdd vdd sg13_hv_pmos w=1u l=3.5u ng=1
 xm5p vbpc vbpc p6 vdd sg13_hv_pmos w=5u l=0.5u ng=1
 
 * PMOS feeds, source unit under cascode unit
-* cascode unit 5/0.5: 1.25 uA at about 0.1 V overdrive, short since it sets no current
+* source units 10/2, W/L of the tail's, at four times the area: their mismatch sets how near
+* M6n comes to saturation. Cascode unit 5/0.5 at about 0.1 V overdrive, short since it sets
+* no current.
 xsource_vbn pfeed_vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
 xpcasc_vbn vbn vbpc pfeed_vbn vdd sg13_hv_pmos w=5u l=0.5u ng=1
 xsource_m7n pfeed_m7n vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1
@@ -68,8 +70,8 @@ xm7n_7 m7n_6 vg7n m7n_7 vss sg13_hv_nmos w=1u l=2.5u ng=1
 xm7n_8 m7n_7 vg7n m7n_8 vss sg13_hv_nmos w=1u l=2.5u ng=1
 xm7n_9 m7n_8 vg7n m7n_9 vss sg13_hv_nmos w=1u l=2.5u ng=1
 xm7n_10 m7n_9 vg7n vss vss sg13_hv_nmos w=1u l=2.5u ng=1
-* M6n, two series units of 1/8.5, nominal m = 0.68. M6n saturates once I6 / I7 rises
-* about 18 % above nominal, so its two feeds are source units of 10/2 (2 % sigma).
+* M6n, two series units of 1/9, m = 18/25 = 0.72 by length. M6n saturates once I6 / I7
+* rises about 18 % above nominal, so its two feeds are source units of 10/2 (2 % sigma).
 xm6n_1 n6 vg7n m6n_1 vss sg13_hv_nmos w=1u l=9u ng=1
 xm6n_2 m6n_1 vg7n vss vss sg13_hv_nmos w=1u l=9u ng=1
 * cascode unit replica

@@ -2,9 +2,9 @@
 .subckt hysteresis vdd vss ioutp ioutn vbp vbn hout
 
 * diode loads
-* W/L of 1 runs 7.5 uA at about 0.75 V overdrive, so Gm / g_diode is near 4,
-* and 13 um2 holds their share of the input offset near 0.45 mV; each doubling of area
-* adds about 2 ns to the slow corner's 10 mV delay
+* W/L 1.3 at the fold's 10 uA gives a gain Gm / g_diode of 2.4 at ss, 125 C (DC sweep,
+* extracted preamp); 13 um2 holds their share of the input offset near 0.45 mV, and every
+* doubling of area adds about 2 ns to the slow corner's 10 mV delay
 xloadp ioutp ioutp vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 
@@ -12,36 +12,36 @@ xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 xtail tail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 
 * decision pair
-* W/L of 40 gives about 77 uS at 5 uA (operating point, tt), which sets about 43 mV of
-* hysteresis here, 10 mV at the input.
+* W/L 40 keeps it near weak inversion, so its hysteresis, about 36 mV here and 15 mV at the
+* pins at ss, 125 C, scales with kT/q and is set by alpha, not by the current.
 * L stays at 0.5 um because at 0.4 um the length mismatch raised the pair's offset by half.
 xdecp decp ioutp tail tail sg13_hv_pmos w=20u l=0.5u ng=4
 xdecn decn ioutn tail tail sg13_hv_pmos w=20u l=0.5u ng=4
 
-* cross-coupled load, alpha = 1.5
-* Diode and cross device are built from equal 0.6 um fingers (2 and 3), because
-* unequal widths let the narrow-width effect move alpha, and the hysteresis, with the corner.
+* diode and cross-coupled loads, alpha = 4/3
+* Both are built from equal 0.6 um fingers (3 and 4), because unequal widths let the
+* narrow-width effect move alpha, and the hysteresis, with the corner.
 * L of 1.8 um: their current mismatch, divided by the decision pair's Gm and the preamp gain,
-* was the second offset term at L = 0.9 um; twice the length halves it (lower Gm, more area)
-* for twice the decision-node capacitance.
+* is the second offset term, and it doubles at L = 0.9 um.
 xdiodep decp decp vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
 xdioden decn decn vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
 xcrossp decp decn vss vss sg13_hv_nmos w=2.4u l=1.8u ng=4
 xcrossn decn decp vss vss sg13_hv_nmos w=2.4u l=1.8u ng=4
 
 * push-pull
-* one load finger per mirror, half the diode current, 5 uA settled
-xmirror pgate decp vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
+* two fingers a mirror, a third of the decision diode's current (about 6 uA once settled),
+* to slew hout in about 6 ns at 3.6 V; one finger took 10 ns at ss, 125 C
+xmirror pgate decp vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
 xpdiode pgate pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpullup hout pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xpulldown hout decn vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
+xpulldown hout decn vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
 
 * bias-valid clamp
 * Without bias the push-pull floats and out can settle either way, which a buck converter
-* reads as a false trip. A sink unit on vbn (the last bias line to settle) holds hold low
-* once the bias is up; until then an always-on PMOS string pulls hold high and the clamp
-* pulls hout low. The string is eight 0.5/10 units for 0.1 to 0.6 uA over the supply range,
-* so one sink unit (1 uA) wins before vbn is within about 50 mV of its final value.
+* reads as a false trip. Until the bias is up, an always-on PMOS string pulls hold high and the
+* clamp pulls hout low. The string is eight 0.5/10 units for 0.1 to 0.6 uA over the supply range.
+* hold is released by two devices in series: a sink unit on vbn (1.25 uA), which wins before vbn
+* is within about 50 mV of its final value, and a switch on supply_ok.
 xhold_pull1 hold vss hold_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull2 hold_1 vss hold_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull3 hold_2 vss hold_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
@@ -54,8 +54,17 @@ xhold_pull8 hold_7 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 * leakage can lift hout to vdd/2, so hold is coupled to vdd by the gate of a 5/5 NMOS
 * (about 40 fF against 15 fF on hold) and rises with the supply.
 xhold_couple hold vdd hold vss sg13_hv_nmos w=5u l=5u ng=1
-xhold_sense hold vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
-xhold_clamp hout hold vss vss sg13_hv_nmos w=1u l=0.6u ng=1
+xhold_sense hold vbn hold_ok vss sg13_hv_nmos w=7.2u l=6u ng=1
+xhold_switch hold_ok supply_ok vss vss sg13_hv_nmos w=1u l=1u ng=1
+xhold_clamp hout hold vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+
+* supply valid
+* vbn settles near 1.2 V of supply, before the diode loads leave the preamp room, and the
+* decision stage can then pick either state. supply_ok sits a PMOS diode's V_SG at 1.25 uA
+* below vdd, so the switch closes only above V_SG + V_TN: 1.7 V at ss, -40 C (function
+* bench, 10 us ramp), with the preamp already in control of the decision stage.
+xok_diode supply_ok supply_ok vdd vdd sg13_hv_pmos w=1u l=0.8u ng=1
+xok_sink supply_ok vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 
 * wire loads
 xcw_tail tail vss cparasitic c=3f
