@@ -20,5 +20,12 @@ print copy_ua
 let copy_ua = i(vnout) * 1e6
 print copy_ua
 print v(vbp) v(vbpc) v(vbn) v(vbnc)
+
+* room that the cascode lines leave each unit above V_Dsat; the units are the bench's own
+* devices, so these probes hold on an extracted bias cell too
+let margin_mv = 1000 * (@n.xsource.nsg13_hv_pmos[vds] - @n.xsource.nsg13_hv_pmos[vdss])
+print margin_mv
+let margin_mv = 1000 * (@n.xsink.nsg13_hv_nmos[vds] - @n.xsink.nsg13_hv_nmos[vdss])
+print margin_mv
 .endc
 .end

@@ -9,8 +9,10 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 
 xbench vdd 0 vid inp inn ibias out harness
 
-* rise edge at 200 ns, fall edge at 900 ns, 500 ns windows so a slow part still prints
-vstep vid 0 dc 0 pwl(0 {step_lower-0.1} 200n {step_lower-0.1} 201n {step_upper+od} 700n {step_upper+od}
+* DC sweeps move vsweep; the steps are in vstep, from 0 at t = 0 to 100 mV below the band
+* at 1 ns, a rise edge at 200 ns and a fall edge at 900 ns, 500 ns windows so a slow part still prints
+vsweep vid vpattern dc 0
+vstep vpattern 0 dc 0 pwl(0 0 1n {step_lower-0.1} 200n {step_lower-0.1} 201n {step_upper+od} 700n {step_upper+od}
 + 701n {step_upper+0.1} 900n {step_upper+0.1} 901n {step_lower-od} 1400n {step_lower-od})
 
 .save v(inp) v(inn) v(out) v(vdd)

@@ -16,7 +16,9 @@ xdrive cm vid inp inn 0 drive
 xdut vdd 0 inp inn ibias out ninecornercomp
 xload vdd 0 out load
 
-vstep vid 0 dc -0.1 pwl(0 -0.1 {shift+15u} -0.1
+* DC sweeps move vsweep; the pattern is in vstep, which starts from 0 at t = 0
+vsweep vid vpattern dc 0
+vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 + {shift+15.001u} {step_upper+0.05} {shift+18u} {step_upper+0.05} {shift+18.001u} {step_lower-0.05}
 + {shift+21u} {step_lower-0.05} {shift+21.001u} {step_upper+0.01} {shift+24u} {step_upper+0.01} {shift+24.001u} {step_lower-0.01}
 + {shift+27u} {step_lower-0.01} {shift+27.001u} {step_upper+0.005} {shift+30u} {step_upper+0.005} {shift+30.001u} {step_lower-0.005}
@@ -32,38 +34,11 @@ vstep vid 0 dc -0.1 pwl(0 -0.1 {shift+15u} -0.1
 set wr_singlescale
 set wr_vecnames
 
-* trip points at the final supply: three DC sweeps in each direction, on grids of 0.045, 0.05 and 0.055 mV.
-* Newton can leave a branch of the bistable circuit early (seen at one grid and not at its
-* neighbours) but never late, since a branch ends at its trip point, so the latest crossing of
-* each direction is the trip point.
-foreach i 1 2 3
-  let st = 40e-6 + $i * 5e-6
-  set st = "$&st"
-  dc vstep -0.06 0.06 $st
-  let vid = v(inp) - v(inn)
-  let out = v(out)
-  let vdd = v(vdd)
-  let half = vdd[0] / 2
-  meas dc upper find vid when out=half rise=1
-  set upper$i = "$&upper"
-  dc vstep 0.06 -0.06 -$st
-  let vid = v(inp) - v(inn)
-  let out = v(out)
-  let vdd = v(vdd)
-  let half = vdd[0] / 2
-  meas dc lower find vid when out=half fall=1
-  set lower$i = "$&lower"
-end
-let uppers = vector(3)
-let uppers[0] = $upper1
-let uppers[1] = $upper2
-let uppers[2] = $upper3
-let lowers = vector(3)
-let lowers[0] = $lower1
-let lowers[1] = $lower2
-let lowers[2] = $lower3
-let upper = vecmax(uppers)
-let lower = vecmin(lowers)
+* trip points at the final supply
+set trip_measure
+source $ROOT/benches/trip_sweeps.ngspice
+let upper = $upper
+let lower = $lower
 let mid = (upper + lower) / 2
 set upper = "$&upper"
 set lower = "$&lower"

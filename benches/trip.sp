@@ -3,7 +3,7 @@ trip: static trip points, offset and hysteresis of one mismatch sample
 .include ../cells/ninecornercomp.spice
 
 xbench vdd 0 vid inp inn ibias out harness
-vstep vid 0 dc 0
+vsweep vid 0 dc 0
 
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
 * which may land on the other branch inside the hysteresis band: allow more steps.

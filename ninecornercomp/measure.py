@@ -124,8 +124,19 @@ def note(text):
 
 # benches
 
+# A sweep point that ngspice solves again by a transient operating point takes each source at
+# its t = 0 value, which can be another input than the sweep's; such a point is no point of it.
+SWEEP_TOLERANCE = 1e-3
+
+
 def trip_point(table, direction):
     vid, out, vdd = table["vid"], table["out"], table["vdd"]
+    if "v-sweep" in table.columns:
+        kept = np.abs(vid - table["v-sweep"]) <= SWEEP_TOLERANCE
+        if not np.all(kept):
+            dropped = ", ".join(f"{1000 * value:.4g}" for value in table["v-sweep"][~kept])
+            note(f"{table.name}: points at {dropped} mV were solved at another input and are dropped")
+            vid, out, vdd = vid[kept], out[kept], vdd[kept]
     position, sense = crossings(out, vdd / 2)
     if len(position) == 0:
         raise Missing(f"{table.name}: out never crosses vdd/2")

@@ -101,6 +101,23 @@ def test_trip_takes_the_latest_crossing_of_each_way(tmp_path, run, early_first):
     assert any("downward sweeps disagree" in text for text in result.notes)
 
 
+def test_trip_drops_a_point_solved_at_another_input(tmp_path, run):
+    # a transient-op fallback solved one point of the downward sweep at -105 mV, so out is low
+    # there although the sweep is still above the lower trip point
+    write_trips(tmp_path, 7.0, -3.0)
+    path = tmp_path / "trip_down_1.txt"
+    table = measure.read_table(path)
+    down, falling = table["v-sweep"].copy(), table["out"].copy()
+    vid = down.copy()
+    bogus = np.argmin(np.abs(down - 0.0))
+    vid[bogus], falling[bogus] = -0.105, 0.0
+    write(path, {"v-sweep": down, "vid": vid, "out": falling, "vdd": VDD})
+    result = run("trip", tmp_path)
+    assert result.code == 0
+    assert result.figures["trip_lower_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert any("solved at another input" in text for text in result.notes)
+
+
 def test_trip_sweeps_that_agree_print_no_note(tmp_path, run):
     write_trips(tmp_path, 7.0, -3.0, number=1)
     write_trips(tmp_path, 7.05, -3.05, number=2)
