@@ -9,7 +9,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/ninecornercomp.toml
 
-.PHONY: typ test unit signoff layout rules extract margins mc sizing clean
+.PHONY: typ test unit signoff layout rules extract margins corners mc sizing clean
 
 $(VENV)/ready:
 	python3 -m venv --system-site-packages $(VENV)
@@ -42,24 +42,32 @@ layout:
 rules: $(VENV)/ready layout
 	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds
 
-# delay and hysteresis on the extracted core and on the schematic, with each drawn cell's
-# area and wiring capacitance, recorded in doc/extract.txt
-EXTRACT_AT := --at vdd=2.2,3.6 --at temp=-40,125 --at vcm=0.0,0.8
+# delay and hysteresis on the extracted core and on the schematic at the three corners and
+# both common-mode ends, with each drawn cell's area and wiring capacitance, in doc/extract.txt;
+# the whole supply and temperature range on the extracted core is the signoff run's.
+# signoff sim exits with 1 when a row is missed, which is recorded; any other failure stops.
+EXTRACT_AT := --at vcm=0.0,0.8
 extract: $(VENV)/ready layout
 	@{ echo "# Written by make extract: comparator bench on the extracted bias and preamp, then on the schematic."; \
 	for netlist in extracted schematic; do \
 		flag=$$([ $$netlist = schematic ] && echo --schematic || true); \
 		for corner in tt ss_cold ff_hot; do \
+			log=build/extract-$$netlist-$$corner.log; \
 			signoff sim $(MAIN) comparator --corner $$corner $$flag $(EXTRACT_AT) --out build/extract/$$netlist \
-				| grep "^comparator" | sed "s/^/$$netlist /"; \
+				> $$log 2>&1 || [ $$? -eq 1 ]; \
+			grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
 		done; \
 	done; \
 	for cell in bias preamp; do \
-		signoff run signoff/$$cell.toml --out build/extract/$$cell > build/extract-$$cell.log 2>&1 || true; \
-		python3 -c "import json, sys; figures = json.load(open(sys.argv[1]))['figures']; \
-			print(sys.argv[2], ', '.join(f'{k} = {v}' for k, v in figures.items() if k.endswith(('area_um2', 'wiring_fF'))))" \
+		status=0; \
+		signoff run signoff/$$cell.toml --out build/extract/$$cell > build/extract-$$cell.log 2>&1 || status=$$?; \
+		echo "$$cell: $$(tail -n 1 build/extract-$$cell.log) (exit status $$status)"; \
+		python3 -c "import json, sys; print(sys.argv[2] + ': area', json.load(open(sys.argv[1]))['figures'][sys.argv[2] + '.area_um2'], 'um2')" \
 			build/extract/$$cell/report.json $$cell; \
-	done; } > doc/extract.txt
+	done; \
+	signoff extract $(MAIN) bias preamp --to build/extract/netlists > /dev/null; \
+	$(PYTHON) -m ninecornercomp.wiring build/extract/netlists/bias.spice build/extract/netlists/preamp.spice; \
+	} > doc/extract.txt
 	@cat doc/extract.txt
 
 # V_DS - V_Dsat of every device at balance and full steer, schematic only, recorded in
@@ -73,17 +81,16 @@ margins: $(VENV)/ready
 	$(PYTHON) -m ninecornercomp.margins build/margins/*/spec/margins --raw doc/margins.txt \
 		| tee doc/margins_summary.txt
 
-# fixed-seed mismatch run of the trip bench, 300 samples at each corner, recorded in doc/mc.txt
-# with each corner's exit status: a missed row or a failed run is recorded, not hidden.
+# every bench at the five process corners, the range ends and one point inside, the crossings
+# and the common-mode guard band, schematic, recorded in doc/corners.rst and doc/corners.txt
+JOBS ?= 6
+corners: $(VENV)/ready
+	$(PYTHON) corners/run.py -j $(JOBS)
+
+# fixed-seed mismatch runs of the trip bench, 300 samples at both common-mode and temperature
+# ends of each corner, recorded in doc/mc.txt; a missed row or a failed run is recorded, not hidden
 mc: $(VENV)/ready
-	@{ echo "# Written by make mc: trip bench, 300 fixed-seed mismatch samples a corner, schematic."; \
-	for corner in tt ss_cold ff_hot; do \
-		status=0; \
-		signoff sim $(MAIN) trip --corner $$corner --samples 300 --out build/mc/$$corner > build/mc-$$corner.log 2>&1 || status=$$?; \
-		grep -E "^trip|^row" build/mc-$$corner.log || true; \
-		echo "exit status of signoff sim at $$corner: $$status"; \
-	done; } > doc/mc.txt
-	@cat doc/mc.txt
+	$(PYTHON) corners/mc.py --samples 300 -j $(JOBS)
 
 sizing: $(VENV)/ready
 	$(PYTHON) -m ninecornercomp.sizing design/sizing.toml

@@ -19,9 +19,11 @@ from pathlib import Path
 
 CONFIG = "corners/ninecornercomp.toml"
 PROCESS_CORNERS = ["tt", "ss", "ff", "sf", "fs"]
-SUPPLIES = ["2.2", "2.9", "3.6"]
-TEMPERATURES = ["-40", "27", "125"]
-COMMON_MODES = ["0.0", "0.4", "0.8"]
+SUPPLIES = ["2.2", "3.6"]
+TEMPERATURES = ["-40", "125"]
+COMMON_MODES = ["0.0", "0.8"]
+# one point inside the ranges at each corner
+INSIDE = {"vdd": "2.9", "temp": "27", "vcm": "0.4"}
 ALL_BENCHES = ["comparator", "trip", "tail", "noise", "supply", "function", "margins"]
 
 # shortest bench of each block
@@ -64,8 +66,12 @@ class SummaryError(Exception):
 # points
 
 def matrix_points(corners):
-    return [Point("matrix", corner, ALL_BENCHES, {"vdd": vdd, "temp": temp, "vcm": vcm})
-            for corner, vdd, temp, vcm in product(corners, SUPPLIES, TEMPERATURES, COMMON_MODES)]
+    points = []
+    for corner in corners:
+        points += [Point("matrix", corner, ALL_BENCHES, {"vdd": vdd, "temp": temp, "vcm": vcm})
+                   for vdd, temp, vcm in product(SUPPLIES, TEMPERATURES, COMMON_MODES)]
+        points.append(Point("matrix", corner, ALL_BENCHES, dict(INSIDE)))
+    return points
 
 
 def crossing_points():
@@ -307,8 +313,9 @@ def document(outcomes, build, rows, invocation, cpu, wall, jobs):
         "=================",
         "",
         "CI judges the macro at the three corners of the locked limits. Here we run every testbench on",
-        "the schematic at the five process corners tt, ss, ff, sf and fs, each at 2.2, 2.9 and 3.6 V,",
-        "-40, 27 and 125 C and an input common mode of 0, 0.4 and 0.8 V. Passives follow the transistors",
+        "the schematic at the five process corners tt, ss, ff, sf and fs, each at the ends of the ranges",
+        "(2.2 and 3.6 V, -40 and 125 C, an input common mode of 0 and 0.8 V) and at one point inside them",
+        "(2.9 V, 27 C, 0.4 V). Passives follow the transistors",
         "at ss (wcs) and ff (bcs) and are typical at sf and fs. The rows and limits are the",
         "specification's, restated in ``corners/ninecornercomp.toml``, and signoff judges them at each",
         "point on its own. Nothing here gates CI. The supply current limit is stated at typical, 3.3 V",
