@@ -4,7 +4,9 @@ Design review findings
 The design review of the plan worked concrete cases by hand; nothing was simulated for it. The
 table keeps each fault it could show, what changed, and the bench or run that now covers it. DR1
 to DR10 came from the first plan, DR11 to DR15 from the revised one, and DR16 from a second
-reading of the revised plan.
+reading of the revised plan. DR17 to DR21 came from a review of the first cut, which ran the
+schematic at full steer, under mismatch at both common-mode ends and through power-up; the
+figures in their fixes are from the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +114,51 @@ reading of the revised plan.
      - serious
      - The offset is printed signed; only figures judged run by run are magnitudes
      - measurement tests with offsets of both signs; trip and comparator benches
+   * - DR17
+     - At 125 C and 0 V common mode the input pair's V_SD at balance was 98 to 176 mV against a
+       V_Dsat of 147 mV over the five process corners, because V_DS of the NMOS fold sinks, set by
+       the triode reference, rose to 0.35 to 0.38 V hot. Under mismatch one trip sample in 30
+       at ff, 125 C, 2.2 V and 0 V showed 17.8 mV of hysteresis, against 12.0 mV at 0.8 V
+     - serious
+     - M7n became ten series units of 1/2.5 um, whose upper units' body effect offsets the rise of
+       its overdrive with temperature, so V_DS6 follows the sinks' V_Dsat. The sink under the full
+       fold current now sits 115 to 152 mV above V_Dsat over the CI corner points, inside the 111
+       to 159 mV that a plain diode per side gives. The pair went to L = 3 um, which raises its
+       V_SG and the tail with it
+     - make margins (pair and sinks at balance and full steer); project rows offset_sigma_ends and
+       hysteresis_samples_ends (30 samples at 0 and 0.8 V, -40 and 125 C, every corner); make mc
+   * - DR18
+     - The margins bench held the input at -50 mV, where the pair splits 7.35 / 2.28 uA at ff,
+       -40 C, so it reported a state that is not full steer. At -0.3 V the loaded fold cascode at
+       ss, 125 C, 2.2 V was 58 mV into triode and the pair's on side 105 mV
+     - serious (measurement)
+     - The bench probes balance and +/-0.3 V, with the pair and every hysteresis device added. The
+       diode loads went from 3.6/3.6 to 4.2/3.2 um, whose lower V_SG at the full 15 uA leaves the
+       loaded cascode 78 mV above V_Dsat at its worst point (ss, 125 C, 2.2 V, 0.8 V)
+     - make margins, recorded in doc/margins.txt and doc/margins_summary.txt
+   * - DR19
+     - With no current into ``ibias`` the operating point had ``out`` high at ss_cold and low at tt
+       and ff_hot, and a 100 ns supply ramp at ss, -40 C, 2.2 V gave a 1.27 us high glitch while
+       ``vbn`` charged; a buck converter reads that as a false trip
+     - serious
+     - A bias-valid clamp in the hysteresis cell pulls ``hout`` low until a sink unit on ``vbn``
+       overcomes a weak always-on PMOS string, so ``out`` is low whenever the bias is absent or
+       settling
+     - function bench from t = 0 through the ramp, with a late and an absent reference (rows
+       function_typical and function_all); planted fault clamp_sense_on_vbp
+   * - DR20
+     - M7n (L = 24 um) and M6n (L = 18 um) were outside the 0.45 to 10 um over which the kit's
+       sg13_hv models are valid, so V_DS6, its temperature slope and its mismatch were
+       extrapolated
+     - moderate
+     - Long devices are series units of 10 um or less (M7n ten of 2.5 um, M6n two of 9 um)
+     - a unit test holds every sg13_hv device of the cells and the fixture inside the kit's
+       length and finger-width range (make unit)
+   * - DR21
+     - The bench wiring (supply, reference, drive, load) was repeated in four decks and the
+       three-sweep trip block in three, so a change to one could miss the others
+     - minor
+     - One harness subcircuit in the fixture for the comparator, trip, noise and supply benches,
+       and one trip-sweep script for the comparator, trip and function benches. The function and
+       margins benches wire their own supply, since they ramp it or probe inside the macro
+     - the benches named in the fix

@@ -84,3 +84,60 @@ trip, comparator and function benches now sweep three times each way, on grids o
 sweeps disagree by more than 0.2 mV. In the next 30-sample trip run at ss_cold, 2 samples had one
 sweep of three leave early (-0.40 against 3.72 mV, and 0.42 against 3.33 mV), and the other two
 agreed. The trip bench takes 42 s instead of 17 s for 30 samples on 7 cores.
+
+Input pair short of V_SD at 0 V common mode when hot
+----------------------------------------------------
+At 125 C and 0 V common mode the pair's V_SD at balance fell to 98 to 176 mV against a V_Dsat of
+147 mV over the five process corners (operating points on the schematic). The NMOS fold sinks'
+V_DS, which the triode reference sets, rose to 0.35 to 0.38 V hot and took the room. The cause
+was M7n's overdrive, which rises faster with temperature than the sinks' V_Dsat, so V_DS6 rose
+with it; the sinks' margin then spanned 85 to 209 mV over the corners.
+
+Two single long devices (M7n and M6n at 20/15 and at 24/18 um) only moved the window. The fix
+kept is M7n as ten series units of 1/2.5 um: the upper units sit on the drop of those below, and
+their body effect, which grows with temperature, offsets the rise of the overdrive. M6n is two
+units of 1/9 um, so every device is inside the model's length range. With the pair at L = 3 um,
+which raises its V_SG and the tail with it, ``make margins`` gives the sink under the full fold
+current 115 to 152 mV above V_Dsat over the CI corner points, and the pair at least 64 mV at
+balance (ff, 125 C, 0 V, 3.6 V).
+
+Fold cascode in triode at full steer
+------------------------------------
+With the margins bench at full steer (-0.3 V), the cascode carrying the whole fold current at
+ss, 125 C and 2.2 V was 58 mV into triode. Its drain is the diode load's gate, which sits V_SG
+below the supply, and the V_SG of the 3.6/3.6 um loads at that current left too little. The loads went to
+4.2/3.2 um (W/L 1.3) for a lower V_SG, which leaves that cascode at least 78 mV above V_Dsat.
+
+Output undefined without bias
+-----------------------------
+With no current into ``ibias`` the push-pull driver floats, and ``out`` settled high at ss_cold
+and low at the other corners. The first bias-valid clamp (a weak always-on PMOS string pulling
+a hold node high against a sink unit on ``vbn``, and an NMOS on ``hout`` driven by it) passed the
+slow supply ramp but not the 100 ns ramp: below about 1.2 V the string is too weak to charge the
+hold node, and leakage of the pull-up lifted ``hout`` to half the supply. The hold node is now
+also coupled to the supply through the gate of a 5/5 um NMOS (about 40 fF against 15 fF on the
+node), so it rises with the ramp. The function bench checks ``out`` from t = 0 with a normal, a
+late, an absent reference and the fast ramp.
+
+Margins bench without an operating point
+----------------------------------------
+At ff, -40 C and 3.6 V the operating point of the margins bench did not converge at
+``reltol=1e-4`` once the pair was held at full steer. The bench runs at ``reltol=1e-3``, about
+1 mV on a margin, with ``itl1=500``. It is in no row.
+
+Extracted delay over the limit, slow and hot
+--------------------------------------------
+The first whole run on the extracted bias and preamp missed the 50 ns row: 50.25 ns for the
+falling edge at ss_cold, 125 C, 3.6 V and 0 V (48.65 ns at tt, same point). In single
+transients of that point, swapping one extracted cell at a time for its schematic showed the
+preamp's extraction costs 4.8 ns and the bias's none. Of that, removing the fold
+nodes' wiring capacitance gains 2.8 ns and the diode nodes' (``ioutp``, ``ioutn``) 3.1 ns, which
+overlap. Spreading the preamp's tracks from a 1.0 to a 1.6 um pitch gained nothing.
+
+The slow part of the delay is the decision stage: at ss, 125 C the preamp's gain is 2.4, so a
+10 mV overdrive moves the decision pair by about 24 mV and its nodes slew at about 0.03 V/ns.
+The push-pull driver then took 10 ns to move ``hout`` half the supply with one finger a mirror.
+Two fingers a mirror (about 6 uA settled) take 2.5 ns off, so the decision stage's extra load
+costs 1.2 ns and ``hout`` gains 3.7 ns: 47.7 ns at ss_cold, 46.2 ns at tt and 44.9 ns at ff_hot,
+each at 125 C, 3.6 V and 0 V (comparator bench, extracted bias and preamp). Smaller diode loads
+would gain 1.2 ns per step of area, at the cost of offset, and are not taken.
