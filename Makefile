@@ -19,7 +19,7 @@ $(VENV)/ready:
 TYPICAL := --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4
 
 # whole comparator at typical, 5, 10 and 50 mV overdrive
-typ: $(VENV)/ready
+typ: $(VENV)/ready layout
 	signoff sim $(MAIN) comparator $(TYPICAL) --out build/typ
 	@cat build/typ/spec/comparator/*/post.log
 

@@ -4,8 +4,9 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 
 .param step_upper=0.005 step_lower=-0.005 od=0.01
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
-* which may land on the other branch inside the hysteresis band: allow more steps.
-.options method=gear reltol=1e-4 itl2=500
+* which may land on the other branch inside the hysteresis band: allow more steps. At 500,
+* a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 
 xbench vdd 0 vid inp inn ibias out harness
 

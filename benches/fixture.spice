@@ -10,6 +10,9 @@ xdb gb gb ga vsup sg13_hv_pmos w=20u l=1u ng=2
 xma mid ga vsup vsup sg13_hv_pmos w=20u l=1u ng=2
 xmb ibias gb mid vsup sg13_hv_pmos w=20u l=1u ng=2
 cpin ibias vss 1p
+* At ss, -40 C, 2.2 V the two diodes leave the ideal source about 0.2 V, and without a
+* capacitance on its node a fast supply ramp ended on a too small timestep there.
+cgb gb vss 100f
 .ends reference
 
 * sized sg13_hv inverter and 50 fF

@@ -26,8 +26,9 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 + {shift+39u} {step_upper+0.01} {shift+39.001u} {band_mid} {shift+42u} {band_mid})
 
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
-* which may land on the other branch inside the hysteresis band: allow more steps.
-.options method=gear reltol=1e-4 itl2=500
+* which may land on the other branch inside the hysteresis band: allow more steps. At 500,
+* a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control

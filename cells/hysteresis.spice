@@ -38,10 +38,10 @@ xpulldown hout decn vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
 
 * bias-valid clamp
 * Without bias the push-pull floats and out can settle either way, which a buck converter
-* reads as a false trip. Until the bias is up, an always-on PMOS string pulls hold high and the
-* clamp pulls hout low. The string is eight 0.5/10 units for 0.1 to 0.6 uA over the supply range.
-* hold is released by two devices in series: a sink unit on vbn (1.25 uA), which wins before vbn
-* is within about 50 mV of its final value, and a switch on supply_ok.
+* reads as a false trip. Until the bias is up, an always-on PMOS string pulls hold high, the
+* clamp pulls hout low and the decision stage is preset low. The string is twelve 0.5/10 units,
+* at most 0.62 uA (ff, -40 C, 3.6 V), where one sink unit on vbn still takes 0.92 uA.
+* hold is released by the sink unit in series with a switch on supply_ok.
 xhold_pull1 hold vss hold_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull2 hold_1 vss hold_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull3 hold_2 vss hold_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
@@ -49,14 +49,23 @@ xhold_pull4 hold_3 vss hold_4 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull5 hold_4 vss hold_5 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull6 hold_5 vss hold_6 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull7 hold_6 vss hold_7 vdd sg13_hv_pmos w=0.5u l=10u ng=1
-xhold_pull8 hold_7 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-* The string is too weak to follow a fast supply ramp below about 1.2 V, where pull-up
-* leakage can lift hout to vdd/2, so hold is coupled to vdd by the gate of a 5/5 NMOS
-* (about 40 fF against 15 fF on hold) and rises with the supply.
-xhold_couple hold vdd hold vss sg13_hv_nmos w=5u l=5u ng=1
+xhold_pull8 hold_7 vss hold_8 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xhold_pull9 hold_8 vss hold_9 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xhold_pull10 hold_9 vss hold_10 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xhold_pull11 hold_10 vss hold_11 vdd sg13_hv_pmos w=0.5u l=10u ng=1
+xhold_pull12 hold_11 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
+* Below about 1.2 V the string is in weak inversion and cannot charge hold as fast as the
+* supply ramps, and leakage of the pull-up then lifts hout to vdd/2. A 54 fF MIM capacitor
+* to vdd, against about 15 fF on hold, makes hold follow the supply from 0 V.
+xhold_couple vdd hold cap_cmim w=6u l=6u
 xhold_sense hold vbn hold_ok vss sg13_hv_nmos w=7.2u l=6u ng=1
 xhold_switch hold_ok supply_ok vss vss sg13_hv_nmos w=1u l=1u ng=1
 xhold_clamp hout hold vss vss sg13_hv_nmos w=2u l=0.6u ng=2
+* hold also presets the decision stage to its low state (decp low, decn high), so a release
+* while the preamp has no room yet leaves out low inside the hysteresis band. The matching
+* device on decn is held off and only balances the two nodes' capacitance.
+xhold_preset decp hold vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
+xhold_match decn vss vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
 
 * supply valid
 * vbn settles near 1.2 V of supply, before the diode loads leave the preamp room, and the

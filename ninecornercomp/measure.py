@@ -162,6 +162,25 @@ def sweep_tables(folder, prefix):
     return [read_table(folder / f"{prefix}_{number}.txt") for number in numbers]
 
 
+def usable_trip_points(tables, direction):
+    """Trip point of each sweep of one direction. A sweep that ngspice aborted (it stops short of
+    the others' end) and crossed nothing before that is left out with a note; a whole sweep
+    without a crossing still fails."""
+    ends = [table["v-sweep"][-1] if "v-sweep" in table.columns else table["vid"][-1] for table in tables]
+    furthest = max(ends) if direction > 0 else min(ends)
+    points = []
+    for table, end in zip(tables, ends):
+        try:
+            points.append(trip_point(table, direction))
+        except Missing:
+            if abs(end - furthest) < 1e-6:
+                raise
+            note(f"{table.name}: the sweep stops at {1000 * end:.4g} mV, before any crossing, and is left out")
+    if not points:
+        raise Missing("no sweep of this direction crosses vdd/2")
+    return points
+
+
 def trip_figures(folder):
     """Trip points from one or more DC sweeps each way. A sweep can leave a branch of the bistable
     circuit early (a Newton step that lands on the other branch) but never late, since the branch
@@ -171,8 +190,8 @@ def trip_figures(folder):
     downs = sweep_tables(folder, "trip_down")
     if len(ups) != len(downs):
         raise MeasureError(f"{len(ups)} upward sweeps but {len(downs)} downward ones")
-    uppers = [trip_point(table, +1) for table in ups]
-    lowers = [trip_point(table, -1) for table in downs]
+    uppers = usable_trip_points(ups, +1)
+    lowers = usable_trip_points(downs, -1)
     upper, lower = max(uppers), min(lowers)
     for way, values in (("upward", uppers), ("downward", lowers)):
         if max(values) - min(values) > 0.2:

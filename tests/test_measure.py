@@ -118,6 +118,29 @@ def test_trip_drops_a_point_solved_at_another_input(tmp_path, run):
     assert any("solved at another input" in text for text in result.notes)
 
 
+def test_trip_leaves_out_a_sweep_aborted_before_its_crossing(tmp_path, run):
+    write_trips(tmp_path, 7.0, -3.0, number=1)
+    write_trips(tmp_path, 7.05, -3.05, number=2)
+    path = tmp_path / "trip_up_2.txt"
+    table = measure.read_table(path)
+    kept = table["v-sweep"] < 0.005
+    write(path, {name: table[name][kept] for name in ("v-sweep", "vid", "out", "vdd")})
+    result = run("trip", tmp_path)
+    assert result.code == 0
+    assert result.figures["trip_upper_mv"] == pytest.approx(7.0, abs=1e-6)
+    assert any("stops at" in text for text in result.notes)
+
+
+def test_trip_with_every_sweep_of_a_direction_aborted_fails(tmp_path, run):
+    for number in (1, 2):
+        write_trips(tmp_path, 7.0, -3.0, number=number)
+        path = tmp_path / f"trip_up_{number}.txt"
+        table = measure.read_table(path)
+        kept = table["v-sweep"] < 0.004 + 0.001 * number
+        write(path, {name: table[name][kept] for name in ("v-sweep", "vid", "out", "vdd")})
+    assert failed(run("trip", tmp_path))
+
+
 def test_trip_sweeps_that_agree_print_no_note(tmp_path, run):
     write_trips(tmp_path, 7.0, -3.0, number=1)
     write_trips(tmp_path, 7.05, -3.05, number=2)
