@@ -51,12 +51,10 @@ extract: $(VENV)/ready layout
 	@{ echo "# Written by make extract: comparator bench on the extracted bias and preamp, then on the schematic."; \
 	for netlist in extracted schematic; do \
 		flag=$$([ $$netlist = schematic ] && echo --schematic || true); \
-		for corner in tt ss_cold ff_hot; do \
-			log=build/extract-$$netlist-$$corner.log; \
-			signoff sim $(MAIN) comparator --corner $$corner $$flag $(EXTRACT_AT) --out build/extract/$$netlist \
-				> $$log 2>&1 || [ $$? -eq 1 ]; \
-			grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
-		done; \
+		log=build/extract-$$netlist.log; \
+		signoff sim $(MAIN) comparator --corner tt,ss_cold,ff_hot $$flag $(EXTRACT_AT) --out build/extract/$$netlist \
+			> $$log 2>&1 || [ $$? -eq 1 ]; \
+		grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
 	done; \
 	for cell in bias preamp; do \
 		status=0; \

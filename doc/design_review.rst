@@ -141,9 +141,10 @@ figures in their fixes are from the runs named there.
        and ff_hot, and a 100 ns supply ramp at ss, -40 C, 2.2 V gave a 1.27 us high glitch while
        ``vbn`` charged; a buck converter reads that as a false trip
      - serious
-     - A bias-valid clamp in the hysteresis cell pulls ``hout`` low until a sink unit on ``vbn``
-       overcomes a weak always-on PMOS string, so ``out`` is low whenever the bias is absent or
-       settling
+     - A bias-valid clamp in the hysteresis cell pulls ``hout`` low until a sink unit on ``vbn``,
+       in series with a switch that closes only once the supply leaves the preamp room, overcomes
+       a weak always-on PMOS string and a MIM capacitor to the supply, so ``out`` is low whenever
+       the bias is absent or settling
      - function bench from t = 0 through the ramp, with a late and an absent reference (rows
        function_typical and function_all); planted fault clamp_sense_on_vbp
    * - DR20

@@ -83,7 +83,9 @@ trip, comparator and function benches now sweep three times each way, on grids o
 0.055 mV, and take the latest crossing of each direction; the measurement prints a note when the
 sweeps disagree by more than 0.2 mV. In the next 30-sample trip run at ss_cold, 2 samples had one
 sweep of three leave early (-0.40 against 3.72 mV, and 0.42 against 3.33 mV), and the other two
-agreed. The trip bench takes 42 s instead of 17 s for 30 samples on 7 cores.
+agreed. The trip bench takes 42 s instead of 17 s for 30 samples on 7 cores. The grids were later
+coarsened to 0.09, 0.1 and 0.11 mV over +/-20 mV, a third of the points, to keep CI inside its
+time; that moves a trip point by at most half a step.
 
 Input pair short of V_SD at 0 V common mode when hot
 ----------------------------------------------------
@@ -111,13 +113,34 @@ below the supply, and the V_SG of the 3.6/3.6 um loads at that current left too 
 Output undefined without bias
 -----------------------------
 With no current into ``ibias`` the push-pull driver floats, and ``out`` settled high at ss_cold
-and low at the other corners. The first bias-valid clamp (a weak always-on PMOS string pulling
-a hold node high against a sink unit on ``vbn``, and an NMOS on ``hout`` driven by it) passed the
-slow supply ramp but not the 100 ns ramp: below about 1.2 V the string is too weak to charge the
-hold node, and leakage of the pull-up lifted ``hout`` to half the supply. The hold node is now
-also coupled to the supply through the gate of a 5/5 um NMOS (about 40 fF against 15 fF on the
-node), so it rises with the ramp. The function bench checks ``out`` from t = 0 with a normal, a
-late, an absent reference and the fast ramp.
+and low at the other corners. The bias-valid clamp holds ``hout`` low through an NMOS whose gate,
+``hold``, a weak always-on PMOS string pulls high until a sink unit on ``vbn`` pulls it down. It
+took three more fixes to hold ``out`` low through every power-up of the function bench:
+
+- The first clamp passed the 10 us supply ramp but not the 100 ns one. Below about 1.2 V the
+  string is too weak to charge ``hold``, and leakage of the pull-up lifted ``hout`` to half the
+  supply. The gate of a 5/5 um NMOS then coupled ``hold`` to the supply.
+- With the push-pull at two fingers a mirror, ss_cold at 0.8 V common mode gave a high pulse at
+  5.6 us of the 10 us ramp (1.23 V). ``vbn`` is within 50 mV of its final value from about
+  1.2 V of supply, before the diode loads leave the preamp any room, so the clamp let go while
+  the decision stage still picked its state at random. A switch in series with the sense
+  device now closes only when ``supply_ok``, a PMOS diode's V_SG below the supply, exceeds V_TN:
+  1.7 V at ss, -40 C.
+- At tt and ff_hot, 0.8 V common mode, ``out`` then went high at 2.1 to 3.0 us (0.8 to 1 V of
+  supply). ``hold`` reached only half the supply: the string is in weak inversion there, and the
+  NMOS gate couples only once ``hold`` lags the supply by V_TN. A 54 fF MIM capacitor from the
+  supply to ``hold`` (6 by 6 um, against about 15 fF on the node) makes it follow from 0 V.
+
+- The whole run then found the comparator dead at ff, -40 C, 3.6 V: ``out`` stayed low over
+  the whole trip sweep. The eight-unit string carried 0.92 uA there, as much as the sink unit,
+  so ``hold`` sat at 1.6 V and the clamp never let go. At one finger the clamp had lost to the
+  push-pull, which hid this. Two sink units released it but let go too early on the ramps at tt
+  and ff_hot (0.8 V common mode, and the 100 ns ramp at ff_hot). The string went to twelve units
+  (0.62 uA at most), and ``hold`` now also presets the decision stage low (``decp`` pulled
+  down), so a release before the preamp has room leaves ``out`` low inside the hysteresis band.
+
+The function bench checks ``out`` from t = 0 with a normal, a late and an absent reference and
+the fast ramp, at every corner and both common-mode ends.
 
 Margins bench without an operating point
 ----------------------------------------
@@ -141,3 +164,27 @@ Two fingers a mirror (about 6 uA settled) take 2.5 ns off, so the decision stage
 costs 1.2 ns and ``hout`` gains 3.7 ns: 47.7 ns at ss_cold, 46.2 ns at tt and 44.9 ns at ff_hot,
 each at 125 C, 3.6 V and 0 V (comparator bench, extracted bias and preamp). Smaller diode loads
 would gain 1.2 ns per step of area, at the cost of offset, and are not taken.
+
+A transient-op fallback solved a sweep point at another input
+--------------------------------------------------------------
+A whole run printed 59.7 mV of hysteresis at ss_cold and at ff_hot, -40 C, 2.2 V, 0.8 V. One
+point of one downward sweep failed every DC fallback, and ngspice solved it by a transient
+operating point, which takes each source at its value at t = 0. The swept source also carried
+the step pattern, which starts 100 mV below the band, so that point was solved at -105 mV and
+its low output read as a crossing at -54.9 mV. The sweeps now move a DC-only source, in series
+with the pattern's source, which starts from 0 at t = 0; the measurement leaves out any point
+whose input is more than 1 mV from its sweep value, with a note.
+
+Sweep points that failed every fallback
+---------------------------------------
+With the sweeps on a DC-only source, three of 120 trip samples at tt, -40 C, 0.8 V and the
+function bench at ss_cold, 0.8 V still stopped on one point beside the trip point ("timestep too
+small" in the transient fallback, at ``inp`` or the bench reference's node). The function
+bench's fallback can't succeed at all there, since its supplies ramp from 0 V at t = 0. ngspice
+solved those points with 1000 Newton steps instead of 500 (``itl1`` and ``itl2``), and also with
+``gmin=1e-10`` or ``rshunt=1e12``, on the failing deck; the benches take the first. The bench
+reference also gained 100 fF on its ideal source's node, whose two PMOS diodes leave it about
+0.2 V at ss, -40 C, 2.2 V, after a fast supply ramp stopped there on a too small timestep. The
+trip points in the decks come from the count of sweep points on the starting side instead of
+``meas``, so a sweep that does stop early still gives an early value that the latest-crossing
+rule passes over, and the measurement leaves out a sweep that stops before any crossing.

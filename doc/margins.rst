@@ -1,57 +1,78 @@
 Current-source margins
 ======================
 
-``make margins`` runs the margins bench on the schematic at tt, ss_cold and ff_hot, each at 2.2
-and 3.6 V, -40 and 125 C and 0 and 0.8 V common mode, with the input held at -50 mV, and writes
-V_DS - V_Dsat of every bias and preamp current source and cascode to ``doc/margins.txt`` (V_Dsat
-is the model's ``vdss``). The ranges below are read from that file, as written with the cells of
-this commit. They are schematic figures; nothing here is extracted.
+Every current source of the bias and the preamp is held 0.1 to 0.15 V above V_Dsat by a cascode
+whose gate comes from a triode-referenced replica. ``make margins`` checks that this holds in the
+states the comparator actually visits. It runs the margins testbench on the schematic at tt,
+ss_cold and ff_hot, each at 2.2 and 3.6 V, -40 and 125 C and 0 and 0.8 V common mode, with the
+input at balance (0 V) and at full steer both ways (-0.3 and +0.3 V), and prints V_DS - V_Dsat
+of every bias, preamp and hysteresis device (V_Dsat is the model's ``vdss``). The raw figures are
+in ``doc/margins.txt``, one line a point, and the least and largest of each device in
+``doc/margins_summary.txt``. Nothing here is extracted, and the testbench is in no row.
 
-At -50 mV the input pair steers the whole tail to ``foldp``, so the ``foldn`` cascode carries the
-full 12.5 uA of its sink and the ``foldp`` cascode only 2.5 uA. The sink under the full cascode
-(``sink_n``) has the least margin, and the vbn replica is sized for that current density.
+At full steer the whole 10 uA tail flows in one side of the pair. That side's fold sink then
+passes 15 uA into its cascode, and the other side's cascode carries only 5 uA. The sink under the
+full cascode and the full cascode itself are the devices with the least room.
 
 .. list-table::
    :header-rows: 1
 
-   * - Source
+   * - Device
      - V_DS - V_Dsat, mV
      - Least at
    * - preamp tail source
      - 104 to 146
      - ff_hot, -40 C, 2.2 V, 0.8 V
-   * - fold sink under the full cascode (``sink_n``)
-     - 94 to 186
-     - ff_hot, -40 C, 2.2 V
-   * - fold sink under the light cascode (``sink_p``)
-     - 119 to 209
-     - ff_hot, -40 C, 2.2 V
+   * - input pair at balance
+     - 64 and up
+     - ff_hot, 125 C, 3.6 V, 0 V
+   * - input pair, on side at full steer
+     - 66 and up
+     - ff_hot, 125 C, 3.6 V, 0 V
+   * - fold sink at balance
+     - 135 to 177
+     - ff_hot, -40 C, 2.2 V, 0.8 V
+   * - fold sink under the full cascode
+     - 115 to 152
+     - ff_hot, -40 C, 2.2 V, 0.8 V
+   * - fold cascode at balance
+     - 273 and up
+     - ss_cold, 125 C, 2.2 V, 0.8 V
+   * - fold cascode under the full current
+     - 78 and up
+     - ss_cold, 125 C, 2.2 V, 0.8 V
    * - bias NMOS feed sinks
      - 109 to 142
      - ff_hot, -40 C, 2.2 V
    * - bias PMOS feed sources
-     - 105 to 146
-     - ff_hot, -40 C, 2.2 V
+     - 122 to 153
+     - tt and ff_hot, -40 C, 2.2 V
    * - vbp replica source
      - 104 to 137
      - ff_hot, -40 C, 2.2 V
    * - vbn replica sink
-     - 85 to 160
+     - 120 to 152
      - ff_hot, -40 C, 2.2 V
-   * - fold cascode under the full current
-     - 90 and up
-     - ss_cold, 125 C, 2.2 V, 0.8 V
    * - vbn replica cascode
-     - 71 and up
+     - 79 and up
      - ff_hot, 125 C, 3.6 V
+   * - decision tail source
+     - 397 and up
+     - ff_hot, -40 C, 2.2 V, at balance
 
-The PMOS side holds the technique's 0.1 to 0.15 V at every point. The NMOS side does not: at
-2.2 V and 0 V common mode the full-steer sink's margin rises 70 to 75 mV from -40 to 125 C, more
-than the 50 mV window, and 3.6 V adds about 10 mV more. V_DS6 of the triode device follows the
-overdrive of its gate-reference diode M7n, which rises faster with temperature than the sink's
-V_Dsat, so the spread grows with V_DS6 itself. Margins runs at 2.2 V and 0 V with M7n and M6n at
-L = 20 and 15 um gave 77 to 135 mV (ff_hot) and 83 to 145 mV (ss_cold); at 24 and 18 um, the
-cells' sizes, 94 to 164 and 101 to 176 mV. The design puts the cold end near 0.1 V, where a sink
-that left saturation would cost gain and delay, and lets the hot end run to 0.19 to 0.21 V, which
-costs only headroom: at 2.2 V and 125 C the fold cascode still has 90 mV. The NMOS spread is open
-and listed in ``signoff/pending``.
+Both triode devices stay in triode at every point (M6p 104 to 148 mV and the M6n units 198 to
+532 mV below V_Dsat), as the technique needs. The diode loads, the decision pair's on side and
+the push-pull devices that carry current have hundreds of millivolts; the devices that print a
+negative margin at full steer (the pair's off side, the decision stage's off side and the
+push-pull device that is off) carry no current there.
+
+The NMOS side now holds the technique's window as the PMOS side does. With M7n as ten series
+units, the fold sink under the full cascode spans 115 to 152 mV over the CI corner points, where
+the same signal path with each cascode gate taken from a plain diode per side, sized at tt, spans
+111 to 159 mV. A single long M7n (24 um) had given 85 to 209 mV, because its overdrive rises
+faster with temperature than the sinks' V_Dsat; the body effect of the upper series units takes
+that slope out (see the design failures).
+
+The least room of all is the fold cascode under the full current, slow, hot, at 2.2 V and the
+top of the common-mode range. Its drain is the diode load's gate, one V_SG below the supply, so
+that margin is set by the diode load's size, 4.2/3.2 um, and not by the bias.

@@ -29,14 +29,23 @@ hysteresis steady slow, cold and on 2.2 V.
 | ninecornercomp | `cells/ninecornercomp.spice` | vdd vss inp inn ibias out |
 | bias | `cells/bias.spice` | vdd vss ibias vbp vbpc vbn vbnc |
 | preamp | `cells/preamp.spice` | vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc |
-| hysteresis | `cells/hysteresis.spice` | vdd vss ioutp ioutn vbp hout |
+| hysteresis | `cells/hysteresis.spice` | vdd vss ioutp ioutn vbp vbn hout |
 | buffer | `cells/buffer.spice` | vdd vss in out |
 
 The bias block takes the reference into a single NMOS diode and copies it through cascoded feeds
 into a replica stack, a gate-reference diode and a triode branch on each side. The preamp is a
-PMOS pair on a cascoded 10 uA tail, folded into cascoded 12.5 uA NMOS sinks. Its output currents
-drive PMOS diode loads (gain near 4), whose voltage a PMOS decision pair with NMOS diode and
-cross-coupled loads turns into a push-pull swing on `hout`. Two inverters drive `out`.
+PMOS pair on a cascoded 10 uA tail, folded into cascoded 15 uA NMOS sinks. Its output currents
+drive PMOS diode loads, whose voltage a PMOS decision pair with NMOS diode and cross-coupled
+loads turns into a push-pull swing on `hout`. Two inverters drive `out`.
+
+`out` is low whenever the bias is absent or still settling, and while the supply is below about
+1.7 V on a ramp, so a missing reference never reads as a trip. A clamp in the hysteresis cell
+holds `hout` low until a sink unit on `vbn` and a supply-valid switch both conduct.
+
+No block is self-biased: every current is a copy of the reference at `ibias`, and no branch
+feeds an earlier one, so there is no second operating point to start up from. No block has a
+feedback amplifier either; the only loop is the decision stage's cross-coupled pair, which is
+meant to be bistable. So the specification's start-up and stability rows do not apply here.
 
 ## Results
 
@@ -73,19 +82,36 @@ fails is on `signoff/pending`, which also lists every part not built yet.
 Two commands do all the set-up and the main work on a fresh machine:
 
     make typ     # the whole comparator at typical with 5, 10 and 50 mV overdrive, figures printed
-    make test    # the Python tests, then signoff run on every configuration in signoff/
+    make test    # the Python tests, our own layout rules, then signoff run on every configuration
 
-`make margins` runs the margins bench on the schematic at each corner and writes
-`doc/margins.txt`; `make mc` runs the trip bench over 300 fixed-seed mismatch samples at each
-corner (about 20 minutes on 7 cores) and writes `doc/mc.txt`; `make sizing` prints the hand
-sizing of `design/sizing.toml`. `make typ` and `make test` make a venv in `build/` with NumPy and
-pytest from PyPI on first use.
+The other targets:
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with NumPy and
-pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` ends with
-one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
-listed in `signoff/pending`, which holds every row not met yet and every part not built yet.
-`.ci/run` installs what CI uses and runs `make test`.
+| Target | What it does | Record |
+|---|---|---|
+| `make layout` | draws `bias` and `preamp` from the kit's PCells with `klayout -zz`, sizes read from `cells/*.spice`, into `build/gds/` | `doc/layout_bias.png`, `doc/layout_preamp.png` |
+| `make rules` | measures LU.b and the wide-metal spacings on the drawn cells with `layout/rules.py` | printed |
+| `make extract` | the comparator bench on the extracted core and on the schematic at the three corners and both common-mode ends, each drawn cell's area and wiring capacitance | `doc/extract.txt` |
+| `make margins` | V_DS - V_Dsat of every device at balance and full steer, schematic | `doc/margins.txt`, `doc/margins_summary.txt`, read in `doc/margins.rst` |
+| `make corners` | every bench at tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the common-mode guard band, schematic (`JOBS=6` by default) | `doc/corners.rst`, `doc/corners.txt` |
+| `make mc` | the trip bench over 300 fixed-seed mismatch samples at both common-mode and both temperature ends of each corner | `doc/mc.txt` |
+| `make sizing` | the hand sizing of `design/sizing.toml` | printed |
+
+`make typ` and `make test` make a venv in `build/` with NumPy and pytest from PyPI on first use.
+
+The project needs ngspice 45, KLayout with its Python module, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command installed on
+this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which holds every row not
+met yet and every part not built yet. `.ci/run` installs what CI uses and runs `make test`.
+
+## Sign-off configurations
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with `bias` and `preamp` extracted from their layouts and `hysteresis` and `buffer` from their netlists, at tt, ss_cold and ff_hot; the bias-valid clamp fault |
+| `signoff/bias.toml` | analog | the drawn bias cell: DRC, LVS, the bias lines' copied current and the margin they leave a source and a sink unit; the saturated-triode fault |
+| `signoff/preamp.toml` | analog | the drawn preamp cell: DRC, LVS, its transconductance; the cross-wired pair fault |
+| `corners/ninecornercomp.toml` | models | the same rows at tt, ss, ff, sf, fs and the crossings, for `make corners` only, outside CI |
 
 ## Files
 
@@ -93,8 +119,10 @@ listed in `signoff/pending`, which holds every row not met yet and every part no
 |---|---|
 | `cells/` | hand-written SPICE subcircuits, one block a file |
 | `benches/` | ngspice testbenches, one a file, and their fixtures |
-| `ninecornercomp/` | Python sizing code and the benches' measurement scripts |
+| `layout/` | the klayout.db drawing script and our own rule script |
+| `corners/` | drivers of `make corners` and `make mc`, and the extra corners' configuration |
+| `ninecornercomp/` | Python sizing code, the benches' measurement scripts, the margins summary, device-range and wiring checks |
 | `design/` | sizing targets |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and their hand-made inputs |
-| `doc/` | design review findings, design failures, recorded margins and mismatch runs |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their hand-made inputs and the planted faults |
+| `doc/` | design review findings, design failures, recorded runs and layout pictures |
