@@ -84,11 +84,11 @@ def point_lines(points, samples):
     return lines, problems
 
 
-def run_corner(corner, samples, jobs, build):
+def run_corner(corner, samples, jobs, build, at=None):
     out = build / corner
     line = ["signoff", "sim", CONFIG, "trip", "--corner", corner, "--schematic",
             "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
-    for name, values in AT.items():
+    for name, values in (at or AT).items():
         line += ["--at", f"{name}={values}"]
     start = time.monotonic()
     result = subprocess.run(line, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -117,8 +117,17 @@ def main(argv=None):
     options.add_argument("--corners", default=",".join(CORNERS))
     options.add_argument("--build", type=Path, default=Path("build/mc"))
     options.add_argument("--record", type=Path, default=Path("doc/mc.txt"))
+    options.add_argument("--at", action="append", default=[], metavar="NAME=VALUES",
+                         help="replaces the default points for that name, e.g. --at temp=125")
     options = options.parse_args(arguments)
     corners = options.corners.split(",")
+    at = dict(AT)
+    for item in options.at:
+        name, _, values = item.partition("=")
+        if name not in AT or not values:
+            print(f"corners/mc.py: --at takes one of {', '.join(AT)} with values, not {item!r}", file=sys.stderr)
+            return 2
+        at[name] = values
     if options.samples < 2 or options.jobs < 1 or any(corner not in CORNERS for corner in corners):
         print("corners/mc.py: needs --samples of 2 or more, --jobs of 1 or more and corners of "
               + ", ".join(CORNERS), file=sys.stderr)
@@ -130,7 +139,7 @@ def main(argv=None):
             "fixed-seed mismatch samples at each point, schematic."]
     failed = []
     for corner in corners:
-        record, problems = run_corner(corner, options.samples, options.jobs, options.build)
+        record, problems = run_corner(corner, options.samples, options.jobs, options.build, at)
         text += record
         failed += [f"{corner}: {problem}" for problem in problems]
         options.record.parent.mkdir(parents=True, exist_ok=True)

@@ -86,8 +86,9 @@ def crossing_points():
 
 
 def guard_points(corners):
-    return [Point("guard", corner, ["comparator"], {"vdd": vdd, "temp": temp, "vcm": vcm})
-            for corner, vdd, temp, vcm in product(corners, ("2.2", "3.6"), ("-40", "125"), ("-0.05", "0.85"))]
+    # at the low supply, where the common mode has the least headroom
+    return [Point("guard", corner, ["comparator"], {"vdd": "2.2", "temp": temp, "vcm": vcm})
+            for corner, temp, vcm in product(corners, ("-40", "125"), ("-0.05", "0.85"))]
 
 
 # signoff's tables
@@ -337,7 +338,7 @@ def document(outcomes, build, rows, invocation, cpu, wall, jobs):
             "bcs at -40 C and 2.2 V, ff with wcs at 125 C and 3.6 V), each at both common-mode ends."]),
         "guard": ("Common-mode guard band", [
             "The comparator testbench runs 50 mV beyond each common-mode end (vcm = -0.05 and 0.85 V) at",
-            "every process corner, 2.2 and 3.6 V, -40 and 125 C. None of these points is a requirement.",
+            "every process corner, 2.2 V, -40 and 125 C. None of these points is a requirement.",
             "The table below the summary lists each point where a figure leaves its limit."]),
     }
     for group in GROUPS:
