@@ -42,9 +42,9 @@ layout:
 rules: $(VENV)/ready layout
 	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds
 
-# delay and hysteresis on the extracted core and on the schematic at the three corners and
-# both common-mode ends, with each drawn cell's area and wiring capacitance, in doc/extract.txt;
-# the whole supply and temperature range on the extracted core is the signoff run's.
+# delay and hysteresis on the extracted core and on the schematic at the three corners, both
+# common-mode ends and the rows' supply and temperature ends, with each drawn cell's area and
+# wiring capacitance, in doc/extract.txt.
 # signoff sim exits with 1 when a row is missed, which is recorded; any other failure stops.
 EXTRACT_AT := --at vcm=0.0,0.8
 extract: $(VENV)/ready layout

@@ -188,3 +188,13 @@ reference also gained 100 fF on its ideal source's node, whose two PMOS diodes l
 trip points in the decks come from the count of sweep points on the starting side instead of
 ``meas``, so a sweep that does stop early still gives an early value that the latest-crossing
 rule passes over, and the measurement leaves out a sweep that stops before any crossing.
+
+Offset sigma up after the input pair repair
+-------------------------------------------
+The whole CI run after the repairs of the first cut gave an untrimmed offset sigma of 2.04 mV at
+tt and 2.22 mV at ff_hot (30 samples each, extracted bias and preamp), against 1.45 and 1.56 mV
+for the first cut. The 3 mV limit holds; the typical stretch row of 1.5 mV does not. The input
+pair went from 120/1.5 to 60/3 um for its V_SD at 0 V common mode, 125 C (same area, W/L 20
+instead of 80), which lowers its gm, and every offset term after the pair is divided by it. No
+per-device breakdown of the new figure has been run; the stretch row stays printed as missed and
+is listed in ``signoff/pending``.

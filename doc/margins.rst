@@ -64,7 +64,8 @@ Both triode devices stay in triode at every point (M6p 104 to 148 mV and the M6n
 532 mV below V_Dsat), as the technique needs. The diode loads, the decision pair's on side and
 the push-pull devices that carry current have hundreds of millivolts; the devices that print a
 negative margin at full steer (the pair's off side, the decision stage's off side and the
-push-pull device that is off) carry no current there.
+push-pull device that is off) carry no current there. At balance the input sits inside the
+hysteresis band, so the decision stage holds one of its two states and shows one side off too.
 
 The NMOS side now holds the technique's window as the PMOS side does. With M7n as ten series
 units, the fold sink under the full cascode spans 115 to 152 mV over the CI corner points, where

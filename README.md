@@ -49,33 +49,59 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 
 ## Results
 
-Figures from `signoff run signoff/ninecornercomp.toml` on the cells of this commit, run on
-2026-12-25 with `-j 7`; every figure is from the schematic netlists (no cell is drawn or extracted
-yet, so the rows that the specification holds on extracted transistors are judged on the
-schematic for now). Corners tt, ss_cold and ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and
-0.8 V common mode where the row sweeps them; mismatch rows use 30 fixed-seed samples a corner.
+Figures from the whole `signoff run signoff/ninecornercomp.toml` of `.ci/run` on a clean clone of
+this commit (run on 2026-12-25, 8 cores). Every row of the comparator simulates `bias` and
+`preamp` as extracted from their drawn layouts (Magic, wiring capacitance), with `hysteresis` and
+`buffer` from their netlists and estimated wire loads between the blocks. Corners tt, ss_cold and
+ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
+them; mismatch rows use fixed-seed samples. The whole of `.ci/run` took 21 minutes on 8 cores.
+signoff's table says "on the schematic" for these rows because `hysteresis` and `buffer` are
+netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` as extracted.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| delay at 10 mV overdrive, worse edge | at most 50 ns | 36.5 ns | ss_cold, 125 C, 2.2 V, 0 V | schematic | met (extracted run not built) |
-| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.54 (36.5 / 23.7 ns) | all corners | schematic | met |
-| hysteresis | 5 to 20 mV | 7.9 to 14.0 mV | least at ff_hot, -40 C, 2.2 V | schematic | met (extracted run not built) |
-| untrimmed offset sigma | at most 3 mV | 1.56 mV | ff_hot | schematic | met |
-| tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | schematic | met |
-| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 138 uV | ff_hot, 125 C, 0 V | schematic | met |
-| supply current, typical, 3.3 V, 27 C | at most 120 uA | 49.3 uA | tt | schematic | met |
-| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | schematic | met |
+| delay at 10 mV overdrive, worse edge | at most 50 ns | 48.4 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | met |
+| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.48 (48.4 / 32.6 ns) | all corners | extracted core | met |
+| hysteresis (nominal) | 5 to 20 mV | 8.73 to 15.2 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | extracted core | met |
+| untrimmed offset sigma, 30 samples | at most 3 mV | 2.22 mV | ff_hot (1.89 mV at ss_cold) | extracted core | met |
+| tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | extracted core | met |
+| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 184 uV | ss_cold, 125 C, 0 V | extracted core | met |
+| supply current, typical, 3.3 V, 27 C | at most 120 uA | 51.7 uA | tt | extracted core | met |
+| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | extracted core | met |
 | model against transistors, delay at 10 mV | within 15 % | none | - | - | pending: the model is not built |
-| delay at 5 mV overdrive (stretch) | at most 50 ns | 47.6 ns | ss_cold, 125 C, 2.2 V, 0 V | schematic | met |
-| offset sigma at typical (stretch) | at most 1.5 mV | 1.45 mV | tt | schematic | met |
-| hysteresis of each mismatch sample (own row) | 5 to 20 mV | 8.3 mV | tt | schematic | met |
-| mean offset of the mismatch samples (own row) | -1 to 1 mV | 0.23 mV | tt | schematic | met |
+| delay at 5 mV overdrive (stretch) | at most 50 ns | 65.6 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | missed, printed only |
+| offset sigma at typical (stretch) | at most 1.5 mV | 2.04 mV | tt | extracted core | missed, printed only |
+| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 8.6 to 13.1 mV | tt | extracted core | met |
+| offset sigma at both common-mode and temperature ends (own row, 10 samples a point) | at most 3 mV | 2.69 mV | tt, 125 C, 0 V | extracted core | met |
+| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 6.45 to 16.2 mV | least at tt, -40 C, 0.8 V | extracted core | met |
+| mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.53 mV | tt | extracted core | met |
 
-`make mc` (300 samples a corner, schematic, recorded in `doc/mc.txt`) gives an offset sigma of
-1.15 mV at tt, 1.07 mV at ss_cold and 1.26 mV at ff_hot, and hysteresis from 6.4 mV (ss_cold) to
-14.4 mV (ff_hot) over all 900 samples. `make margins` records each current source's V_DS - V_Dsat
-in `doc/margins.txt`; `doc/margins.rst` reads it. The verdict of that run is SIGNOFF OPEN: all that
-fails is on `signoff/pending`, which also lists every part not built yet.
+The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). Under mismatch the
+least sample in CI is at tt, -40 C, 0.8 V (6.45 mV, one of ten samples); `make mc` records 300
+samples a point. The hysteresis grows with temperature because the decision pair runs near weak
+inversion, where it scales with kT/q.
+
+The offset sigma at tt rose from 1.45 mV in the first cut to 2.04 mV after the repairs of DR17
+(design review), which took the input pair from W/L 80 to 20 (L = 3 um) for its V_SD at 0 V
+common mode, lowering the gm that divides every later offset term. The typical stretch row of
+1.5 mV is missed; the 3 mV limit holds with 0.8 mV to spare. No breakdown of the new offset by
+device pair has been run yet.
+
+The drawn cells and their own configurations:
+
+| Cell | Area | Checks | Row on the block alone |
+|---|---|---|---|
+| `bias` | 6007 um2 | DRC clean, LVS match | copied current 0.98 to 1.23 uA; unit margin 110 to 140 mV |
+| `preamp` | 9854 um2 | DRC clean, LVS match | transconductance 48.4 to 67.5 uS |
+
+`make extract` (run on 2026-12-25) records delay and hysteresis on the extracted core beside the
+schematic over the same 24 points, with each cell's wiring capacitance, in `doc/extract.txt`.
+Extraction adds about 5 ns to the 10 mV delay: 48.4 ns against 43.4 ns on the schematic at
+ss_cold, 125 C, 2.2 V, 0 V, and a spread of 1.48 against 1.51. The hysteresis is the same to
+within 0.01 mV. The drawn cells carry 402 fF (bias) and 504 fF (preamp) of wiring capacitance,
+of which 17 fF sit on each of `ioutp` and `ioutn` and 167 fF on `vbn`. `make margins` records every device's V_DS - V_Dsat at balance and full steer
+(`doc/margins.rst`). `make corners` and `make mc` record the runs beyond CI in
+`doc/corners.rst` and `doc/mc.txt`.
 
 ## Use
 
