@@ -260,17 +260,23 @@ def summarise(outcomes, rows):
 
 
 def margins_summary(outcomes, build):
-    least = {}
+    """Least value of each margin over the points, and the points whose margins run gave none."""
+    least, failed = {}, []
     for outcome in outcomes:
         if "margins" not in outcome.point.benches:
             continue
         logs = sorted((build / outcome.point.group / outcome.point.label / "spec" / "margins").glob("*/run.log"))
-        if len(logs) != 1:
-            raise SummaryError(f"{outcome.point.where}: {len(logs)} margins logs, expected one")
-        for name, value in log_figures(logs[0]).items():
+        try:
+            if len(logs) != 1:
+                raise SummaryError(f"{len(logs)} margins logs, expected one")
+            figures = log_figures(logs[0])
+        except SummaryError as error:
+            failed.append((outcome.point.where, str(error)))
+            continue
+        for name, value in figures.items():
             if name not in least or value < least[name][0]:
                 least[name] = (value, outcome.point.where)
-    return least
+    return least, failed
 
 
 def rst_table(header, body):
@@ -306,9 +312,8 @@ def group_section(outcomes, rows):
     return lines
 
 
-def document(outcomes, build, rows, invocation, cpu, wall, jobs):
+def document(outcomes, build, rows, invocation, timing):
     grouped = {group: [outcome for outcome in outcomes if outcome.point.group == group] for group in GROUPS}
-    cpu_hours = cpu / 3600
     text = [
         "Corners beyond CI",
         "=================",
@@ -323,9 +328,8 @@ def document(outcomes, build, rows, invocation, cpu, wall, jobs):
         "and 27 C only, so a miss elsewhere is information. The tail testbench sweeps its own supply",
         "from 2.2 to 3.6 V, so its figures do not depend on the point's supply.",
         "",
-        f"These records were made by ``{invocation}`` on {datetime.date.today().isoformat()}. The runs took",
-        f"{cpu_hours:.2f} CPU hours and {wall / 60:.0f} minutes with {jobs} parallel signoff runs. Every",
-        "signoff line is in ``doc/corners.txt``.",
+        f"These records were made by ``{invocation}`` on {datetime.date.today().isoformat()}. {timing}",
+        "Every signoff line is in ``doc/corners.txt``.",
         "",
     ]
     sections = {
@@ -347,7 +351,7 @@ def document(outcomes, build, rows, invocation, cpu, wall, jobs):
         title, words = sections[group]
         text += [title, "-" * len(title), ""] + words + [""] + group_section(grouped[group], rows) + [""]
 
-    least = margins_summary(grouped["matrix"], build)
+    least, margins_failed = margins_summary(grouped["matrix"], build)
     if least:
         title = "Current source margins"
         text += [title, "-" * len(title), "",
@@ -357,16 +361,61 @@ def document(outcomes, build, rows, invocation, cpu, wall, jobs):
                           [(name, f"{value:.4g}", where) for name, (value, where) in sorted(least.items())])
         text.append("")
 
-    failures = [outcome for outcome in outcomes if outcome.problems]
+    failures = [(outcome.point.group, outcome.point.where, "; ".join(outcome.problems))
+                for outcome in outcomes if outcome.problems]
+    failures += [("matrix", where, f"margins: {problem}") for where, problem in margins_failed]
     title = "Runs that failed"
     text += [title, "-" * len(title), ""]
     if failures:
-        text += rst_table(("Group", "Point", "Problem"),
-                          [(outcome.point.group, outcome.point.where, "; ".join(outcome.problems))
-                           for outcome in failures])
+        text += rst_table(("Group", "Point", "Problem"), failures)
     else:
         text.append("Every point ran and every row was judged.")
     return "\n".join(text) + "\n"
+
+
+def read_record(path, build):
+    """The outcomes of an earlier run, from its raw record and its build folder."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SummaryError(f"{path}: cannot read ({error})") from None
+    outcomes, current = [], None
+    for number, line in enumerate(lines, 1):
+        if line.startswith("== "):
+            head, _, command = line[3:].partition(": ")
+            words = head.split()
+            if len(words) < 2 or words[0] not in GROUPS or not command:
+                raise SummaryError(f"{path} line {number}: not a point heading")
+            at = dict(word.split("=", 1) for word in words[2:])
+            benches = {"matrix": ALL_BENCHES, "crossings": list(BLOCK_BENCHES.values()),
+                       "guard": ["comparator"]}[words[0]]
+            current = {"point": Point(words[0], words[1], benches, at), "command": shlex.split(command),
+                       "lines": [], "problems": [], "status": None, "wall": 0.0}
+            outcomes.append(current)
+        elif current is None:
+            continue
+        elif line.startswith("exit status "):
+            match = re.fullmatch(r"exit status (-?\d+), (\d+) s", line)
+            if not match:
+                raise SummaryError(f"{path} line {number}: can't read {line!r}")
+            current["status"], current["wall"] = int(match.group(1)), float(match.group(2))
+        elif line.startswith("problem: "):
+            current["problems"].append(line[len("problem: "):])
+        else:
+            current["lines"].append(line)
+    if not outcomes or any(entry["status"] is None for entry in outcomes):
+        raise SummaryError(f"{path}: no points, or a point without its exit status")
+    result = []
+    for entry in outcomes:
+        rows, problems = [], list(entry["problems"])
+        try:
+            rows = read_table_md(build / entry["point"].group / entry["point"].label / "spec" / "table.md")
+        except SummaryError as error:
+            if str(error) not in problems:
+                problems.append(str(error))
+        result.append(Outcome(entry["point"], entry["command"], entry["status"], entry["wall"],
+                              entry["lines"], rows, problems))
+    return result
 
 
 def parser():
@@ -377,6 +426,8 @@ def parser():
                          help="process corners of the matrix and the guard band")
     options.add_argument("--build", type=Path, default=Path("build/corners"))
     options.add_argument("--doc", type=Path, default=Path("doc"), help="folder of corners.txt and corners.rst")
+    options.add_argument("--summarise", action="store_true",
+                         help="write corners.rst again from corners.txt and the build folder, running nothing")
     return options
 
 
@@ -393,6 +444,22 @@ def main(argv=None):
         return 2
 
     rows = row_limits(tomllib.loads(Path(CONFIG).read_text()))
+    if options.summarise:
+        try:
+            outcomes = read_record(options.doc / "corners.txt", options.build)
+            first = (options.doc / "corners.txt").read_text().splitlines()[0]
+            invocation = re.sub(r"^# Written by (.*): signoff sim output.*$", r"\1", first)
+            walls = sum(outcome.wall for outcome in outcomes) / 3600
+            timing = (f"The points' wall times add up to {walls:.2f} hours; this summary was written "
+                      "again from that record by ``corners/run.py --summarise``.")
+            summary = document(outcomes, options.build, rows, invocation, timing)
+        except SummaryError as error:
+            print(f"corners/run.py: {error}", file=sys.stderr)
+            return 1
+        (options.doc / "corners.rst").write_text(summary)
+        failed = [outcome for outcome in outcomes if outcome.problems]
+        print(f"{len(outcomes)} points read again, {len(failed)} failed")
+        return 1 if failed else 0
     points = []
     if "matrix" in groups:
         points += matrix_points(corners)
@@ -414,7 +481,9 @@ def main(argv=None):
     options.doc.mkdir(parents=True, exist_ok=True)
     (options.doc / "corners.txt").write_text(raw_record(outcomes, invocation))
     try:
-        summary = document(outcomes, options.build, rows, invocation, cpu, wall, options.jobs)
+        timing = (f"The runs took {cpu / 3600:.2f} CPU hours and {wall / 60:.0f} minutes with "
+                  f"{options.jobs} parallel signoff runs.")
+        summary = document(outcomes, options.build, rows, invocation, timing)
     except SummaryError as error:
         print(f"corners/run.py: {error}", file=sys.stderr)
         return 1

@@ -198,3 +198,18 @@ pair went from 120/1.5 to 60/3 um for its V_SD at 0 V common mode, 125 C (same a
 instead of 80), which lowers its gm, and every offset term after the pair is divided by it. No
 per-device breakdown of the new figure has been run; the stretch row stays printed as missed and
 is listed in ``signoff/pending``.
+
+Open: function errors at fs, -40 C, 2.2 V
+-----------------------------------------
+``make corners`` (schematic, recorded in ``doc/corners.rst``) found the function bench at fs,
+-40 C, 2.2 V with 27 errors at both common-mode ends: after power-up ``out`` rises once and then
+stays low through the later high steps, in the normal, late and fast cases alike. The comparator
+bench at the same points, with a steady supply, trips at +/-4.75 mV with 29 ns of delay, and the
+tail bench shows 1.39 % of tail change there against 0.46 % at the CI corners. The margins bench
+found no operating point at those points, and the comparator bench none at 0.85 V common mode
+(guard band). Fast NMOS with slow PMOS, cold and on the lowest supply, leaves the PMOS side the
+least room; the cause has not been run down yet, and the case is listed in ``signoff/pending``.
+
+The same run stopped the function bench on a too small timestep at five more points (tt, ff and
+sf at -40 C, 2.2 V, and ff at 2.9 V, 27 C), at the bench reference's nodes or ``ibias`` during the
+fast ramp. Those are listed too; the 100 fF on the reference node did not cure them all.

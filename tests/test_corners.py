@@ -140,3 +140,50 @@ def test_a_missing_sample_or_statistic_is_a_problem(tmp_path):
 def test_values_garbled_or_missing_fails(case):
     with pytest.raises(mc.RecordError):
         mc.read_values(CASES / case)
+
+
+# a summary written again from an earlier run's record
+
+RECORD = """# Written by corners/run.py -j 2: signoff sim output of every point, schematic.
+== matrix tt vdd=2.2 temp=-40 vcm=0.0: signoff sim corners/ninecornercomp.toml comparator --corner tt
+comparator tt temp=-40.0 vcm=0.0 vdd=2.2: delay_10mv_ns=35.2
+exit status 0, 12 s
+== guard ss vdd=2.2 temp=125 vcm=0.85: signoff sim corners/ninecornercomp.toml comparator --corner ss
+exit status 1, 30 s
+problem: a row was not judged
+"""
+
+
+def test_record_read_again(tmp_path):
+    (tmp_path / "corners.txt").write_text(RECORD)
+    folder = tmp_path / "build" / "matrix" / "tt_vdd2.2_temp-40_vcm0.0" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text((CASES / "table.md").read_text())
+    outcomes = run.read_record(tmp_path / "corners.txt", tmp_path / "build")
+    assert [outcome.point.group for outcome in outcomes] == ["matrix", "guard"]
+    assert [outcome.status for outcome in outcomes] == [0, 1]
+    assert outcomes[0].point.at == {"vdd": "2.2", "temp": "-40", "vcm": "0.0"} and outcomes[0].problems == []
+    assert len(outcomes[0].rows) == 3
+    # the guard point has no table.md, which joins its recorded problem
+    assert outcomes[1].problems[0] == "a row was not judged" and len(outcomes[1].problems) == 2
+
+
+@pytest.mark.parametrize("text", ["== nogroup tt: signoff sim\nexit status 0, 1 s\n",
+                                  "== matrix tt vdd=2.2: signoff sim\n",
+                                  "== matrix tt vdd=2.2: signoff sim\nexit status zero\n", ""])
+def test_garbled_record_fails(tmp_path, text):
+    (tmp_path / "corners.txt").write_text(text)
+    with pytest.raises(run.SummaryError):
+        run.read_record(tmp_path / "corners.txt", tmp_path)
+
+
+def test_margins_run_without_figures_is_listed_not_fatal(tmp_path):
+    good = run.Point("matrix", "tt", ["margins"], {"vdd": "2.2"})
+    bad = run.Point("matrix", "fs", ["margins"], {"vdd": "2.2"})
+    for point, log in ((good, "margins_run.log"), (bad, "margins_nan.log")):
+        folder = tmp_path / "matrix" / point.label / "spec" / "margins" / "one"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text((CASES / log).read_text())
+    outcomes = [run.Outcome(point, [], 0, 1.0, [], [], []) for point in (good, bad)]
+    least, failed = run.margins_summary(outcomes, tmp_path)
+    assert least and [where for where, _ in failed] == ["fs vdd=2.2"]

@@ -100,8 +100,20 @@ Extraction adds about 5 ns to the 10 mV delay: 48.4 ns against 43.4 ns on the sc
 ss_cold, 125 C, 2.2 V, 0 V, and a spread of 1.48 against 1.51. The hysteresis is the same to
 within 0.01 mV. The drawn cells carry 402 fF (bias) and 504 fF (preamp) of wiring capacitance,
 of which 17 fF sit on each of `ioutp` and `ioutn` and 167 fF on `vbn`. `make margins` records every device's V_DS - V_Dsat at balance and full steer
-(`doc/margins.rst`). `make corners` and `make mc` record the runs beyond CI in
-`doc/corners.rst` and `doc/mc.txt`.
+(`doc/margins.rst`).
+
+`make corners` (schematic, run on 2026-12-25, recorded in `doc/corners.rst`) runs every bench at
+tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the
+common-mode guard band. The 10 mV delay stays within 28.7 to 43.5 ns and the hysteresis within
+8.7 to 15.2 mV at all five corners, and every crossing meets its row. Two things are open and
+listed in `signoff/pending`: at fs, -40 C, 2.2 V the function bench gives 27 errors (`out` stays
+low after its first high step), and at five other cold or mid points the function bench stops on
+a too small timestep in the fast ramp. The guard band finds no cliff 50 mV outside the
+common-mode range, except that the comparator bench finds no operating point at fs, -40 C,
+2.2 V and 0.85 V.
+
+`make mc` (300 fixed-seed samples a point, schematic, `doc/mc.txt`) has run at three of its
+twelve points so far: MC_SUMMARY
 
 ## Use
 
