@@ -113,7 +113,16 @@ common-mode range, except that the comparator bench finds no operating point at 
 2.2 V and 0.85 V.
 
 `make mc` (300 fixed-seed samples a point, schematic, `doc/mc.txt`) has run at three of its
-twelve points so far: MC_SUMMARY
+twelve points so far, each with its own `corners/mc.py --at` call:
+
+| Point | Hysteresis over 300 samples | Offset sigma | Mean offset |
+|---|---|---|---|
+| ss_cold, 125 C, 0 V | 11.74 to 18.30 mV | 1.92 mV | -0.015 mV |
+| ss_cold, -40 C, 0.8 V | 6.75 to 13.37 mV | 1.67 mV | -0.013 mV |
+| ff_hot, 125 C, 0 V | 10.96 to 17.24 mV | 1.93 mV | -0.028 mV |
+
+Every sample is inside 5 to 20 mV. The widest, 18.3 mV slow and hot, leaves 1.7 mV to the upper
+limit; the other nine points of the target are still to run.
 
 ## Use
 
