@@ -418,6 +418,17 @@ def read_record(path, build):
     return result
 
 
+def write_summary(outcomes, options, rows, invocation, timing):
+    """corners.rst from the outcomes; False, with the reason printed, where it can't be written."""
+    try:
+        summary = document(outcomes, options.build, rows, invocation, timing)
+    except SummaryError as error:
+        print(f"corners/run.py: {error}", file=sys.stderr)
+        return False
+    (options.doc / "corners.rst").write_text(summary)
+    return True
+
+
 def parser():
     options = argparse.ArgumentParser(prog="corners/run.py")
     options.add_argument("-j", "--jobs", type=int, default=3, help="signoff runs at a time, one core each")
@@ -452,11 +463,11 @@ def main(argv=None):
             walls = sum(outcome.wall for outcome in outcomes) / 3600
             timing = (f"The points' wall times add up to {walls:.2f} hours; this summary was written "
                       "again from that record by ``corners/run.py --summarise``.")
-            summary = document(outcomes, options.build, rows, invocation, timing)
         except SummaryError as error:
             print(f"corners/run.py: {error}", file=sys.stderr)
             return 1
-        (options.doc / "corners.rst").write_text(summary)
+        if not write_summary(outcomes, options, rows, invocation, timing):
+            return 1
         failed = [outcome for outcome in outcomes if outcome.problems]
         print(f"{len(outcomes)} points read again, {len(failed)} failed")
         return 1 if failed else 0
@@ -480,14 +491,10 @@ def main(argv=None):
     invocation = shlex.join(["corners/run.py", *arguments])
     options.doc.mkdir(parents=True, exist_ok=True)
     (options.doc / "corners.txt").write_text(raw_record(outcomes, invocation))
-    try:
-        timing = (f"The runs took {cpu / 3600:.2f} CPU hours and {wall / 60:.0f} minutes with "
-                  f"{options.jobs} parallel signoff runs.")
-        summary = document(outcomes, options.build, rows, invocation, timing)
-    except SummaryError as error:
-        print(f"corners/run.py: {error}", file=sys.stderr)
+    timing = (f"The runs took {cpu / 3600:.2f} CPU hours and {wall / 60:.0f} minutes with "
+              f"{options.jobs} parallel signoff runs.")
+    if not write_summary(outcomes, options, rows, invocation, timing):
         return 1
-    (options.doc / "corners.rst").write_text(summary)
 
     failed = [outcome for outcome in outcomes if outcome.problems]
     for outcome in failed:
