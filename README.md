@@ -54,7 +54,7 @@ this commit (run on 2026-12-25, 8 cores). Every row of the comparator simulates 
 `preamp` as extracted from their drawn layouts (Magic, wiring capacitance), with `hysteresis` and
 `buffer` from their netlists and estimated wire loads between the blocks. Corners tt, ss_cold and
 ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
-them; mismatch rows use fixed-seed samples. The whole of `.ci/run` took 21 minutes on 8 cores.
+them; mismatch rows use fixed-seed samples. The whole of `.ci/run` took 20 to 21 minutes on 8 cores.
 signoff's table says "on the schematic" for these rows because `hysteresis` and `buffer` are
 netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` as extracted.
 
