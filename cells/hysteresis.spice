@@ -30,7 +30,7 @@ xcrossn decn decp vss vss sg13_hv_nmos w=2.4u l=1.8u ng=4
 
 * push-pull
 * two fingers a mirror, a third of the decision diode's current (about 6 uA once settled),
-* to slew hout in about 6 ns at 3.6 V; one finger took 10 ns at ss, 125 C
+* slew hout half the supply in about 7 ns at ss, 125 C, 3.6 V, where one finger took 10 ns
 xmirror pgate decp vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
 xpdiode pgate pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpullup hout pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
@@ -41,7 +41,9 @@ xpulldown hout decn vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
 * reads as a false trip. Until the bias is up, an always-on PMOS string pulls hold high, the
 * clamp pulls hout low and the decision stage is preset low. The string is twelve 0.5/10 units,
 * at most 0.62 uA (ff, -40 C, 3.6 V), where one sink unit on vbn still takes 0.92 uA.
-* hold is released by the sink unit in series with a switch on supply_ok.
+* hold is released by the sink unit in series with a switch on supply_ok. The clamp has two
+* fingers of 1/0.6 to hold hout against the two-finger push-pull; the switch (1/1) passes the
+* sink unit's current with little drop once supply_ok is above V_TN.
 xhold_pull1 hold vss hold_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull2 hold_1 vss hold_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull3 hold_2 vss hold_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
