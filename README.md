@@ -49,12 +49,13 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 
 ## Results
 
-Figures from the whole `signoff run signoff/ninecornercomp.toml` of `.ci/run` on a clean clone of
-this commit (run on 2026-12-25, 8 cores). Every row of the comparator simulates `bias` and
+Figures from the whole `signoff run signoff/ninecornercomp.toml` of `.ci/run` on a clean clone
+(run twice on 2026-12-25, 8 cores, with the cells and benches of this commit; later commits
+changed only comments in the cells). Every row of the comparator simulates `bias` and
 `preamp` as extracted from their drawn layouts (Magic, wiring capacitance), with `hysteresis` and
 `buffer` from their netlists and estimated wire loads between the blocks. Corners tt, ss_cold and
 ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
-them; mismatch rows use fixed-seed samples. Those two CI runs had the two rows at both
+them; mismatch rows use fixed-seed samples. Those two runs had the two rows at both
 common-mode and temperature ends at 10 samples a point and took 20 to 21 minutes on 8 cores.
 The rows are now back at the 30 samples they were written with; the clean-clone run of that
 commit was still going when this was written, so its time and those two rows' 30-sample
