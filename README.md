@@ -50,16 +50,11 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 ## Results
 
 Figures from the whole `signoff run signoff/ninecornercomp.toml` of `.ci/run` on a clean clone
-(run twice on 2026-12-25, 8 cores, with the cells and benches of this commit; later commits
-changed only comments in the cells). Every row of the comparator simulates `bias` and
+(run on 2026-12-25, 8 cores, on the commit before the README's last edit). Every row of the comparator simulates `bias` and
 `preamp` as extracted from their drawn layouts (Magic, wiring capacitance), with `hysteresis` and
 `buffer` from their netlists and estimated wire loads between the blocks. Corners tt, ss_cold and
 ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
-them; mismatch rows use fixed-seed samples. Those two runs had the two rows at both
-common-mode and temperature ends at 10 samples a point and took 20 to 21 minutes on 8 cores.
-The rows are now back at the 30 samples they were written with; the clean-clone run of that
-commit was still going when this was written, so its time and those two rows' 30-sample
-figures are not recorded here.
+them; mismatch rows use fixed-seed samples, 30 a point. The last run took 28 minutes on 8 cores.
 signoff's table says "on the schematic" for these rows because `hysteresis` and `buffer` are
 netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` as extracted.
 
@@ -77,12 +72,12 @@ netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` 
 | delay at 5 mV overdrive (stretch) | at most 50 ns | 65.6 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | missed, printed only |
 | offset sigma at typical (stretch) | at most 1.5 mV | 2.04 mV | tt | extracted core | missed, printed only |
 | hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 8.6 to 13.1 mV | tt | extracted core | met |
-| offset sigma at both common-mode and temperature ends (own row, 30 samples a point; figure from a run at 10) | at most 3 mV | 2.69 mV | tt, 125 C, 0 V | extracted core | met at 10 samples |
-| hysteresis of each sample at both ends (own row; figure from a run at 10 samples) | 5 to 20 mV | 6.45 to 16.2 mV | least at tt, -40 C, 0.8 V | extracted core | met at 10 samples |
+| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 2.22 mV | tt, 125 C, 0 V | extracted core | met |
+| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 6.45 to 16.3 mV | least at tt, -40 C, 0.8 V | extracted core | met |
 | mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.53 mV | tt | extracted core | met |
 
 The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). Under mismatch the
-least sample in CI is at tt, -40 C, 0.8 V (6.45 mV, one of ten samples); `make mc` records 300
+least sample in CI is at tt, -40 C, 0.8 V (6.45 mV, one of 30 samples); `make mc` records 300
 samples a point. The hysteresis grows with temperature because the decision pair runs near weak
 inversion, where it scales with kT/q.
 
