@@ -1,17 +1,24 @@
 * bench fixtures: reference mirror and output load
 
 * The chip's bias distribution in miniature: an ideal 10 uA that ramps with
-* the supply (full from 1.5 V up), into a diode-connected PMOS cascode stack,
-* copied 1:1 into ibias by an identical stack with real compliance.
+* the supply (full from 1.5 V up), into a PMOS cascode diode, copied 1:1 into
+* ibias by an identical cascode stack with real compliance.
+* The cascode gates come from their own diode, 2.5 uA into 1/4, 0.59 V more V_SG than the
+* mirror diode at fs, -40 C, 2.2 V (operating point), which leaves the mirror devices a V_SD of
+* 0.41 V: so each stack needs one V_SG and little more. Two diodes in series needed 2.13 V
+* there and left the ideal source 70 mV at 2.2 V, where Newton found no operating point.
 .subckt reference vsup vss ibias
-bref gb vss i = 10u * min(1, max(0, v(vsup, vss) / 1.5))
-xda ga ga vsup vsup sg13_hv_pmos w=20u l=1u ng=2
-xdb gb gb ga vsup sg13_hv_pmos w=20u l=1u ng=2
+bref ga vss i = 10u * min(1, max(0, v(vsup, vss) / 1.5))
+bcasc gb vss i = 2.5u * min(1, max(0, v(vsup, vss) / 1.5))
+xdc gb gb vsup vsup sg13_hv_pmos w=1u l=4u ng=1
+xda mida ga vsup vsup sg13_hv_pmos w=20u l=1u ng=2
+xdb ga gb mida vsup sg13_hv_pmos w=20u l=1u ng=2
 xma mid ga vsup vsup sg13_hv_pmos w=20u l=1u ng=2
 xmb ibias gb mid vsup sg13_hv_pmos w=20u l=1u ng=2
 cpin ibias vss 1p
-* At ss, -40 C, 2.2 V the two diodes leave the ideal source about 0.2 V, and without a
-* capacitance on its node a fast supply ramp ended on a too small timestep there.
+* Capacitance on the nodes that the ideal sources drive: without it a fast supply ramp
+* ended on a too small timestep at ss, -40 C, 2.2 V.
+cga ga vss 100f
 cgb gb vss 100f
 .ends reference
 

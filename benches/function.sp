@@ -3,13 +3,18 @@ function: power-up with the reference on time, late and absent, then crossings a
 .include ../cells/ninecornercomp.spice
 
 .param step_upper=0.005 step_lower=-0.005 band_mid=0 ref_on=0 shift=0 ramp=10u
+* Both supplies start at sup_start: the full supply during the trip sweeps, since a sweep point
+* that ngspice solves again by a transient operating point takes the sources' values at t = 0
+* (at fs, -40 C, 2.2 V that put vdd at 0 V and the trip points at the sweep's end), then 0 V
+* for the power-up transients.
+.param sup_start={vdd}
 
 * The supply ramps over 10 us (100 ns in the fast case) with the input held low. The reference
 * has its own supply, which ramps ref_on later: 12 us for a late reference, 1 s for none.
 * The input pattern starts shift later, so a late reference has settled before it.
 * The levels of function_checks.txt follow this pattern.
-vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-vref_sup vrs 0 dc {vdd} pwl(0 0 {ref_on+1n} 0 {ref_on+ramp} {vdd})
+vsup vdd 0 dc {vdd} pwl(0 {sup_start} {ramp} {vdd})
+vref_sup vrs 0 dc {vdd} pwl(0 {sup_start} {ref_on+1n} {sup_start} {ref_on+ramp} {vdd})
 vcm cm 0 {vcm}
 xref vrs 0 ibias reference
 xdrive cm vid inp inn 0 drive
@@ -28,7 +33,10 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
 * which may land on the other branch inside the hysteresis band: allow more steps. At 500,
 * a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000
+* rshunt: 1 TOhm from every node to ground, 2 pA at most. At fs, -40 C, 2.2 V the weakly driven
+* nodes of the bias-valid clamp (hold, hold_ok, supply_ok) left gmin and source stepping
+* without an operating point; any one of them shunted so converges.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 rshunt=1e12
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control
@@ -48,7 +56,8 @@ alterparam step_upper = $upper
 alterparam step_lower = $lower
 alterparam band_mid = $mid
 
-* normal, late and absent reference, fast supply ramp
+* normal, late and absent reference, fast supply ramp, each from 0 V
+alterparam sup_start = 0
 foreach index 0 1 2 3
   let index = $index
   if index = 0
@@ -73,7 +82,10 @@ foreach index 0 1 2 3
   end
   reset
   let stop = 42e-6 + 20e-6 * (index = 1)
-  tran 10n $&stop
+  * In the fast ramp the step is held to 5 ns, half the default: at 10 ns it ended on a too small
+  * timestep at node inp just after the ramp at tt, ff and sf, -40 C, 2.2 V and ff, 27 C, 2.9 V.
+  let tmax = 10e-9 - 5e-9 * (index = 3)
+  tran 10n $&stop 0 $&tmax
   let out = v(out)
   let vdd = v(vdd)
   wrdata function_{$case}.txt out vdd
