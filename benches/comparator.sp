@@ -6,10 +6,7 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
 * which may land on the other branch inside the hysteresis band: allow more steps. At 500,
 * a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
-* rshunt: 1 TOhm from every node to ground, 2 pA at most. At fs, -40 C, 2.2 V the weakly driven
-* nodes of the bias-valid clamp (hold, hold_ok, supply_ok) left gmin and source stepping
-* without an operating point; any one of them shunted so converges.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 rshunt=1e12
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 
 xbench vdd 0 vid inp inn ibias out harness
 

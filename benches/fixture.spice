@@ -1,5 +1,11 @@
 * bench fixtures: reference mirror and output load
 
+* Every bench that includes the fixture gets a 1 TOhm shunt from each node to ground, 2 pA at
+* most. At fs, -40 C, 2.2 V the weakly driven nodes of the bias-valid clamp (hold, hold_ok,
+* supply_ok) left gmin and source stepping without an operating point; any one of them shunted
+* so converges.
+.options rshunt=1e12
+
 * The chip's bias distribution in miniature: an ideal 10 uA that ramps with
 * the supply (full from 1.5 V up), into a PMOS cascode diode, copied 1:1 into
 * ibias by an identical cascode stack with real compliance.
@@ -16,10 +22,12 @@ xdb ga gb mida vsup sg13_hv_pmos w=20u l=1u ng=2
 xma mid ga vsup vsup sg13_hv_pmos w=20u l=1u ng=2
 xmb ibias gb mid vsup sg13_hv_pmos w=20u l=1u ng=2
 cpin ibias vss 1p
-* Capacitance on the nodes that the ideal sources drive: without it a fast supply ramp
-* ended on a too small timestep at ss, -40 C, 2.2 V.
+* Capacitance on the stacks' nodes: without it a fast supply ramp ended on a too small timestep
+* at ss, -40 C, 2.2 V (gb), and with 100 fF on mid at ff, -40 C, 3.6 V.
 cga ga vss 100f
 cgb gb vss 100f
+cmida mida vss 1p
+cmid mid vss 1p
 .ends reference
 
 * sized sg13_hv inverter and 50 fF

@@ -14,10 +14,7 @@ xload vdd 0 out load
 vstep vid 0 0
 * At ff, -40 C and 3.6 V the operating point does not converge at reltol=1e-4; 1e-3 is
 * about 1 mV on a margin.
-* rshunt: 1 TOhm from every node to ground, 2 pA at most. At fs, -40 C, 2.2 V the weakly driven
-* nodes of the bias-valid clamp (hold, hold_ok, supply_ok) left gmin and source stepping
-* without an operating point; any one of them shunted so converges.
-.options itl1=1000 itl2=1000 reltol=1e-3 rshunt=1e12
+.options itl1=1000 itl2=1000 reltol=1e-3
 
 .control
 * balance, then the whole tail in each side of the pair
