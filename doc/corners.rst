@@ -11,7 +11,7 @@ point on its own. Nothing here gates CI. The supply current limit is stated at t
 and 27 C only, so a miss elsewhere is information. The tail testbench sweeps its own supply
 from 2.2 to 3.6 V, so its figures do not depend on the point's supply.
 
-These records were made by ``corners/run.py -j 5`` on 2026-12-25. The points' wall times add up to 2.82 hours; this summary was written again from that record by ``corners/run.py --summarise``.
+These records were made by ``corners/run.py -j 4`` on 2026-12-25. The runs took 1.94 CPU hours and 36 minutes with 4 parallel signoff runs.
 Every signoff line is in ``doc/corners.txt``.
 
 Process, supply, temperature and common mode
@@ -22,16 +22,16 @@ Each figure is the worst over every point run, with the point where it occurs.
 ==========  ===============  ======================  =============  ===========================  ============================
 Bench       Figure           Limit                   Worst          Where                        Status
 ==========  ===============  ======================  =============  ===========================  ============================
-function    errors           at most 0               27             fs vdd=2.2 temp=-40 vcm=0.0  missed at 7 of 45
-comparator  delay_10mv_ns    at most 50              43.45 ns       ss vdd=2.2 temp=125 vcm=0.0  met
+function    errors           at most 0               0              tt vdd=2.2 temp=-40 vcm=0.0  missed at 1 of 45
+comparator  delay_10mv_ns    at most 50              43.46 ns       ss vdd=2.2 temp=125 vcm=0.0  met
 comparator  delay_10mv_ns    at least 0              28.75 ns       ff vdd=2.2 temp=-40 vcm=0.8  met (stretch)
-comparator  delay_5mv_ns     at most 50              60.07 ns       ss vdd=2.2 temp=125 vcm=0.8  missed at 20 of 45 (stretch)
+comparator  delay_5mv_ns     at most 50              60.04 ns       ss vdd=2.2 temp=125 vcm=0.0  missed at 20 of 45 (stretch)
 comparator  hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-tail        tail_change_pct  at most 2               1.389 %        fs vdd=2.2 temp=-40 vcm=0.8  met
-noise       vn_in_uvrms      at most 250             185.2 uV       ss vdd=2.2 temp=125 vcm=0.0  met
-supply      idd_ua           at most 120             54.2 uA        ss vdd=3.6 temp=125 vcm=0.8  met
+tail        tail_change_pct  at most 2               1.792 %        fs vdd=2.2 temp=-40 vcm=0.0  met
+noise       vn_in_uvrms      at most 250             185.2 uV       ss vdd=2.2 temp=125 vcm=0.0  missed at 1 of 45
+supply      idd_ua           at most 120             54.21 uA       ss vdd=3.6 temp=125 vcm=0.8  met
 trip        hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-trip        offset_mv        at least -1, at most 1  -3.932e-07 mV  tt vdd=2.9 temp=27 vcm=0.4   met
+trip        offset_mv        at least -1, at most 1  -3.919e-07 mV  tt vdd=2.9 temp=27 vcm=0.4   met
 ==========  ===============  ======================  =============  ===========================  ============================
 
 Points where a row is not met:
@@ -39,33 +39,28 @@ Points where a row is not met:
 ==========  ============  ===========================  ============  ======
 Bench       Figure        Point                        Status        Value
 ==========  ============  ===========================  ============  ======
-function    errors        tt vdd=2.2 temp=-40 vcm=0.0  not measured
-function    errors        tt vdd=2.2 temp=-40 vcm=0.8  not measured
-function    errors        ff vdd=2.2 temp=-40 vcm=0.0  not measured
-function    errors        ff vdd=2.9 temp=27 vcm=0.4   not measured
-function    errors        sf vdd=2.2 temp=-40 vcm=0.0  not measured
-function    errors        fs vdd=2.2 temp=-40 vcm=0.0  missed        27
-function    errors        fs vdd=2.2 temp=-40 vcm=0.8  missed        27
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.0  missed        57.795
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.8  missed        57.536
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.0  missed        57.398
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.8  missed        57.147
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.0  missed        60.02
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.8  missed        60.073
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.0  missed        59.41
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.8  missed        59.367
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.0  missed        55.521
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.8  missed        55.538
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.0  missed        55.152
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.8  missed        55.099
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.0  missed        58.417
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.8  missed        58.447
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.0  missed        57.825
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.8  missed        58.031
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.0  missed        57.289
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.8  missed        57.088
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.0  missed        56.537
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.8  missed        56.779
+function    errors        ff vdd=3.6 temp=-40 vcm=0.8  not measured
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.0  missed        57.767
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.8  missed        57.528
+comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.0  missed        57.389
+comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.8  missed        57.138
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.0  missed        60.043
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.8  missed        60.04
+comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.0  missed        59.405
+comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.8  missed        59.361
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.0  missed        55.505
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.8  missed        55.523
+comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.0  missed        55.136
+comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.8  missed        55.083
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.0  missed        58.405
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.8  missed        58.435
+comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.0  missed        57.83
+comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.8  missed        58.036
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.0  missed        57.283
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.8  missed        57.084
+comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.0  missed        56.531
+comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.8  missed        56.773
+noise       vn_in_uvrms   fs vdd=2.2 temp=-40 vcm=0.8  not measured
 ==========  ============  ===========================  ============  ======
 
 Crossings
@@ -79,11 +74,11 @@ bcs at -40 C and 2.2 V, ff with wcs at 125 C and 3.6 V), each at both common-mod
 ======  ===============  ======================  =============  ==================================  ======
 Bench   Figure           Limit                   Worst          Where                               Status
 ======  ===============  ======================  =============  ==================================  ======
-tail    tail_change_pct  at most 2               0.4588 %       ff vdd=2.2 temp=125 vcm=0.0         met
+tail    tail_change_pct  at most 2               0.4593 %       ff vdd=2.2 temp=125 vcm=0.0         met
 noise   vn_in_uvrms      at most 250             178.5 uV       ff vdd=2.2 temp=125 vcm=0.0         met
-supply  idd_ua           at most 120             53.29 uA       ff_capwcs vdd=3.6 temp=125 vcm=0.8  met
+supply  idd_ua           at most 120             53.32 uA       ff_capwcs vdd=3.6 temp=125 vcm=0.8  met
 trip    hysteresis_mv    at least 5, at most 20  9.7 mV         ss vdd=2.2 temp=-40 vcm=0.8         met
-trip    offset_mv        at least -1, at most 1  -4.478e-08 mV  ss vdd=2.2 temp=-40 vcm=0.8         met
+trip    offset_mv        at least -1, at most 1  -1.177e-08 mV  ff vdd=2.2 temp=125 vcm=0.8         met
 ======  ===============  ======================  =============  ==================================  ======
 
 Common-mode guard band
@@ -96,32 +91,28 @@ The table below the summary lists each point where a figure leaves its limit.
 ==========  =============  ======================  ========  =============================  ============================
 Bench       Figure         Limit                   Worst     Where                          Status
 ==========  =============  ======================  ========  =============================  ============================
-comparator  delay_10mv_ns  at most 50              43.48 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 1 of 20
-comparator  delay_10mv_ns  at least 0              28.74 ns  ff vdd=2.2 temp=-40 vcm=0.85   missed at 1 of 20 (stretch)
-comparator  delay_5mv_ns   at most 50              60.07 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 11 of 20 (stretch)
-comparator  hysteresis_mv  at least 5, at most 20  8.73 mV   ff vdd=2.2 temp=-40 vcm=-0.05  missed at 1 of 20
+comparator  delay_10mv_ns  at most 50              43.48 ns  ss vdd=2.2 temp=125 vcm=-0.05  met
+comparator  delay_10mv_ns  at least 0              28.74 ns  ff vdd=2.2 temp=-40 vcm=0.85   met (stretch)
+comparator  delay_5mv_ns   at most 50              60.07 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 10 of 20 (stretch)
+comparator  hysteresis_mv  at least 5, at most 20  8.73 mV   ff vdd=2.2 temp=-40 vcm=-0.05  met
 ==========  =============  ======================  ========  =============================  ============================
 
 Points where a row is not met:
 
-==========  =============  =============================  ============  ======
-Bench       Figure         Point                          Status        Value
-==========  =============  =============================  ============  ======
-comparator  delay_10mv_ns  fs vdd=2.2 temp=-40 vcm=0.85   not measured
-comparator  delay_10mv_ns  fs vdd=2.2 temp=-40 vcm=0.85   not measured
-comparator  delay_5mv_ns   tt vdd=2.2 temp=125 vcm=-0.05  missed        57.989
-comparator  delay_5mv_ns   tt vdd=2.2 temp=125 vcm=0.85   missed        57.55
-comparator  delay_5mv_ns   ss vdd=2.2 temp=125 vcm=-0.05  missed        60.074
-comparator  delay_5mv_ns   ss vdd=2.2 temp=125 vcm=0.85   missed        60.04
-comparator  delay_5mv_ns   ff vdd=2.2 temp=125 vcm=-0.05  missed        55.9
-comparator  delay_5mv_ns   ff vdd=2.2 temp=125 vcm=0.85   missed        55.534
-comparator  delay_5mv_ns   sf vdd=2.2 temp=125 vcm=-0.05  missed        58.688
-comparator  delay_5mv_ns   sf vdd=2.2 temp=125 vcm=0.85   missed        58.442
-comparator  delay_5mv_ns   fs vdd=2.2 temp=-40 vcm=0.85   not measured
-comparator  delay_5mv_ns   fs vdd=2.2 temp=125 vcm=-0.05  missed        56.989
-comparator  delay_5mv_ns   fs vdd=2.2 temp=125 vcm=0.85   missed        57.083
-comparator  hysteresis_mv  fs vdd=2.2 temp=-40 vcm=0.85   not measured
-==========  =============  =============================  ============  ======
+==========  ============  =============================  ======  ======
+Bench       Figure        Point                          Status  Value
+==========  ============  =============================  ======  ======
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=-0.05  missed  57.962
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.85   missed  57.542
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=-0.05  missed  60.069
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.85   missed  60.063
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=-0.05  missed  55.897
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.85   missed  55.518
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=-0.05  missed  58.677
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.85   missed  58.43
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=-0.05  missed  56.967
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.85   missed  57.078
+==========  ============  =============================  ======  ======
 
 Current source margins
 ----------------------
@@ -134,24 +125,24 @@ Figure                          Least (mV)  Where
 ==============================  ==========  ===========================
 balance_bias_casc_m7p           417.6       ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_casc_vbp           976.7       ss vdd=2.2 temp=-40 vcm=0.0
-balance_bias_casc_vbpc          648.6       ss vdd=2.2 temp=125 vcm=0.0
+balance_bias_casc_vbpc          648.5       ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_cg_copy            977.1       ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_cg_diode           403.7       ff vdd=2.2 temp=125 vcm=0.0
 balance_bias_cg_ref             540.6       ff vdd=2.2 temp=125 vcm=0.0
 balance_bias_cg_sink            1192        ss vdd=2.2 temp=-40 vcm=0.0
 balance_bias_m5n                455.9       ff vdd=2.2 temp=125 vcm=0.0
-balance_bias_m5p                460.9       ff vdd=2.2 temp=125 vcm=0.0
+balance_bias_m5p                461         ff vdd=2.2 temp=125 vcm=0.0
 balance_bias_m6n_1              -352.4      ss vdd=3.6 temp=125 vcm=0.0
 balance_bias_m6n_2              -531.8      ss vdd=3.6 temp=125 vcm=0.0
 balance_bias_m6p                -147.6      ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_m7n_1              587.7       ff vdd=2.2 temp=125 vcm=0.0
 balance_bias_m7n_10             -625.6      ss vdd=3.6 temp=125 vcm=0.0
-balance_bias_m7p                717.5       ff vdd=2.2 temp=125 vcm=0.0
-balance_bias_mn0                390.4       ff vdd=2.2 temp=125 vcm=0.0
+balance_bias_m7p                717.6       ff vdd=2.2 temp=125 vcm=0.0
+balance_bias_mn0                390.5       ff vdd=2.2 temp=125 vcm=0.0
 balance_bias_pcasc_m7n          246.3       ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_pcasc_vbn          1060        ss vdd=2.2 temp=125 vcm=0.0
 balance_bias_pcasc_vbnc         648.5       ss vdd=2.2 temp=125 vcm=0.0
-balance_bias_rep_ncasc          78.89       ff vdd=3.6 temp=125 vcm=0.0
+balance_bias_rep_ncasc          78.85       ff vdd=3.6 temp=125 vcm=0.0
 balance_bias_rep_pcasc          114         ff vdd=3.6 temp=125 vcm=0.0
 balance_bias_rep_sink           114.8       ff vdd=2.9 temp=27 vcm=0.4
 balance_bias_rep_source         104.3       ff vdd=2.2 temp=-40 vcm=0.0
@@ -161,47 +152,47 @@ balance_bias_sink_vbpc          110.1       ff vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_m7n         121.3       sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbn         123         sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbnc        122         sf vdd=2.2 temp=-40 vcm=0.0
-balance_hysteresis_crossn       -120.5      ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_crossp       -122.1      tt vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_decn         384.1       sf vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_decp         469.1       ss vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_dioden       45.63       ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_diodep       48.59       tt vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_loadn        749.8       ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_loadp        749.8       ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_mirror       1066        tt vdd=2.2 temp=-40 vcm=0.0
-balance_hysteresis_pdiode       -43.72      sf vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_pulldown     -306.6      sf vdd=3.6 temp=125 vcm=0.8
-balance_hysteresis_pullup       -275.9      ff vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_crossn       -122.5      fs vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_crossp       -122.6      ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_decn         399.1       tt vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_decp         328.1       ss vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_dioden       46.28       fs vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_diodep       44.33       ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_loadn        749.9       ff vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_loadp        749.9       ff vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_mirror       973.5       ss vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_pdiode       -38.04      sf vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_pulldown     -306.7      sf vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_pullup       -285.1      fs vdd=3.6 temp=125 vcm=0.0
 balance_hysteresis_tail         397.4       ff vdd=2.2 temp=-40 vcm=0.0
-balance_preamp_casn             272.7       ss vdd=2.2 temp=125 vcm=0.8
-balance_preamp_casp             272.7       ss vdd=2.2 temp=125 vcm=0.8
-balance_preamp_inn              63.57       ff vdd=3.6 temp=125 vcm=0.0
-balance_preamp_inp              63.57       ff vdd=3.6 temp=125 vcm=0.0
+balance_preamp_casn             272.6       ss vdd=2.2 temp=125 vcm=0.8
+balance_preamp_casp             272.6       ss vdd=2.2 temp=125 vcm=0.8
+balance_preamp_inn              63.52       ff vdd=3.6 temp=125 vcm=0.0
+balance_preamp_inp              63.52       ff vdd=3.6 temp=125 vcm=0.0
 balance_preamp_sinkn            135.3       ff vdd=2.2 temp=-40 vcm=0.8
 balance_preamp_sinkp            135.3       ff vdd=2.2 temp=-40 vcm=0.8
 balance_preamp_tail             103.9       ff vdd=2.2 temp=-40 vcm=0.8
 balance_preamp_tailc            200.7       ss vdd=2.2 temp=-40 vcm=0.8
 steer_down_bias_casc_m7p        417.6       ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_casc_vbp        976.7       ss vdd=2.2 temp=-40 vcm=0.0
-steer_down_bias_casc_vbpc       648.6       ss vdd=2.2 temp=125 vcm=0.0
+steer_down_bias_casc_vbpc       648.5       ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_cg_copy         977.1       ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_cg_diode        403.7       ff vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_cg_ref          540.6       ff vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_cg_sink         1192        ss vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_m5n             455.9       ff vdd=2.2 temp=125 vcm=0.0
-steer_down_bias_m5p             460.9       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_bias_m5p             461         ff vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_m6n_1           -352.4      ss vdd=3.6 temp=125 vcm=0.0
 steer_down_bias_m6n_2           -531.8      ss vdd=3.6 temp=125 vcm=0.0
 steer_down_bias_m6p             -147.6      ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_m7n_1           587.7       ff vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_m7n_10          -625.6      ss vdd=3.6 temp=125 vcm=0.0
-steer_down_bias_m7p             717.5       ff vdd=2.2 temp=125 vcm=0.0
-steer_down_bias_mn0             390.4       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_bias_m7p             717.6       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_bias_mn0             390.5       ff vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_pcasc_m7n       246.3       ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_pcasc_vbn       1060        ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_pcasc_vbnc      648.5       ss vdd=2.2 temp=125 vcm=0.0
-steer_down_bias_rep_ncasc       78.89       ff vdd=3.6 temp=125 vcm=0.0
+steer_down_bias_rep_ncasc       78.85       ff vdd=3.6 temp=125 vcm=0.0
 steer_down_bias_rep_pcasc       114         ff vdd=3.6 temp=125 vcm=0.0
 steer_down_bias_rep_sink        114.8       ff vdd=2.9 temp=27 vcm=0.4
 steer_down_bias_rep_source      104.3       ff vdd=2.2 temp=-40 vcm=0.0
@@ -213,45 +204,45 @@ steer_down_bias_source_vbn      123         sf vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_source_vbnc     122         sf vdd=2.2 temp=-40 vcm=0.0
 steer_down_hysteresis_crossn    830.7       ff vdd=2.2 temp=-40 vcm=0.0
 steer_down_hysteresis_crossp    -407.4      ss vdd=3.6 temp=125 vcm=0.8
-steer_down_hysteresis_decn      -3.32       ss vdd=2.2 temp=125 vcm=0.8
+steer_down_hysteresis_decn      -3.407      ss vdd=2.2 temp=125 vcm=0.8
 steer_down_hysteresis_decp      1119        ss vdd=2.2 temp=125 vcm=0.8
 steer_down_hysteresis_dioden    572         ff vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_diodep    -134.2      ff vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_loadn     837.8       ff vdd=2.2 temp=125 vcm=0.0
-steer_down_hysteresis_loadp     617.7       ff vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_mirror    1935        ss vdd=2.2 temp=-40 vcm=0.8
-steer_down_hysteresis_pdiode    -130.3      sf vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_loadn     837.9       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_loadp     617.8       ff vdd=2.2 temp=125 vcm=0.8
+steer_down_hysteresis_mirror    1691        ss vdd=2.2 temp=-40 vcm=0.8
+steer_down_hysteresis_pdiode    -125.6      sf vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_pulldown  -407.5      ss vdd=3.6 temp=125 vcm=0.8
-steer_down_hysteresis_pullup    2066        ff vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_pullup    2066        tt vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_tail      522.1       ff vdd=2.2 temp=-40 vcm=0.0
-steer_down_preamp_casn          78.51       ss vdd=2.2 temp=125 vcm=0.8
+steer_down_preamp_casn          78.42       ss vdd=2.2 temp=125 vcm=0.8
 steer_down_preamp_casp          527.8       ss vdd=2.2 temp=125 vcm=0.0
-steer_down_preamp_inn           65.89       ff vdd=3.6 temp=125 vcm=0.0
-steer_down_preamp_inp           -70.76      ff vdd=3.6 temp=125 vcm=0.0
+steer_down_preamp_inn           65.88       ff vdd=3.6 temp=125 vcm=0.0
+steer_down_preamp_inp           -70.8       ff vdd=3.6 temp=125 vcm=0.0
 steer_down_preamp_sinkn         113.5       ff vdd=2.9 temp=27 vcm=0.4
-steer_down_preamp_sinkp         176.2       ff vdd=2.2 temp=-40 vcm=0.8
+steer_down_preamp_sinkp         175.5       fs vdd=2.2 temp=-40 vcm=0.8
 steer_down_preamp_tail          104.3       ff vdd=2.2 temp=-40 vcm=0.8
 steer_down_preamp_tailc         294.2       ss vdd=2.2 temp=-40 vcm=0.8
 steer_up_bias_casc_m7p          417.6       ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_casc_vbp          976.7       ss vdd=2.2 temp=-40 vcm=0.0
-steer_up_bias_casc_vbpc         648.6       ss vdd=2.2 temp=125 vcm=0.0
+steer_up_bias_casc_vbpc         648.5       ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_cg_copy           977.1       ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_cg_diode          403.7       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_cg_ref            540.6       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_cg_sink           1192        ss vdd=2.2 temp=-40 vcm=0.0
 steer_up_bias_m5n               455.9       ff vdd=2.2 temp=125 vcm=0.0
-steer_up_bias_m5p               460.9       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_bias_m5p               461         ff vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_m6n_1             -352.4      ss vdd=3.6 temp=125 vcm=0.0
 steer_up_bias_m6n_2             -531.8      ss vdd=3.6 temp=125 vcm=0.0
 steer_up_bias_m6p               -147.6      ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_m7n_1             587.7       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_m7n_10            -625.6      ss vdd=3.6 temp=125 vcm=0.0
-steer_up_bias_m7p               717.5       ff vdd=2.2 temp=125 vcm=0.0
-steer_up_bias_mn0               390.4       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_bias_m7p               717.6       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_bias_mn0               390.5       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_pcasc_m7n         246.3       ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_pcasc_vbn         1060        ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_pcasc_vbnc        648.5       ss vdd=2.2 temp=125 vcm=0.0
-steer_up_bias_rep_ncasc         78.89       ff vdd=3.6 temp=125 vcm=0.0
+steer_up_bias_rep_ncasc         78.85       ff vdd=3.6 temp=125 vcm=0.0
 steer_up_bias_rep_pcasc         114         ff vdd=3.6 temp=125 vcm=0.0
 steer_up_bias_rep_sink          114.8       ff vdd=2.9 temp=27 vcm=0.4
 steer_up_bias_rep_source        104.3       ff vdd=2.2 temp=-40 vcm=0.0
@@ -264,21 +255,21 @@ steer_up_bias_source_vbnc       122         sf vdd=2.2 temp=-40 vcm=0.0
 steer_up_hysteresis_crossn      -407.4      ss vdd=3.6 temp=125 vcm=0.8
 steer_up_hysteresis_crossp      830.7       ff vdd=2.2 temp=-40 vcm=0.0
 steer_up_hysteresis_decn        1119        ss vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_decp        -3.32       ss vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_decp        -3.407      ss vdd=2.2 temp=125 vcm=0.8
 steer_up_hysteresis_dioden      -134.2      ff vdd=2.2 temp=125 vcm=0.8
 steer_up_hysteresis_diodep      572         ff vdd=2.2 temp=125 vcm=0.0
-steer_up_hysteresis_loadn       617.7       ff vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_loadp       837.8       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_hysteresis_loadn       617.8       ff vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_loadp       837.9       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_hysteresis_mirror      712.2       ss vdd=2.2 temp=125 vcm=0.8
 steer_up_hysteresis_pdiode      575.5       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_hysteresis_pulldown    2066        tt vdd=2.2 temp=125 vcm=0.0
-steer_up_hysteresis_pullup      -369        ss vdd=3.6 temp=125 vcm=0.8
+steer_up_hysteresis_pullup      -369.1      ss vdd=3.6 temp=125 vcm=0.8
 steer_up_hysteresis_tail        522.1       ff vdd=2.2 temp=-40 vcm=0.0
 steer_up_preamp_casn            527.8       ss vdd=2.2 temp=125 vcm=0.0
-steer_up_preamp_casp            78.51       ss vdd=2.2 temp=125 vcm=0.8
-steer_up_preamp_inn             -70.76      ff vdd=3.6 temp=125 vcm=0.0
-steer_up_preamp_inp             65.89       ff vdd=3.6 temp=125 vcm=0.0
-steer_up_preamp_sinkn           176.2       ff vdd=2.2 temp=-40 vcm=0.8
+steer_up_preamp_casp            78.42       ss vdd=2.2 temp=125 vcm=0.8
+steer_up_preamp_inn             -70.8       ff vdd=3.6 temp=125 vcm=0.0
+steer_up_preamp_inp             65.88       ff vdd=3.6 temp=125 vcm=0.0
+steer_up_preamp_sinkn           175.5       fs vdd=2.2 temp=-40 vcm=0.8
 steer_up_preamp_sinkp           113.5       ff vdd=2.9 temp=27 vcm=0.4
 steer_up_preamp_tail            104.3       ff vdd=2.2 temp=-40 vcm=0.8
 steer_up_preamp_tailc           294.2       ss vdd=2.2 temp=-40 vcm=0.8
@@ -287,15 +278,9 @@ steer_up_preamp_tailc           294.2       ss vdd=2.2 temp=-40 vcm=0.8
 Runs that failed
 ----------------
 
-======  ============================  =====================================================================================================================================
-Group   Point                         Problem
-======  ============================  =====================================================================================================================================
-matrix  tt vdd=2.2 temp=-40 vcm=0.0   a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  tt vdd=2.2 temp=-40 vcm=0.8   a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  ff vdd=2.2 temp=-40 vcm=0.0   a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  ff vdd=2.9 temp=27 vcm=0.4    a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  sf vdd=2.2 temp=-40 vcm=0.0   a row was not judged; signoff sim exited with 1 and no row was missed
-guard   fs vdd=2.2 temp=-40 vcm=0.85  a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  fs vdd=2.2 temp=-40 vcm=0.0   margins: build/corners/matrix/fs_vdd2.2_temp-40_vcm0.0/spec/margins/fs_temp_-40.0_vcm_0.0_vdd_2.2/run.log: balance_preamp_tail is NAN
-matrix  fs vdd=2.2 temp=-40 vcm=0.8   margins: build/corners/matrix/fs_vdd2.2_temp-40_vcm0.8/spec/margins/fs_temp_-40.0_vcm_0.8_vdd_2.2/run.log: balance_preamp_tail is NAN
-======  ============================  =====================================================================================================================================
+======  ===========================  =====================================================================
+Group   Point                        Problem
+======  ===========================  =====================================================================
+matrix  ff vdd=3.6 temp=-40 vcm=0.8  a row was not judged; signoff sim exited with 1 and no row was missed
+matrix  fs vdd=2.2 temp=-40 vcm=0.8  a row was not judged; signoff sim exited with 1 and no row was missed
+======  ===========================  =====================================================================
