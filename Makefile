@@ -13,7 +13,7 @@ MAIN := signoff/ninecornercomp.toml
 
 $(VENV)/ready:
 	python3 -m venv --system-site-packages $(VENV)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 	touch $@
 
 TYPICAL := --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4
@@ -79,6 +79,30 @@ margins: $(VENV)/ready
 	$(PYTHON) -m ninecornercomp.margins build/margins/*/spec/margins --raw doc/margins.txt \
 		| tee doc/margins_summary.txt
 
+# delay, hysteresis and current-source margins with the triode-referenced bias and with plain
+# diode cascode gates (compare/), schematic, at the CI corner points and tt's own point, in
+# doc/compare.csv and doc/compare.png. signoff sim's exit status is logged and not fatal,
+# because a failed run must still appear in the table, as failed. tt's own point is given
+# with --at, because --corner tt alone runs the comparator at the delay row's own points.
+.PHONY: compare
+COMPARE_AT := --corner tt,ss_cold,ff_hot --at vdd=2.2,3.6 --at temp=-40,125 --at vcm=0.0,0.8
+compare: $(VENV)/ready
+	rm -rf build/compare
+	for design in triode diode; do \
+		config=$$([ $$design = triode ] && echo $(MAIN) || echo compare/ninecornercomp_diode.toml); \
+		mkdir -p build/compare/$$design; \
+		for bench in margins comparator; do \
+			for points in ends typical; do \
+				at=$$([ $$points = ends ] && echo "$(COMPARE_AT)" || echo "$(TYPICAL)"); \
+				out=build/compare/$$design/$$bench-$$points; \
+				status=0; \
+				signoff sim $$config $$bench $$at --schematic -j 2 --out $$out > $$out.log 2>&1 || status=$$?; \
+				echo "$$design $$bench $$points: signoff sim exit status $$status"; \
+			done; \
+		done; \
+	done
+	$(PYTHON) -m ninecornercomp.compare build/compare --csv doc/compare.csv --plot doc/compare.png
+
 # every bench at the five process corners, the range ends and one point inside, the crossings
 # and the common-mode guard band, schematic, recorded in doc/corners.rst and doc/corners.txt
 JOBS ?= 6
@@ -89,6 +113,40 @@ corners: $(VENV)/ready
 # ends of each corner, recorded in doc/mc.txt; a missed row or a failed run is recorded, not hidden
 mc: $(VENV)/ready
 	$(PYTHON) corners/mc.py --samples 300 -j $(JOBS)
+
+# doc/datasheet.md and its plots doc/datasheet_*.png, from the last signoff run's spec/ folder, two
+# short comparator runs on the extracted bias and preamp (tt at 3.3 V, 27 C for the transfer curve,
+# ss_cold at 2.2 V, 125 C, 0 V for the 10 mV step) and the records of make corners, extract, mc,
+# model and compare in doc/. Without a values.csv the whole signoff run comes first, about half an
+# hour. signoff sim exits with 1 on a missed row, which the datasheet prints; any other failure stops.
+.PHONY: datasheet
+SIGNOFF_SPEC := build/signoff/ninecornercomp/spec
+datasheet: $(VENV)/ready layout
+	[ -f $(SIGNOFF_SPEC)/values.csv ] || signoff run $(MAIN)
+	mkdir -p build/datasheet
+	signoff sim $(MAIN) comparator $(TYPICAL) --out build/datasheet/typical \
+		> build/datasheet/typical.log 2>&1 || [ $$? -eq 1 ]
+	signoff sim $(MAIN) comparator --corner ss_cold --at vdd=2.2 --at temp=125 --at vcm=0.0 \
+		--out build/datasheet/slowest > build/datasheet/slowest.log 2>&1 || [ $$? -eq 1 ]
+	$(PYTHON) -m ninecornercomp.datasheet
+
+# the model against the transistors at each corner's own point, on the extracted bias and preamp,
+# in doc/model.rst, doc/model.csv and doc/model_delay.csv; the noise bench runs at the same points.
+# signoff sim exits with 1 when the model_delay row is missed, which is recorded; any other failure stops.
+.PHONY: model
+model: $(VENV)/ready layout
+	rm -rf build/model
+	mkdir -p build/model
+	signoff sim $(MAIN) model --corner tt,ss_cold,ff_hot -j 3 --out build/model/fit \
+		> build/model/fit.log 2>&1 || [ $$? -eq 1 ]
+	signoff sim $(MAIN) noise --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4 --out build/model/noise_tt \
+		> build/model/noise_tt.log 2>&1
+	signoff sim $(MAIN) noise --corner ss_cold --at vdd=2.2 --at temp=-40 --at vcm=0.4 \
+		--out build/model/noise_ss_cold > build/model/noise_ss_cold.log 2>&1
+	signoff sim $(MAIN) noise --corner ff_hot --at vdd=3.6 --at temp=125 --at vcm=0.4 \
+		--out build/model/noise_ff_hot > build/model/noise_ff_hot.log 2>&1
+	grep -E "^(model|row)" build/model/fit.log
+	$(PYTHON) -m ninecornercomp.model_report build/model
 
 sizing: $(VENV)/ready
 	$(PYTHON) -m ninecornercomp.sizing design/sizing.toml

@@ -199,17 +199,49 @@ instead of 80), which lowers its gm, and every offset term after the pair is div
 per-device breakdown of the new figure has been run; the stretch row stays printed as missed and
 is listed in ``signoff/pending``.
 
-Open: function errors at fs, -40 C, 2.2 V
------------------------------------------
-``make corners`` (schematic, recorded in ``doc/corners.rst``) found the function bench at fs,
--40 C, 2.2 V with 27 errors at both common-mode ends: after power-up ``out`` rises once and then
-stays low through the later high steps, in the normal, late and fast cases alike. The comparator
-bench at the same points, with a steady supply, trips at +/-4.75 mV with 29 ns of delay, and the
-tail bench shows 1.39 % of tail change there against 0.46 % at the CI corners. The margins bench
-found no operating point at those points, and the comparator bench none at 0.85 V common mode
-(guard band). Fast NMOS with slow PMOS, cold and on the lowest supply, leaves the PMOS side the
-least room; the cause has not been run down yet, and the case is listed in ``signoff/pending``.
+Function errors at fs, -40 C, 2.2 V were the bench's trip points
+------------------------------------------------------------------
+``make corners`` (schematic) found the function bench at fs, -40 C, 2.2 V with 27 errors at both
+common-mode ends: after power-up ``out`` rose once and then stayed low through the later high
+steps. The comparator bench at the same points trips at +/-4.75 mV with 29 ns of delay, so the
+circuit was not at fault. The first point of each of the function bench's trip sweeps found no
+operating point by gmin or source stepping and fell back to a transient operating point, which
+takes the sources' values at t = 0, and there the supply ramp put ``vdd`` at 0 V. The count of
+points above vdd/2 then read against a threshold of 0 V, every sweep gave a trip point at its
+end (-20 mV), and the 10 and 5 mV steps of the pattern never crossed the real trip point. The
+supplies of the function bench now start at the full supply during the trip sweeps and at 0 V
+only for the power-up transients (``sup_start``).
 
-The same run stopped the function bench on a too small timestep at five more points (tt, ff and
-sf at -40 C, 2.2 V, and ff at 2.9 V, 27 C), at the bench reference's nodes or ``ibias`` during the
-fast ramp. Those are listed too; the 100 fF on the reference node did not cure them all.
+Gmin stepping failed there because of the bias-valid clamp's weakly driven nodes (``hold``,
+``hold_ok``, ``supply_ok``): a 1 TOhm resistor on any one of them let it converge, and so did
+``rshunt=1e12``. The fixture now sets ``rshunt=1e12`` (2 pA at most) for every bench. The margins
+bench at fs, -40 C and the comparator bench at 0.85 V common mode (guard band) stopped for the
+same reason and now run. The bench reference was a further cause of trouble at that point: its
+two PMOS diodes in series needed 2.13 V and left the ideal source 70 mV, and a transient
+operating point stopped at its node. It became a wide-swing cascode (the cascode gates from
+their own 1/4 diode at a quarter of the current), which needs one V_SG and about 0.4 V.
+
+Timesteps too small in the fast supply ramp
+-------------------------------------------
+The function bench's 100 ns supply ramp stopped on a too small timestep at ``inp`` just after
+the ramp at tt, ff and sf, -40 C, 2.2 V and ff, 27 C, 2.9 V. The step is now held to 5 ns in that
+case (ngspice's default maximum is the 10 ns print step), which solved every one of them. After
+the reference became a cascode, ff, -40 C, 3.6 V, 0.8 V stopped at the reference's ``mid`` node;
+1 pF on its two inner nodes (100 fF was not enough, a 2 ns step also worked) mended it. The
+``make corners`` record in ``doc/corners.rst`` was made before these two last changes and lists
+that point and the noise bench at fs, -40 C, 2.2 V, 0.8 V as failed. Both were run again alone
+after the change (``signoff sim corners/ninecornercomp.toml function --corner ff --at vdd=3.6
+--at temp=-40 --at vcm=0.8 --schematic`` and the same for noise at fs): 0 errors and 108.6 uV.
+
+A model delay 366 % off from a step response that had not settled
+-----------------------------------------------------------------
+The first model took the diode nodes' time constant from the -3 dB point of their AC gain and
+fitted the decision stage's regeneration time as a logarithm of its drive. At tt it gave 36.7 ns
+against 38.6 ns, but a better fit of the regeneration time (a power law, which matches the block
+simulations within 0.05 ns where the logarithm was 3.6 ns off at the 10 mV drive) would have
+brought it to about 33 ns, because the diode nodes settle more slowly than one pole of 5.1 ns
+says. The step response of the preamp with the hysteresis stage as load was fitted instead, but
+its first deck held the input at -150 mV for only 19 ns: the node had not settled, the fit gave a
+time constant of 109 ns, and the model's 10 mV delay came out at 180 ns. With the input held for
+200 ns as in the comparator bench, the fit gives a lag of 3.3 ns and 5.1 ns at tt, and the model's
+10 mV delay is within 5 to 6 % of the transistors at the three corners.

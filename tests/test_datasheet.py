@@ -1,0 +1,192 @@
+from pathlib import Path
+
+import pytest
+
+from ninecornercomp import datasheet
+from ninecornercomp.datasheet import DatasheetError
+
+CASES = Path("tests/cases/datasheet")
+GARBLED = CASES / "garbled"
+TYPICAL = CASES / "typical/spec/comparator/tt_temp_27.0_vcm_0.4_vdd_3.3"
+SLOWEST = CASES / "slowest/spec/comparator/ss_cold_temp_125.0_vcm_0.0_vdd_2.2"
+
+READERS = {
+    "values.csv": (datasheet.read_values, CASES / "spec"),
+    "table.md": (datasheet.read_table_md, CASES / "spec"),
+    "post.log": (datasheet.read_post_log, SLOWEST),
+    "corners.txt": (datasheet.read_corners, CASES / "doc"),
+    "extract.txt": (datasheet.read_extract, CASES / "doc"),
+    "mc.txt": (datasheet.read_mc, CASES / "doc"),
+    "mc_samples.csv": (datasheet.read_mc_samples, CASES),
+    "model.csv": (datasheet.read_model, CASES),
+    "model_delay.csv": (datasheet.read_model_delay, CASES),
+    "compare.csv": (datasheet.read_compare, CASES),
+}
+
+
+# readers on known inputs
+
+def test_values():
+    values = datasheet.read_values(CASES / "spec/values.csv")
+    sigma = [entry for entry in values if entry["row"] == "offset_sigma"]
+    assert [entry["value"] for entry in sigma] == [2.04, 1.89, 2.22]
+    assert sigma[2]["point"] == {"corner": "ff_hot", "statistic": "sigma of 30 samples"}
+    delay = next(entry for entry in values if entry["row"] == "delay_10mv")
+    assert delay["point"] == {"corner": "tt", "temp": -40.0, "vcm": 0.0, "vdd": 2.2}
+
+
+def test_table_md():
+    rows = datasheet.read_table_md(CASES / "spec/table.md")
+    row = rows["propagation delay at 5 mV overdrive, worse edge"]
+    assert row["Worst"] == "65.583"
+    assert row["Status"] == "missed on the schematic (stretch)"
+
+
+def test_post_log():
+    assert datasheet.read_post_log(TYPICAL / "post.log")["delay_10mv_ns"] == 38
+
+
+def test_corners():
+    entries = datasheet.read_corners(CASES / "doc/corners.txt")
+    supplies = [(point["corner"], figures["idd_ua"]) for _, bench, point, figures in entries if bench == "supply"]
+    assert supplies == [("tt", 49.2), ("ss", 54.2)]
+    failed = [(group, point["vcm"]) for group, bench, point, figures in entries if figures is None]
+    assert failed == [("guard", 0.85)]
+
+
+def test_extract():
+    points, areas, wiring = datasheet.read_extract(CASES / "doc/extract.txt")
+    assert [figures["delay_50mv_ns"] for _, figures in points["extracted"]] == [18.8, 25.7]
+    assert points["schematic"][0][1]["delay_10mv_ns"] == 29.7
+    assert areas == {"bias": 6007.2525, "preamp": 9853.8495}
+    assert wiring == {"bias": 401.8, "preamp": 503.7}
+
+
+def test_mc():
+    points = datasheet.read_mc(CASES / "doc/mc.txt")
+    assert [(point["point"]["temp"], point["sigma"], point["hysteresis_least"]) for point in points] == [
+        (125.0, 1.922, 11.74), (-40.0, 1.667, 6.75)]
+
+
+def test_mc_samples_model_compare():
+    samples = datasheet.read_mc_samples(CASES / "mc_samples.csv")
+    assert [entry["offset_mv"] for entry in samples[:2]] == [1.5, -2.0]
+    model = datasheet.read_model(CASES / "model.csv")
+    assert model[3]["figure"] == "offset_yield_pct" and model[3]["transistors"] is None
+    assert datasheet.read_model_delay(CASES / "model_delay.csv")[1]["model_ns"] == 36
+    assert {entry["design"] for entry in datasheet.read_compare(CASES / "compare.csv")} == {"triode", "diode"}
+
+
+def test_compare_summary():
+    entries = datasheet.read_compare(CASES / "compare.csv")
+    assert entries[5]["value"] == "failed"
+    rows = datasheet.compare_summary(entries)["rows"]
+    assert rows[0] == ["delay_10mv_ns", "ns", "38", "45", "32 to 48", "45 to 60 (1 failed)"]
+    assert rows[1][4:] == ["8.7 to 15", "7.9 to 19"]
+
+
+def test_model_error_sign():
+    model = datasheet.read_model(CASES / "model.csv")
+    errors = dict((corner, error) for error, corner in datasheet.model_errors(model, "delay_10mv_ns"))
+    assert errors["tt"] == pytest.approx(-10.0)
+    assert errors["ss_cold"] == pytest.approx(-100 / 48)
+
+
+def test_trip_sweeps_and_step():
+    _, _, upper, lower = datasheet.trip_sweeps(TYPICAL)
+    assert (upper, lower) == pytest.approx((5.0, -5.0))
+    _, upper, lower, rise, fall = datasheet.step_run(SLOWEST, 10)
+    assert (upper, lower) == pytest.approx((7.0, -7.0))
+    # input crosses 7 mV at 200.919 ns and -7 mV at 900.919 ns; out crosses vdd/2 at 240.5 and 960.5 ns
+    assert rise == pytest.approx(39.581, abs=1e-3)
+    assert fall == pytest.approx(59.581, abs=1e-3)
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("name", list(READERS))
+def test_missing_file_fails(name, tmp_path):
+    reader, _ = READERS[name]
+    with pytest.raises(DatasheetError, match=f"{name}: no such file"):
+        reader(tmp_path / name)
+
+
+@pytest.mark.parametrize("name", list(READERS))
+def test_garbled_line_fails(name):
+    reader, folder = READERS[name]
+    reader(folder / name)
+    with pytest.raises(DatasheetError, match=name):
+        reader(GARBLED / name)
+
+
+def test_failed_extract_point_fails():
+    with pytest.raises(DatasheetError, match="line 3: the extracted run at ss_cold .* gave no figures"):
+        datasheet.read_extract(GARBLED / "extract_failed.txt")
+
+
+def test_wrong_header_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\ndelay_10mv,tt,1,ns\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path)
+
+
+def test_run_folder_needs_exactly_one_point(tmp_path):
+    with pytest.raises(DatasheetError, match="found 0"):
+        datasheet.run_folder(tmp_path)
+    assert datasheet.run_folder(CASES / "typical") == TYPICAL
+
+
+# worst and least
+
+@pytest.mark.parametrize("entries", [[(48.4, "slow"), (32.6, "fast")], [(32.6, "fast"), (48.4, "slow")]])
+def test_greatest_and_least_in_both_orders(entries):
+    assert datasheet.greatest(entries) == (48.4, "slow")
+    assert datasheet.least(entries) == (32.6, "fast")
+
+
+def test_worst_from_values_in_both_orders(tmp_path):
+    lines = ["delay_10mv,ss_cold temp=125 vcm=0.0 vdd=2.2,48.4,ns,schematic",
+             "delay_10mv,ff_hot temp=-40 vcm=0.0 vdd=3.6,32.6,ns,schematic"]
+    for order in (lines, lines[::-1]):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n" + "\n".join(order) + "\n")
+        entries = [(entry["value"], entry["where"]) for entry in datasheet.read_values(path)]
+        assert datasheet.describe(datasheet.greatest(entries)[1]) == "ss_cold, 2.2 V, 125 C, vcm 0 V"
+        assert datasheet.least(entries)[0] == 32.6
+
+
+# whole datasheet
+
+def arguments(out, **changes):
+    options = {"spec": CASES / "spec", "typical": CASES / "typical", "slowest": CASES / "slowest",
+               "doc": CASES / "doc", "mc-samples": CASES / "mc_samples.csv", "model": CASES / "model.csv",
+               "model-delay": CASES / "model_delay.csv", "compare": CASES / "compare.csv",
+               "compare-plot": CASES / "doc/compare.png", "out": out}
+    options.update(changes)
+    return [item for name, value in options.items() for item in (f"--{name}", str(value))]
+
+
+def test_whole_datasheet(tmp_path):
+    assert datasheet.main(arguments(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert text.splitlines()[0].startswith("<!-- Generated by python -m ninecornercomp.datasheet")
+    for name in ("symbol", "transfer", "delay", "temperature", "mismatch", "step"):
+        assert (tmp_path / f"datasheet_{name}.png").stat().st_size > 1000
+    assert "Trip points +5.00 and -5.00 mV, so the hysteresis is 10.00 mV" in text
+    assert "follows 39.6 ns after the input crosses the upper trip point and the falling output 59.6 ns" in text
+    row = next(line for line in text.splitlines() if line.startswith("| Delay, 10 mV overdrive"))
+    assert "| 32 | 38 | 48.4 | ns | max at ss_cold, 2.2 V, 125 C, vcm 0 V |" in row
+    row = next(line for line in text.splitlines() if line.startswith("| Delay, 5 mV overdrive"))
+    assert "unmet (stretch), 65.6 ns against at most 50" in row
+    row = next(line for line in text.splitlines() if line.startswith("| Delay spread"))
+    assert "| 1.51 |" in row
+    assert "| delay_10mv_ns | ns | 38 | 45 | 32 to 48 | 45 to 60 (1 failed) |" in text
+    row = next(line for line in text.splitlines() if line.startswith("| Supply current"))
+    assert "| 51.7 | 54.2 | uA |" in row
+
+
+def test_missing_input_names_the_file(tmp_path, capsys):
+    assert datasheet.main(arguments(tmp_path, model=tmp_path / "model.csv")) == 1
+    assert f"{tmp_path / 'model.csv'}: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
