@@ -110,9 +110,11 @@ corners: $(VENV)/ready
 	$(PYTHON) corners/run.py -j $(JOBS)
 
 # fixed-seed mismatch runs of the trip bench, 300 samples at both common-mode and temperature
-# ends of each corner, recorded in doc/mc.txt; a missed row or a failed run is recorded, not hidden
+# ends of each corner, recorded in doc/mc.txt, and every sample's figures in doc/mc_samples.csv;
+# a missed row or a failed run is recorded, not hidden
 mc: $(VENV)/ready
 	$(PYTHON) corners/mc.py --samples 300 -j $(JOBS)
+	$(PYTHON) corners/mc_samples.py build/mc
 
 # doc/datasheet.md and its plots doc/datasheet_*.png, from the last signoff run's spec/ folder, two
 # short comparator runs on the extracted bias and preamp (tt at 3.3 V, 27 C for the transfer curve,
