@@ -115,7 +115,7 @@ Hysteresis at the pins, tt          23.5 mV    9.3 mV at -40 C, 11.39 mV at 2.9 
                                                and 27 C, 14.3 to 14.5 mV at 125 C
 Offset sigma                        2.20 mV    1.67 to 1.93 mV at ss_cold and       make mc
                                                ff_hot
-Preamp gain (Gm / g_diode)          2.02       not recorded at tt                   none
+Preamp gain (Gm / g_diode)          2.02       2.60 at tt, preamp block, extracted  make model
 ==================================  =========  ===================================  ===============
 
 Where the hand figures are off
@@ -138,8 +138,7 @@ figure of 11.39 mV at 27 C lies between the two bounds. The hand figure also hol
 **Preamp gain.** The gain is the ratio of two interpolated gm values. The interpolation
 understates the pair's gm near weak inversion, and the diode load runs at a square-law overdrive
 of 0.77 V, where mobility reduction likely lowers its gm, so the hand ratio of 2.0 is expected
-to be low. No record holds the gain at tt. The diode loads' note in the hysteresis cell gives
-2.4 at ss, 125 C from a DC sweep on the extracted preamp.
+to be low. The model's preamp block gives 2.60 at tt (extracted preamp, ``make model``).
 
 **Offset.** The hand sigma of 2.2 mV is 14 to 32 % above the 300-sample figures. The
 decision-stage terms (1.0 and 1.1 mV) are divided by the hand gain and the decision pair's gm,
@@ -148,4 +147,27 @@ and both are low for the reasons above.
 Against the model
 -----------------
 
-The model's fitted figures are in the model document.
+The model takes its gm values, gain and trip points from block simulations (``make model``,
+extracted bias and preamp, tt at 3.3 V and 27 C, recorded in ``doc/model.rst``), and they show
+where the hand equations go wrong.
+
+========================================  ========  ======
+Figure at tt                              Hand      Model
+========================================  ========  ======
+input pair gm                             48.4 uS   58.7 uS
+fold sink gm                              143.6 uS  137.5 uS
+diode load gm                             24.0 uS   28.8 uS
+preamp gain to the diode nodes            2.02      2.60
+decision band at its own input            47.5 mV   29.5 mV
+hysteresis at the pins                    23.5 mV   11.3 mV
+offset, fold sinks                        1.29 mV   1.02 mV
+offset, decision pair                     1.00 mV   0.77 mV
+offset, decision diodes and cross pair    1.10 mV   0.60 mV
+offset sigma                              2.20 mV   1.72 mV
+========================================  ========  ======
+
+The hand figures understate the input pair's gm by a fifth, so the gain and every term divided by
+it come out low. The larger error is in the decision stage. Its band at its own input is 29.5 mV
+in the block simulation against the 47.5 mV that the hand equation implies, which is what makes
+the hand hysteresis twice the measured one. The comparator bench gives 11.39 mV at the same
+point, within 0.4 % of the model.

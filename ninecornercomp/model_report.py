@@ -1,6 +1,7 @@
 """make model: the model against the transistors at each corner, into doc/model.rst and two CSV files."""
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -145,9 +146,10 @@ GENERATED = "Written by make model (python3 -m ninecornercomp.model_report); do 
 def write_csv(path, rows):
     with Path(path).open("w") as stream:
         stream.write(f"# {GENERATED}\n")
-        stream.write("corner,figure,model,transistors,unit,transistors_from\n")
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(("corner", "figure", "model", "transistors", "unit", "transistors_from"))
         for corner, name, model, transistors, unit, source in rows:
-            stream.write(f"{corner},{name},{number(model, 5)},{number(transistors, 5)},{unit},{source}\n")
+            writer.writerow((corner, name, number(model, 5), number(transistors, 5), unit, source))
 
 
 def table(header, rows):

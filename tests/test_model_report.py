@@ -60,3 +60,11 @@ def test_curve_is_read_and_a_garbled_one_fails():
     assert model_report.read_curve(CASES / "curve.csv")[1] == (10.0, 36.4)
     with pytest.raises(ReportError):
         model_report.read_curve(CASES / "curve_garbled.csv")
+
+
+def test_csv_quotes_a_source_with_commas(tmp_path):
+    import csv
+    path = tmp_path / "model.csv"
+    model_report.write_csv(path, [("tt", "offset_sigma_mv", 1.7, 1.9, "mV", "make mc, worst of 2 points (125 C, 0 V)")])
+    rows = list(csv.reader(path.read_text().splitlines()[1:]))
+    assert rows[1] == ["tt", "offset_sigma_mv", "1.7", "1.9", "mV", "make mc, worst of 2 points (125 C, 0 V)"]
