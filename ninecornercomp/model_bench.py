@@ -100,7 +100,7 @@ wrdata preamp_step.txt vd
 .end
 """
 
-DECISION_DC = """\
+DECISION = """\
 * decision stage driven from its own inputs: the diode nodes held at the balanced common
 * mode less and plus half of vd, which rises with the comparator's input
 vsweep vd 0 dc 0
@@ -113,6 +113,9 @@ xload vdd 0 out load
 .control
 set wr_singlescale
 set wr_vecnames
+"""
+
+DECISION_SWEEPS = """\
 dc vsweep -0.2 0.2 0.0005
 let vd = v(vd)
 let out = v(out)
@@ -123,8 +126,12 @@ let vd = v(vd)
 let out = v(out)
 let vdd = v(vdd)
 wrdata decision_down.txt vd out vdd
+.endc
+.end
+"""
 
-* device gm just below the upper trip point, reached from below
+# device gm just below the upper trip point, reached from below
+DECISION_PROBE = """\
 dc vsweep -0.2 {probe} 0.0005
 foreach device decp decn
   let gm = @n.xhysteresis.x{$device}.nsg13_hv_pmos[gm]
@@ -289,14 +296,12 @@ def decision_trip(folder, name, direction):
 
 def decision_block(folder, start, preamp):
     # a first pass finds the trip points, a second probes gm just below the upper one
-    text = start + SUPPLY_AND_BIAS + DECISION_DC
-    first = text.replace("{common}", f"{preamp['common']:.6g}").replace("{probe}", "-0.1")
-    run(folder, "decision_dc", first)
+    text = (start + SUPPLY_AND_BIAS + DECISION).replace("{common}", f"{preamp['common']:.6g}")
+    run(folder, "decision_dc", text + DECISION_SWEEPS)
     trip_up = decision_trip(folder, "decision_up.txt", +1)
     trip_down = decision_trip(folder, "decision_down.txt", -1)
     probe = math.floor((trip_up - 0.002) / 0.0005) * 0.0005
-    second = text.replace("{common}", f"{preamp['common']:.6g}").replace("{probe}", f"{probe:.6g}")
-    output = run(folder, "decision_probe", second)
+    output = run(folder, "decision_probe", text + DECISION_PROBE.replace("{probe}", f"{probe:.6g}"))
     gm = {device: echoed(output, f"gm_{device}") for device in
           ("decp", "decn", "diodep", "dioden", "crossp", "crossn")}
     return trip_up, trip_down, gm

@@ -142,12 +142,16 @@ The other targets:
 | `make margins` | V_DS - V_Dsat of every device at balance and full steer, schematic | `doc/margins.txt`, `doc/margins_summary.txt`, read in `doc/margins.rst` |
 | `make corners` | every bench at tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the common-mode guard band, schematic (`JOBS=6` by default) | `doc/corners.rst`, `doc/corners.txt` |
 | `make mc` | the trip bench over 300 fixed-seed mismatch samples at both common-mode and both temperature ends of each corner | `doc/mc.txt` |
-| `make sizing` | the hand sizing of `design/sizing.toml` | printed |
+| `make sizing` | the hand sizing of `design/sizing.toml`, with the drawn M7 and M6 beside it | printed, read in `doc/sizing.rst` |
+| `make model` | fits the Python model to block simulations at tt, ss_cold and ff_hot (extracted bias and preamp) and holds it against the whole comparator | `doc/model.rst`, `doc/model.csv`, `doc/model_delay.csv` |
+| `make compare` | the same signal path with its cascode gates from one plain diode per side, against the triode-referenced bias, schematic, at the CI corner points | `doc/compare.rst`, `doc/compare.csv`, `doc/compare.png` |
+| `make datasheet` | the datasheet and its plots from the last signoff run, two short comparator runs and the records above (runs the whole signoff first if there is no signoff run) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
-`make typ` and `make test` make a venv in `build/` with NumPy and pytest from PyPI on first use.
+`make typ` and `make test` make a venv in `build/` with NumPy, pytest and Matplotlib from PyPI on
+first use.
 
 The project needs ngspice 45, KLayout with its Python module, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with NumPy and pytest, and `signoff`, the sign-off command installed on
+`$PDK_ROOT`, Python 3.11 with NumPy, pytest and Matplotlib, and `signoff`, the sign-off command installed on
 this machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in `signoff/pending`, which holds every row not
 met yet and every part not built yet. `.ci/run` installs what CI uses and runs `make test`.
@@ -156,10 +160,11 @@ met yet and every part not built yet. `.ci/run` installs what CI uses and runs `
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with `bias` and `preamp` extracted from their layouts and `hysteresis` and `buffer` from their netlists, at tt, ss_cold and ff_hot; the bias-valid clamp fault |
+| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with `bias` and `preamp` extracted from their layouts and `hysteresis` and `buffer` from their netlists, at tt, ss_cold and ff_hot; the model bench; the bias-valid clamp fault and the cross-pair fault on the model's hysteresis |
 | `signoff/bias.toml` | analog | the drawn bias cell: DRC, LVS, the bias lines' copied current and the margin they leave a source and a sink unit; the saturated-triode fault |
 | `signoff/preamp.toml` | analog | the drawn preamp cell: DRC, LVS, its transconductance; the cross-wired pair fault |
 | `corners/ninecornercomp.toml` | models | the same rows at tt, ss, ff, sf, fs and the crossings, for `make corners` only, outside CI |
+| `compare/ninecornercomp_diode.toml` | models | the comparison design with plain diode cascode bias, for `make compare` only, outside CI |
 
 ## Files
 
@@ -169,8 +174,9 @@ met yet and every part not built yet. `.ci/run` installs what CI uses and runs `
 | `benches/` | ngspice testbenches, one a file, and their fixtures |
 | `layout/` | the klayout.db drawing script and our own rule script |
 | `corners/` | drivers of `make corners` and `make mc`, and the extra corners' configuration |
-| `ninecornercomp/` | Python sizing code, the benches' measurement scripts, the margins summary, device-range and wiring checks |
+| `compare/` | the plain-diode comparison bias cell, its margins bench and configuration, kept outside the IP's cells |
+| `ninecornercomp/` | Python sizing code, the model and its bench, the benches' measurement scripts, the margins, model and comparison summaries, the datasheet generator, device-range and wiring checks |
 | `design/` | sizing targets |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests, their hand-made inputs and the planted faults |
-| `doc/` | design review findings, design failures, recorded runs and layout pictures |
+| `doc/` | the datasheet, design review findings, design failures, recorded runs, the model and the comparison, and layout pictures |
