@@ -70,7 +70,9 @@ hysteresis band, so the decision stage holds one of its two states and shows one
 The NMOS side now holds the technique's window as the PMOS side does. With M7n as ten series
 units, the fold sink under the full cascode spans 115 to 152 mV over the CI corner points, where
 the same signal path with each cascode gate taken from a plain diode per side, sized at tt, spans
-111 to 159 mV. A single long M7n (24 um) had given 85 to 209 mV, because its overdrive rises
+111 to 159 mV in the design review's run and 107.5 to 148.2 mV in ``make compare`` on today's
+cells (``doc/compare.rst``), where delay and hysteresis of the two designs differ by at most
+0.1 ns and 0.07 mV. A single long M7n (24 um) had given 85 to 209 mV, because its overdrive rises
 faster with temperature than the sinks' V_Dsat; the body effect of the upper series units takes
 that slope out (see the design failures).
 
