@@ -771,7 +771,8 @@ def document(inputs, plots, out):
 
     text += ["## Layout", "",
              "The bias and preamp cells are drawn from the kit's PCells (`make layout`). Their areas and "
-             "wiring capacitance are from `make extract`. The hysteresis and buffer blocks are not drawn yet.", "",
+             "wiring capacitance are from `make extract`. The hysteresis stage and buffer are not drawn; "
+             "the layout covers the bias generator and preamp.", "",
              table(["Cell", "Area", "Wiring capacitance"],
                    [[cell, f"{areas[cell]:.0f} um2", f"{wiring[cell]:.0f} fF"] for cell in ("bias", "preamp")]), "",
              f"![bias layout]({link(inputs.paths['layout_bias'], out)})", "",
