@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from ninecornercomp.figures import read_figures as read_log_figures
+
 DESIGNS = ("triode", "diode")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 ENDS = (("vdd", ("2.2", "3.6")), ("temp", ("-40", "125")), ("vcm", ("0.0", "0.8")))
@@ -76,25 +78,7 @@ def folder_point(name):
 
 def read_figures(log):
     """Figures NAME = VALUE of one log."""
-    try:
-        lines = Path(log).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CompareError(f"{log}: cannot read ({error})") from None
-    figures = {}
-    for line in lines:
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=" or not re.fullmatch(r"\w+", fields[0]):
-            continue
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise CompareError(f"{log}: {fields[0]} is not a number ({fields[2]})") from None
-        if not math.isfinite(value):
-            raise CompareError(f"{log}: {fields[0]} is not finite ({fields[2]})")
-        figures[fields[0]] = value
-    if not figures:
-        raise CompareError(f"{log}: no figures")
-    return figures
+    return read_log_figures(log, CompareError)
 
 
 def margin_figures(figures):

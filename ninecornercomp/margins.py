@@ -1,9 +1,10 @@
 """Collect the margins bench's figures from its run folders and summarise them per device."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+from ninecornercomp.figures import read_figures
 
 
 class MarginsError(Exception):
@@ -12,25 +13,7 @@ class MarginsError(Exception):
 
 def read_run(log):
     """Figures NAME = VALUE of one run's log, in the order printed."""
-    figures = {}
-    try:
-        lines = Path(log).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MarginsError(f"{log}: cannot read ({error})") from None
-    for line in lines:
-        fields = line.split()
-        if len(fields) != 3 or fields[1] != "=" or not fields[0].replace("_", "").isalnum():
-            continue
-        try:
-            value = float(fields[2])
-        except ValueError:
-            raise MarginsError(f"{log}: {fields[0]} is not a number ({fields[2]})") from None
-        if not math.isfinite(value):
-            raise MarginsError(f"{log}: {fields[0]} is not finite")
-        figures[fields[0]] = value
-    if not figures:
-        raise MarginsError(f"{log}: no figures")
-    return figures
+    return read_figures(log, MarginsError)
 
 
 def read_runs(folder):

@@ -2,10 +2,11 @@
 
 import argparse
 import csv
-import math
 import re
 import sys
 from pathlib import Path
+
+from ninecornercomp.figures import read_figures as read_log_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -54,24 +55,7 @@ class ReportError(Exception):
 
 def read_figures(path):
     """NAME = VALUE lines of a command's or post script's log."""
-    figures = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: cannot read ({error})") from None
-    for line in lines:
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and re.fullmatch(r"[a-z0-9_]+", words[0]):
-            try:
-                value = float(words[2])
-            except ValueError:
-                raise ReportError(f"{path}: {words[0]} is not a number ({words[2]})") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path}: {words[0]} is not finite")
-            figures[words[0]] = value
-    if not figures:
-        raise ReportError(f"{path}: no figures")
-    return figures
+    return read_log_figures(path, ReportError)
 
 
 def read_mc(path):
