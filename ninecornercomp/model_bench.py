@@ -171,7 +171,7 @@ set wr_vecnames
 STEP = """\
 alterparam od = {overdrive:g}
 reset
-tran 0.1n 1220n
+tran 0.25n 1220n
 let vd = v(vd)
 let hout = v(hout)
 let out = v(out)
