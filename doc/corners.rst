@@ -11,7 +11,7 @@ point on its own. Nothing here gates CI. The supply current limit is stated at t
 and 27 C only, so a miss elsewhere is information. The tail testbench sweeps its own supply
 from 2.2 to 3.6 V, so its figures do not depend on the point's supply.
 
-These records were made by ``corners/run.py -j 4`` on 2026-12-25. The runs took 1.94 CPU hours and 36 minutes with 4 parallel signoff runs.
+These records were made by ``corners/run.py -j 2`` on 2026-12-25. The runs took 1.89 CPU hours and 58 minutes with 2 parallel signoff runs.
 Every signoff line is in ``doc/corners.txt``.
 
 Process, supply, temperature and common mode
@@ -22,46 +22,44 @@ Each figure is the worst over every point run, with the point where it occurs.
 ==========  ===============  ======================  =============  ===========================  ============================
 Bench       Figure           Limit                   Worst          Where                        Status
 ==========  ===============  ======================  =============  ===========================  ============================
-function    errors           at most 0               0              tt vdd=2.2 temp=-40 vcm=0.0  missed at 1 of 45
-comparator  delay_10mv_ns    at most 50              43.46 ns       ss vdd=2.2 temp=125 vcm=0.0  met
+function    errors           at most 0               0              tt vdd=2.2 temp=-40 vcm=0.0  met
+comparator  delay_10mv_ns    at most 50              43.44 ns       ss vdd=2.2 temp=125 vcm=0.0  met
 comparator  delay_10mv_ns    at least 0              28.75 ns       ff vdd=2.2 temp=-40 vcm=0.8  met (stretch)
-comparator  delay_5mv_ns     at most 50              60.04 ns       ss vdd=2.2 temp=125 vcm=0.0  missed at 20 of 45 (stretch)
+comparator  delay_5mv_ns     at most 50              60.04 ns       ss vdd=2.2 temp=125 vcm=0.8  missed at 20 of 45 (stretch)
 comparator  hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-tail        tail_change_pct  at most 2               1.792 %        fs vdd=2.2 temp=-40 vcm=0.0  met
-noise       vn_in_uvrms      at most 250             185.2 uV       ss vdd=2.2 temp=125 vcm=0.0  missed at 1 of 45
+tail        tail_change_pct  at most 2               0.4927 %       ff vdd=2.2 temp=-40 vcm=0.0  met
+noise       vn_in_uvrms      at most 250             185.2 uV       ss vdd=2.2 temp=125 vcm=0.0  met
 supply      idd_ua           at most 120             54.21 uA       ss vdd=3.6 temp=125 vcm=0.8  met
 trip        hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-trip        offset_mv        at least -1, at most 1  -3.919e-07 mV  tt vdd=2.9 temp=27 vcm=0.4   met
+trip        offset_mv        at least -1, at most 1  -1.177e-08 mV  ff vdd=2.2 temp=125 vcm=0.8  met
 ==========  ===============  ======================  =============  ===========================  ============================
 
 Points where a row is not met:
 
-==========  ============  ===========================  ============  ======
-Bench       Figure        Point                        Status        Value
-==========  ============  ===========================  ============  ======
-function    errors        ff vdd=3.6 temp=-40 vcm=0.8  not measured
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.0  missed        57.767
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.8  missed        57.528
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.0  missed        57.389
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.8  missed        57.138
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.0  missed        60.043
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.8  missed        60.04
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.0  missed        59.405
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.8  missed        59.361
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.0  missed        55.505
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.8  missed        55.523
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.0  missed        55.136
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.8  missed        55.083
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.0  missed        58.405
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.8  missed        58.435
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.0  missed        57.83
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.8  missed        58.036
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.0  missed        57.283
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.8  missed        57.084
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.0  missed        56.531
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.8  missed        56.773
-noise       vn_in_uvrms   fs vdd=2.2 temp=-40 vcm=0.8  not measured
-==========  ============  ===========================  ============  ======
+==========  ============  ===========================  ======  ======
+Bench       Figure        Point                        Status  Value
+==========  ============  ===========================  ======  ======
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.0  missed  57.767
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.8  missed  57.528
+comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.0  missed  57.389
+comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.8  missed  57.138
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.0  missed  60.016
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.8  missed  60.04
+comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.0  missed  59.405
+comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.8  missed  59.361
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.0  missed  55.505
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.8  missed  55.512
+comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.0  missed  55.136
+comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.8  missed  55.083
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.0  missed  58.384
+comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.8  missed  58.435
+comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.0  missed  57.813
+comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.8  missed  58.036
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.0  missed  57.283
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.8  missed  57.098
+comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.0  missed  56.531
+comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.8  missed  56.773
+==========  ============  ===========================  ======  ======
 
 Crossings
 ---------
@@ -74,7 +72,7 @@ bcs at -40 C and 2.2 V, ff with wcs at 125 C and 3.6 V), each at both common-mod
 ======  ===============  ======================  =============  ==================================  ======
 Bench   Figure           Limit                   Worst          Where                               Status
 ======  ===============  ======================  =============  ==================================  ======
-tail    tail_change_pct  at most 2               0.4593 %       ff vdd=2.2 temp=125 vcm=0.0         met
+tail    tail_change_pct  at most 2               0.4604 %       ff vdd=2.2 temp=125 vcm=0.0         met
 noise   vn_in_uvrms      at most 250             178.5 uV       ff vdd=2.2 temp=125 vcm=0.0         met
 supply  idd_ua           at most 120             53.32 uA       ff_capwcs vdd=3.6 temp=125 vcm=0.8  met
 trip    hysteresis_mv    at least 5, at most 20  9.7 mV         ss vdd=2.2 temp=-40 vcm=0.8         met
@@ -88,30 +86,30 @@ The comparator testbench runs 50 mV beyond each common-mode end (vcm = -0.05 and
 every process corner, 2.2 V, -40 and 125 C. None of these points is a requirement.
 The table below the summary lists each point where a figure leaves its limit.
 
-==========  =============  ======================  ========  =============================  ============================
-Bench       Figure         Limit                   Worst     Where                          Status
-==========  =============  ======================  ========  =============================  ============================
-comparator  delay_10mv_ns  at most 50              43.48 ns  ss vdd=2.2 temp=125 vcm=-0.05  met
-comparator  delay_10mv_ns  at least 0              28.74 ns  ff vdd=2.2 temp=-40 vcm=0.85   met (stretch)
-comparator  delay_5mv_ns   at most 50              60.07 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 10 of 20 (stretch)
-comparator  hysteresis_mv  at least 5, at most 20  8.73 mV   ff vdd=2.2 temp=-40 vcm=-0.05  met
-==========  =============  ======================  ========  =============================  ============================
+==========  =============  ======================  =======  =============================  ============================
+Bench       Figure         Limit                   Worst    Where                          Status
+==========  =============  ======================  =======  =============================  ============================
+comparator  delay_10mv_ns  at most 50              43.5 ns  ss vdd=2.2 temp=125 vcm=-0.05  met
+comparator  delay_10mv_ns  at least 0              28.8 ns  ff vdd=2.2 temp=-40 vcm=0.85   met (stretch)
+comparator  delay_5mv_ns   at most 50              60.1 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 10 of 20 (stretch)
+comparator  hysteresis_mv  at least 5, at most 20  8.73 mV  ff vdd=2.2 temp=-40 vcm=-0.05  met
+==========  =============  ======================  =======  =============================  ============================
 
 Points where a row is not met:
 
 ==========  ============  =============================  ======  ======
 Bench       Figure        Point                          Status  Value
 ==========  ============  =============================  ======  ======
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=-0.05  missed  57.962
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.85   missed  57.542
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=-0.05  missed  60.069
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=-0.05  missed  57.982
+comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.85   missed  57.524
+comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=-0.05  missed  60.096
 comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.85   missed  60.063
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=-0.05  missed  55.897
+comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=-0.05  missed  55.887
 comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.85   missed  55.518
 comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=-0.05  missed  58.677
 comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.85   missed  58.43
 comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=-0.05  missed  56.967
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.85   missed  57.078
+comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.85   missed  57.093
 ==========  ============  =============================  ======  ======
 
 Current source margins
@@ -152,19 +150,19 @@ balance_bias_sink_vbpc          110.1       ff vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_m7n         121.3       sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbn         123         sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbnc        122         sf vdd=2.2 temp=-40 vcm=0.0
-balance_hysteresis_crossn       -122.5      fs vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_crossp       -122.6      ff vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_decn         399.1       tt vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_decp         328.1       ss vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_dioden       46.28       fs vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_diodep       44.33       ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_crossn       -119.5      tt vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_crossp       -122.6      ff vdd=3.6 temp=125 vcm=0.8
+balance_hysteresis_decn         328.1       ss vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_decp         399         tt vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_dioden       50.47       tt vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_diodep       44.33       ff vdd=3.6 temp=125 vcm=0.8
 balance_hysteresis_loadn        749.9       ff vdd=2.2 temp=125 vcm=0.0
 balance_hysteresis_loadp        749.9       ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_mirror       973.5       ss vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_pdiode       -38.04      sf vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_pulldown     -306.7      sf vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_pullup       -285.1      fs vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_tail         397.4       ff vdd=2.2 temp=-40 vcm=0.0
+balance_hysteresis_mirror       994.3       ss vdd=2.2 temp=-40 vcm=0.8
+balance_hysteresis_pdiode       -37.99      sf vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_pulldown     -307.6      ss vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_pullup       -278.1      tt vdd=2.2 temp=125 vcm=0.0
+balance_hysteresis_tail         398.4       ff vdd=2.2 temp=-40 vcm=0.0
 balance_preamp_casn             272.6       ss vdd=2.2 temp=125 vcm=0.8
 balance_preamp_casp             272.6       ss vdd=2.2 temp=125 vcm=0.8
 balance_preamp_inn              63.52       ff vdd=3.6 temp=125 vcm=0.0
@@ -210,7 +208,7 @@ steer_down_hysteresis_dioden    572         ff vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_diodep    -134.2      ff vdd=2.2 temp=125 vcm=0.8
 steer_down_hysteresis_loadn     837.9       ff vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_loadp     617.8       ff vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_mirror    1691        ss vdd=2.2 temp=-40 vcm=0.8
+steer_down_hysteresis_mirror    1691        ss vdd=2.2 temp=-40 vcm=0.0
 steer_down_hysteresis_pdiode    -125.6      sf vdd=2.2 temp=125 vcm=0.0
 steer_down_hysteresis_pulldown  -407.5      ss vdd=3.6 temp=125 vcm=0.8
 steer_down_hysteresis_pullup    2066        tt vdd=2.2 temp=125 vcm=0.0
@@ -278,9 +276,4 @@ steer_up_preamp_tailc           294.2       ss vdd=2.2 temp=-40 vcm=0.8
 Runs that failed
 ----------------
 
-======  ===========================  =====================================================================
-Group   Point                        Problem
-======  ===========================  =====================================================================
-matrix  ff vdd=3.6 temp=-40 vcm=0.8  a row was not judged; signoff sim exited with 1 and no row was missed
-matrix  fs vdd=2.2 temp=-40 vcm=0.8  a row was not judged; signoff sim exited with 1 and no row was missed
-======  ===========================  =====================================================================
+Every point ran and every row was judged.

@@ -228,10 +228,9 @@ the ramp at tt, ff and sf, -40 C, 2.2 V and ff, 27 C, 2.9 V. The step is now hel
 case (ngspice's default maximum is the 10 ns print step), which solved every one of them. After
 the reference became a cascode, ff, -40 C, 3.6 V, 0.8 V stopped at the reference's ``mid`` node;
 1 pF on its two inner nodes (100 fF was not enough, a 2 ns step also worked) mended it. The
-``make corners`` record in ``doc/corners.rst`` was made before these two last changes and lists
-that point and the noise bench at fs, -40 C, 2.2 V, 0.8 V as failed. Both were run again alone
-after the change (``signoff sim corners/ninecornercomp.toml function --corner ff --at vdd=3.6
---at temp=-40 --at vcm=0.8 --schematic`` and the same for noise at fs): 0 errors and 108.6 uV.
+noise bench at fs, -40 C, 2.2 V, 0.8 V, which had no ``rshunt`` yet, found no operating point
+there. ``make corners`` was run again after these changes (``corners/run.py -j 2``): every one of
+its 73 points ran and every row was judged, and the function bench gives 0 errors at all of them.
 
 A model delay 366 % off from a step response that had not settled
 -----------------------------------------------------------------
