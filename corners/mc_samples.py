@@ -40,17 +40,34 @@ def read_run(folder):
     return corner, float(temp), float(vcm), int(sample), figures["hysteresis_mv"], figures["offset_mv"]
 
 
+def failed_run(folder):
+    """A sample whose ngspice run stopped with an error: it has a run log with the error and no
+    post script log. The error line, or None for a run that did not fail that way."""
+    if (folder / "post.log").exists() or not (folder / "run.log").exists():
+        return None
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        if line.startswith(("Error", "doAnalyses")):
+            return line.strip()
+    return None
+
+
 def collect(builds):
-    rows = []
+    """Rows of every sample, and the samples whose run failed with the error that stopped it."""
+    rows, failed = [], []
     for build in builds:
         folders = sorted(Path(build).glob("*/spec/trip/*_sample_*"))
         if not folders:
             raise SampleError(f"{build}: no mismatch sample runs")
-        rows += [read_run(folder) for folder in folders]
+        for folder in folders:
+            error = failed_run(folder)
+            if error is None:
+                rows.append(read_run(folder))
+            else:
+                failed.append((folder.name, error))
     keys = [row[:4] for row in rows]
     if len(set(keys)) != len(keys):
         raise SampleError("a sample appears in more than one build folder")
-    return sorted(rows)
+    return sorted(rows), failed
 
 
 def main(argv=None):
@@ -59,16 +76,18 @@ def main(argv=None):
     options.add_argument("--out", type=Path, default=Path("doc/mc_samples.csv"))
     arguments = options.parse_args(argv)
     try:
-        rows = collect(arguments.builds)
+        rows, failed = collect(arguments.builds)
     except SampleError as error:
         print(f"mc samples: {error}", file=sys.stderr)
         return 1
     with arguments.out.open("w") as stream:
         stream.write("# Written by corners/mc_samples.py from the make mc run folders; do not edit\n")
+        for name, error in failed:
+            stream.write(f"# failed run, no figures: {name}: {error}\n")
         stream.write(HEADER + "\n")
         for corner, temp, vcm, sample, hysteresis, offset in rows:
             stream.write(f"{corner},{temp:g},{vcm:g},{sample},{hysteresis:g},{offset:g}\n")
-    print(f"{len(rows)} samples into {arguments.out}")
+    print(f"{len(rows)} samples into {arguments.out}, {len(failed)} failed runs listed")
     return 0
 
 

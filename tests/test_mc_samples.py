@@ -18,7 +18,8 @@ def sample(build, name, text):
 def test_samples_are_read_with_their_point(tmp_path):
     sample(tmp_path, "tt_temp_125.0_vcm_0.0_sample_2", "trip_upper_mv = 7.7\nhysteresis_mv = 15.23\noffset_mv = 0.06\n")
     sample(tmp_path, "tt_temp_-40.0_vcm_0.8_sample_10", "hysteresis_mv = 9.5\noffset_mv = -1.5\n")
-    rows = mc_samples.collect([tmp_path])
+    rows, failed = mc_samples.collect([tmp_path])
+    assert failed == []
     assert rows == [("tt", -40.0, 0.8, 10, 9.5, -1.5), ("tt", 125.0, 0.0, 2, 15.23, 0.06)]
 
 
@@ -46,3 +47,21 @@ def test_a_sample_in_two_builds_fails(tmp_path):
         sample(tmp_path / build, "tt_temp_27.0_vcm_0.4_sample_1", "hysteresis_mv = 9.5\noffset_mv = 0\n")
     with pytest.raises(mc_samples.SampleError):
         mc_samples.collect([tmp_path / "one", tmp_path / "two"])
+
+
+def test_a_failed_run_is_listed_not_dropped(tmp_path):
+    sample(tmp_path, "tt_temp_27.0_vcm_0.4_sample_1", "hysteresis_mv = 9.5\noffset_mv = 0\n")
+    folder = tmp_path / "tt" / "spec" / "trip" / "tt_temp_27.0_vcm_0.4_sample_2"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Note: x\nError: Transient op failed, timestep too small\n")
+    rows, failed = mc_samples.collect([tmp_path])
+    assert len(rows) == 1
+    assert failed == [("tt_temp_27.0_vcm_0.4_sample_2", "Error: Transient op failed, timestep too small")]
+
+
+def test_a_run_without_post_log_or_error_fails(tmp_path):
+    folder = tmp_path / "tt" / "spec" / "trip" / "tt_temp_27.0_vcm_0.4_sample_2"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Note: all fine\n")
+    with pytest.raises(mc_samples.SampleError):
+        mc_samples.collect([tmp_path])
