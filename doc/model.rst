@@ -34,31 +34,31 @@ Made by ``make model`` (the model bench at each corner's own supply, temperature
 0.4 V common mode, then the noise bench at the same points). The error column is the
 model's against the transistors. The locked row holds the 10 mV delay error to 15 %.
 
-=======  ================  =====  ===========  ====  =======  ===============================================================
-Corner   Figure            Model  Transistors  Unit  Error    Transistors from
-=======  ================  =====  ===========  ====  =======  ===============================================================
-tt       delay_5mv_ns      47.41  52.1         ns    -9.0 %   model bench, whole comparator on the extracted core
-tt       delay_10mv_ns     36.4   38.57        ns    -5.6 %   model bench, whole comparator on the extracted core
-tt       delay_50mv_ns     20.61  20.92        ns    -1.5 %   model bench, whole comparator on the extracted core
-tt       hysteresis_mv     11.34  11.39        mV    -0.4 %   model bench, whole comparator on the extracted core
-tt       offset_sigma_mv   1.718  1.822        mV    -5.7 %   make mc, worst of 4 points (125 C, 0 V), 300 samples, schematic
-tt       offset_yield_pct  91.92               %              model only, |offset| below 3 mV
-tt       noise_uvrms       135.6  135.6        uV    +0.0 %   noise bench at the same point, extracted core
-ss_cold  delay_5mv_ns      42.63  46.62        ns    -8.6 %   model bench, whole comparator on the extracted core
-ss_cold  delay_10mv_ns     32.89  34.61        ns    -5.0 %   model bench, whole comparator on the extracted core
-ss_cold  delay_50mv_ns     18.93  19.08        ns    -0.8 %   model bench, whole comparator on the extracted core
-ss_cold  hysteresis_mv     9.705  9.77         mV    -0.7 %   model bench, whole comparator on the extracted core
-ss_cold  offset_sigma_mv   1.648  1.922        mV    -14.3 %  make mc, worst of 4 points (125 C, 0 V), 300 samples, schematic
-ss_cold  offset_yield_pct  93.13               %              model only, |offset| below 3 mV
-ss_cold  noise_uvrms       108.9  108.9        uV    +0.0 %   noise bench at the same point, extracted core
-ff_hot   delay_5mv_ns      55.38  60.34        ns    -8.2 %   model bench, whole comparator on the extracted core
-ff_hot   delay_10mv_ns     42.65  44.99        ns    -5.2 %   model bench, whole comparator on the extracted core
-ff_hot   delay_50mv_ns     23.81  24.05        ns    -1.0 %   model bench, whole comparator on the extracted core
-ff_hot   hysteresis_mv     13.78  13.79        mV    -0.0 %   model bench, whole comparator on the extracted core
-ff_hot   offset_sigma_mv   1.806  1.934        mV    -6.6 %   make mc, worst of 3 points (125 C, 0 V), 300 samples, schematic
-ff_hot   offset_yield_pct  90.33               %              model only, |offset| below 3 mV
-ff_hot   noise_uvrms       176.9  176.9        uV    -0.0 %   noise bench at the same point, extracted core
-=======  ================  =====  ===========  ====  =======  ===============================================================
+=======  ================  =====  ===========  ====  ======  ================================================================================================
+Corner   Figure            Model  Transistors  Unit  Error   Transistors from
+=======  ================  =====  ===========  ====  ======  ================================================================================================
+tt       delay_5mv_ns      47.41  52.1         ns    -9.0 %  model bench, whole comparator on the extracted core
+tt       delay_10mv_ns     36.4   38.57        ns    -5.6 %  model bench, whole comparator on the extracted core
+tt       delay_50mv_ns     20.61  20.92        ns    -1.5 %  model bench, whole comparator on the extracted core
+tt       hysteresis_mv     11.34  11.39        mV    -0.4 %  model bench, whole comparator on the extracted core
+tt       offset_sigma_mv   1.718  1.822        mV    -5.7 %  make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic
+tt       offset_yield_pct  91.92               %             model only, |offset| below 3 mV
+tt       noise_uvrms       135.6  135.6        uV    +0.0 %  noise bench at the same point, extracted core
+ss_cold  delay_5mv_ns      42.63  46.62        ns    -8.6 %  model bench, whole comparator on the extracted core
+ss_cold  delay_10mv_ns     32.89  34.61        ns    -5.0 %  model bench, whole comparator on the extracted core
+ss_cold  delay_50mv_ns     18.93  19.08        ns    -0.8 %  model bench, whole comparator on the extracted core
+ss_cold  hysteresis_mv     9.705  9.77         mV    -0.7 %  model bench, whole comparator on the extracted core
+ss_cold  offset_sigma_mv   1.648  1.667        mV    -1.2 %  make mc at the same temperature, worse of 2 points (-40 C, 0.8 V), 300 samples, schematic
+ss_cold  offset_yield_pct  93.13               %             model only, |offset| below 3 mV
+ss_cold  noise_uvrms       108.9  108.9        uV    +0.0 %  noise bench at the same point, extracted core
+ff_hot   delay_5mv_ns      55.38  60.34        ns    -8.2 %  model bench, whole comparator on the extracted core
+ff_hot   delay_10mv_ns     42.65  44.99        ns    -5.2 %  model bench, whole comparator on the extracted core
+ff_hot   delay_50mv_ns     23.81  24.05        ns    -1.0 %  model bench, whole comparator on the extracted core
+ff_hot   hysteresis_mv     13.78  13.79        mV    -0.0 %  model bench, whole comparator on the extracted core
+ff_hot   offset_sigma_mv   1.806  1.934        mV    -6.6 %  make mc at the same temperature, worse of 2 points (125 C, 0 V), 300 samples, schematic
+ff_hot   offset_yield_pct  90.33               %             model only, |offset| below 3 mV
+ff_hot   noise_uvrms       176.9  176.9        uV    -0.0 %  noise bench at the same point, extracted core
+=======  ================  =====  ===========  ====  ======  ================================================================================================
 
 Fitted parameters
 -----------------

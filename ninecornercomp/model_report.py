@@ -9,6 +9,8 @@ from pathlib import Path
 from ninecornercomp.figures import read_figures as read_log_figures
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# each corner's own temperature, where the model bench runs
+TEMPERATURES = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 125.0}
 
 # figure, model's name, transistors' name, unit, where the transistors' figure comes from
 COMPARED = (
@@ -70,7 +72,7 @@ def read_mc(path):
         if match:
             corner, temp, vcm, _, _, samples, sigma = match.groups()
             points.setdefault(corner, []).append((f"{float(temp):g} C, {float(vcm):g} V", float(sigma),
-                                                  int(samples)))
+                                                  int(samples), float(temp)))
     if not points:
         raise ReportError(f"{path}: no point summaries")
     return points
@@ -106,9 +108,16 @@ def compare(corner, fit, noise, mc):
             "model bench, not measured by the comparator deck"
         rows.append((corner, name, fit[model_name], transistors, unit, source))
     points = mc.get(corner, [])
-    if points:
+    same = [point for point in points if point[3] == TEMPERATURES.get(corner)]
+    if same:
+        worst = max(same, key=lambda point: point[1])
+        source = (f"make mc at the same temperature, worse of {len(same)} points ({worst[0]}), "
+                  f"{worst[2]} samples, schematic")
+        rows.append((corner, "offset_sigma_mv", fit["model_offset_sigma_mv"], worst[1], "mV", source))
+    elif points:
         worst = max(points, key=lambda point: point[1])
-        source = f"make mc, worst of {len(points)} points ({worst[0]}), {worst[2]} samples, schematic"
+        source = (f"make mc has no point at this temperature; worst of {len(points)} points ({worst[0]}), "
+                  f"{worst[2]} samples, schematic")
         rows.append((corner, "offset_sigma_mv", fit["model_offset_sigma_mv"], worst[1], "mV", source))
     else:
         rows.append((corner, "offset_sigma_mv", fit["model_offset_sigma_mv"], None, "mV",

@@ -24,7 +24,8 @@ def test_garbled_or_missing_log_fails():
 
 def test_mc_points_by_corner():
     points = model_report.read_mc(CASES / "mc.txt")
-    assert [sigma for _, sigma, _ in points["ss_cold"]] == [1.922, 1.667]
+    assert [sigma for _, sigma, _, _ in points["ss_cold"]] == [1.922, 1.667]
+    assert [temp for _, _, _, temp in points["ss_cold"]] == [125.0, -40.0]
     assert points["ff_hot"][0][2] == 300
 
 
@@ -35,11 +36,16 @@ def test_mc_without_points_fails():
 
 def test_offset_is_held_against_the_worst_mc_point_in_either_order():
     fit = model_report.read_figures(CASES / "command.log")
-    for order in ([("a", 1.667, 300), ("b", 1.922, 300)], [("b", 1.922, 300), ("a", 1.667, 300)]):
+    for order in ([("a", 1.667, 300, -40.0), ("b", 1.922, 300, 125.0), ("c", 1.6, 300, -40.0)],
+                  [("b", 1.922, 300, 125.0), ("c", 1.6, 300, -40.0), ("a", 1.667, 300, -40.0)]):
         rows = model_report.compare("ss_cold", fit, 120.0, {"ss_cold": order})
         offset = [row for row in rows if row[1] == "offset_sigma_mv"][0]
+        assert offset[3] == pytest.approx(1.667)
+        assert "(a)" in offset[5]
+        rows = model_report.compare("tt", fit, 120.0, {"tt": order})
+        offset = [row for row in rows if row[1] == "offset_sigma_mv"][0]
         assert offset[3] == pytest.approx(1.922)
-        assert "(b)" in offset[5]
+        assert "no point at this temperature" in offset[5]
 
 
 def test_missing_transistor_delay_is_left_empty_not_zero():
