@@ -49,43 +49,46 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 
 ## Results
 
-Figures from the whole `signoff run signoff/ninecornercomp.toml` of `.ci/run` on a clean clone
-(run on 2026-12-25, 8 cores, on the commit before the README's last edit). Every row of the comparator simulates `bias` and
-`preamp` as extracted from their drawn layouts (Magic, wiring capacitance), with `hysteresis` and
-`buffer` from their netlists and estimated wire loads between the blocks. Corners tt, ss_cold and
-ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
-them; mismatch rows use fixed-seed samples, 30 a point. The last run took 28 minutes on 8 cores.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below with the
+transfer curve, delay against overdrive, temperature, mismatch and step plots.
+
+Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone (run on
+2026-12-25 and 26, 8 cores, 31 minutes, all three configurations SIGNOFF PASS). Every row of the
+comparator simulates `bias` and `preamp` as extracted from their drawn layouts (Magic, wiring
+capacitance), with `hysteresis` and `buffer` from their netlists and estimated wire loads between
+the blocks. Corners tt, ss_cold and ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and
+0.8 V common mode where the row sweeps them; mismatch rows use fixed-seed samples, 30 a point.
 signoff's table says "on the schematic" for these rows because `hysteresis` and `buffer` are
 netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` as extracted.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | delay at 10 mV overdrive, worse edge | at most 50 ns | 48.4 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | met |
-| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.48 (48.4 / 32.6 ns) | all corners | extracted core | met |
+| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.49 (48.4 / 32.6 ns) | all corners | extracted core | met |
 | hysteresis (nominal) | 5 to 20 mV | 8.73 to 15.2 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | extracted core | met |
-| untrimmed offset sigma, 30 samples | at most 3 mV | 2.22 mV | ff_hot (1.89 mV at ss_cold) | extracted core | met |
+| untrimmed offset sigma, 30 samples | at most 3 mV | 1.49 mV | ff_hot (1.29 mV at ss_cold) | extracted core | met |
 | tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | extracted core | met |
 | input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 184 uV | ss_cold, 125 C, 0 V | extracted core | met |
 | supply current, typical, 3.3 V, 27 C | at most 120 uA | 51.7 uA | tt | extracted core | met |
 | function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | extracted core | met |
-| model against transistors, delay at 10 mV | within 15 % | none | - | - | pending: the model is not built |
+| model against transistors, delay at 10 mV | within 15 % | 5.6 % | tt (5.0 % at ss_cold, 5.2 % at ff_hot) | model; extracted core | met |
 | delay at 5 mV overdrive (stretch) | at most 50 ns | 65.6 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | missed, printed only |
-| offset sigma at typical (stretch) | at most 1.5 mV | 2.04 mV | tt | extracted core | missed, printed only |
-| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 8.6 to 13.1 mV | tt | extracted core | met |
-| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 2.22 mV | tt, 125 C, 0 V | extracted core | met |
-| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 6.45 to 16.3 mV | least at tt, -40 C, 0.8 V | extracted core | met |
-| mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.53 mV | tt | extracted core | met |
+| offset sigma at typical (stretch) | at most 1.5 mV | 1.37 mV | tt | extracted core | met on these 30 samples; see below |
+| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 9.5 to 13.8 mV | tt | extracted core | met |
+| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 1.46 mV | tt, 125 C, 0 V | extracted core | met |
+| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 7.43 to 16.8 mV | least at tt, -40 C, 0 V | extracted core | met |
+| mean offset of the mismatch samples (own row) | -1 to 1 mV | 0.33 mV | tt | extracted core | met |
+| hysteresis of the model (own row) | 5 to 20 mV | 9.70 to 13.8 mV | least at ss_cold | model | met |
 
-The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). Under mismatch the
-least sample in CI is at tt, -40 C, 0.8 V (6.45 mV, one of 30 samples); `make mc` records 300
-samples a point. The hysteresis grows with temperature because the decision pair runs near weak
-inversion, where it scales with kT/q.
+The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). It grows with
+temperature because the decision pair runs near weak inversion, where it scales with kT/q.
 
-The offset sigma at tt rose from 1.45 mV in the first cut to 2.04 mV after the repairs of DR17
-(design review), which took the input pair from W/L 80 to 20 (L = 3 um) for its V_SD at 0 V
-common mode, lowering the gm that divides every later offset term. The typical stretch row of
-1.5 mV is missed; the 3 mV limit holds with 0.8 mV to spare. No breakdown of the new offset by
-device pair has been run yet.
+The offset sigma of the 30-sample rows fell from 2.04 mV at tt in the previous CI run to 1.37 mV
+in this one, although no cell changed. The bench reference gained a device, which moves every
+later device's draw of the fixed-seed sequence, and 30 samples estimate a sigma only to about
+13 %. The 300-sample runs of `make mc` put it at 1.58 to 1.82 mV at tt's temperature ends, and the
+model at 1.72 mV at tt, so the typical stretch row of 1.5 mV is not counted as met and stays in
+`signoff/pending`. The 3 mV limit holds in every run with room to spare.
 
 The drawn cells and their own configurations, from their `signoff run` in the same CI run (the
 rows on the extracted cell):
@@ -105,25 +108,30 @@ of which 17 fF sit on each of `ioutp` and `ioutn` and 167 fF on `vbn`. `make mar
 
 `make corners` (schematic, run on 2026-12-25, recorded in `doc/corners.rst`) runs every bench at
 tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the
-common-mode guard band. The 10 mV delay stays within 28.7 to 43.5 ns and the hysteresis within
-8.7 to 15.2 mV at all five corners, and every crossing meets its row. Two things are open and
-listed in `signoff/pending`: at fs, -40 C, 2.2 V the function bench gives 27 errors (`out` stays
-low after its first high step), and at five other cold or mid points the function bench stops on
-a too small timestep in the fast ramp. The guard band finds no cliff 50 mV outside the
-common-mode range, except that the comparator bench finds no operating point at fs, -40 C,
-2.2 V and 0.85 V.
+common-mode guard band. Every one of its 73 points ran and met every binding row: the 10 mV delay
+stays within 28.8 to 43.4 ns, the hysteresis within 8.7 to 15.2 mV, and the function bench gives
+0 errors everywhere, fs at -40 C and 2.2 V included (the function errors there in the first run
+were the bench's own trip points; see `doc/failures.rst`). The guard band finds no cliff 50 mV
+outside the common-mode range.
 
-`make mc` (300 fixed-seed samples a point, schematic, `doc/mc.txt`) has run at three of its
-twelve points so far, each with its own `corners/mc.py --at` call:
+`make model` (run on 2026-12-25, `doc/model.rst`) fits the Python model of
+`ninecornercomp/model.py` to block simulations at tt, ss_cold and ff_hot, each at its own supply
+and temperature, with the bias and preamp extracted. The preamp with the hysteresis stage as load
+gives the diode nodes' transfer (gain 2.4 to 2.7) and step response, the decision stage driven at
+its own inputs gives its trip points and regeneration time, and the buffer its delay. Its 10 mV
+delay is 5.0 to 5.6 % short of the whole comparator's at the three corners (limit 15 %), its 5 mV
+delay 8 to 9 % short and its 50 mV delay within 1.5 %. Its hysteresis is within 0.7 %. Its offset
+sigma, the root sum of each device pair's Pelgrom term over the gain in front of it, is 1.65 to
+1.81 mV (fold sinks 1.0 mV, diode loads 0.85 mV, decision pair 0.77 mV, decision loads 0.6 mV,
+input pair 0.47 mV), and its yield of |offset| below 3 mV is 90 to 93 %. `doc/sizing.rst` sets
+the hand sizing beside it.
 
-| Point | Hysteresis over 300 samples | Offset sigma | Mean offset |
-|---|---|---|---|
-| ss_cold, 125 C, 0 V | 11.74 to 18.30 mV | 1.92 mV | -0.015 mV |
-| ss_cold, -40 C, 0.8 V | 6.75 to 13.37 mV | 1.67 mV | -0.013 mV |
-| ff_hot, 125 C, 0 V | 10.96 to 17.24 mV | 1.93 mV | -0.028 mV |
-
-Every sample is inside 5 to 20 mV. The widest, 18.3 mV slow and hot, leaves 1.7 mV to the upper
-limit; the other nine points of the target are still to run.
+`make compare` (schematic, `doc/compare.rst`) runs the same signal path with each cascode gate
+taken from one plain diode per side, sized at tt, at the 24 CI corner points. On the schematic
+and without mismatch, it does as well as the triode-referenced bias: delay and hysteresis differ
+by at most 0.1 ns and 0.07 mV at any point, the worse fold sink keeps 107.5 to 148.2 mV against
+114.7 to 152.5 mV, and the tail source 105.5 to 141.4 mV against 103.9 to 145.5 mV. The
+specification's reason for the technique does not show in this comparison.
 
 ## Use
 
