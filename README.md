@@ -84,9 +84,9 @@ The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). It gr
 temperature because the decision pair runs near weak inversion, where it scales with kT/q.
 
 The offset sigma of the 30-sample rows fell from 2.04 mV at tt in the previous CI run to 1.37 mV
-in this one, although no cell changed. The bench reference gained a device, which moves every
-later device's draw of the fixed-seed sequence, and 30 samples estimate a sigma only to about
-13 %. The 300-sample runs of `make mc` put it at 1.58 to 1.82 mV at tt's temperature ends, and the
+in this one, although no cell changed. The likely cause, not run down, is that the bench
+reference gained a device, which would move every later device's draw of the fixed-seed
+sequence; 30 samples estimate a sigma only to about 13 %. The 300-sample runs of `make mc` put it at 1.58 to 1.82 mV at tt's temperature ends, and the
 model at 1.72 mV at tt, so the typical stretch row of 1.5 mV is not counted as met and stays in
 `signoff/pending`. The 3 mV limit holds in every run with room to spare.
 
