@@ -244,3 +244,12 @@ its first deck held the input at -150 mV for only 19 ns: the node had not settle
 time constant of 109 ns, and the model's 10 mV delay came out at 180 ns. With the input held for
 200 ns as in the comparator bench, the fit gives a lag of 3.3 ns and 5.1 ns at tt, and the model's
 10 mV delay is within 5 to 6 % of the transistors at the three corners.
+
+Diode-load gm read at the end of the sweep
+------------------------------------------
+The model bench took the diode loads' conductance from the three points of the preamp's DC sweep
+whose diode-node voltage was nearest to zero, meant as the points nearest to balance. The node
+sits near 2 V, so those were the points at one end of the sweep, with the pair fully steered:
+28.8 uS at tt where the load has 22.6 uS at balance. Only the diode loads' offset term used it
+(0.85 mV at tt, about a quarter too high). The points are now the ones nearest to a zero input,
+with a test on a square-law load whose conductance differs between balance and the sweep's end.

@@ -156,14 +156,14 @@ Figure at tt                              Hand      Model
 ========================================  ========  ======
 input pair gm                             48.4 uS   58.7 uS
 fold sink gm                              143.6 uS  137.5 uS
-diode load gm                             24.0 uS   28.8 uS
+diode load gm                             24.0 uS   22.6 uS
 preamp gain to the diode nodes            2.02      2.60
 decision band at its own input            47.5 mV   29.5 mV
 hysteresis at the pins                    23.5 mV   11.3 mV
 offset, fold sinks                        1.29 mV   1.02 mV
 offset, decision pair                     1.00 mV   0.77 mV
 offset, decision diodes and cross pair    1.10 mV   0.60 mV
-offset sigma                              2.20 mV   1.72 mV
+offset sigma                              2.20 mV   1.63 mV
 ========================================  ========  ======
 
 The hand figures understate the input pair's gm by a fifth, so the gain and every term divided by

@@ -235,6 +235,13 @@ def slope_at_zero(x, y, points=3):
     return np.polyfit(x[near], y[near], 1)[0]
 
 
+def conductance_at_balance(x, voltage, current, points=3):
+    """The diode load's conductance, its current against its voltage at the sweep points nearest
+    to a zero input (not nearest to a zero voltage)."""
+    near = np.argsort(np.abs(x))[:points]
+    return abs(np.polyfit(voltage[near], current[near], 1)[0])
+
+
 # block simulations
 
 def preamp_block(folder, start, vdd):
@@ -244,7 +251,7 @@ def preamp_block(folder, start, vdd):
     x, vd_dc = transfer["x"], transfer["vd"]
     gain, saturation = tanh_fit(x, vd_dc)
     transconductance = abs(slope_at_zero(x, transfer["di"]))
-    load = abs(slope_at_zero(transfer["vp"], transfer["ip"]))
+    load = conductance_at_balance(x, transfer["vp"], transfer["ip"])
     sink = table(folder, "preamp_sink.txt")
     shift = np.array([-0.002, -0.001, 0.0, 0.001, 0.002])
     if len(sink["ip"]) != len(shift):

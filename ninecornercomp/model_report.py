@@ -179,7 +179,9 @@ plus the regeneration time at the drive v_f - v_T, plus the buffer, for a step f
 the opposite trip point to the overdrive past this one, the worse of the two edges. The offset is
 the root sum of each device pair's Pelgrom term, sqrt(2) A_VT / sqrt(W L) times the pair's gm,
 divided by the transconductance in front of it (A_VT from ``design/sizing.toml``, sizes from the
-cells), and the yield is erf(k / sqrt(2)) with k = 3 mV / sigma.
+cells), and the yield is erf(k / sqrt(2)) with k = 3 mV / sigma. The model's noise and the noise
+bench's are the same ``.noise`` analysis of the same preamp and load, so they agree by
+construction; the noise row shows only that the two decks are alike.
 """
 
 

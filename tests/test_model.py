@@ -187,3 +187,14 @@ def test_garbled_block_table_fails():
         model_bench.table(CASES, "garbled_dc.txt")
     with pytest.raises(model_bench.measure.MeasureError):
         model_bench.table(CASES, "no_such_file.txt")
+
+
+
+def test_diode_load_conductance_is_taken_at_balance():
+    # a square-law diode load, 20 uS at its 10 uA of balance, 27 uS at the end of the sweep where
+    # its voltage is lowest
+    x = np.linspace(-0.3, 0.3, 151)
+    current = 10e-6 + 8e-6 * np.tanh(x / 0.1)
+    voltage = 2.6 - np.sqrt(current / 1e-5)
+    assert model_bench.conductance_at_balance(x, voltage, current) == pytest.approx(20e-6, rel=1e-2)
+    assert model_bench.conductance_at_balance(x[::-1], voltage[::-1], current[::-1]) == pytest.approx(20e-6, rel=1e-2)

@@ -87,7 +87,7 @@ The offset sigma of the 30-sample rows fell from 2.04 mV at tt in the previous C
 in this one, although no cell changed. The likely cause, not run down, is that the bench
 reference gained a device, which would move every later device's draw of the fixed-seed
 sequence; 30 samples estimate a sigma only to about 13 %. The 300-sample runs of `make mc` put it at 1.58 to 1.82 mV at tt's temperature ends, and the
-model at 1.72 mV at tt, so the typical stretch row of 1.5 mV is not counted as met and stays in
+model at 1.63 mV at tt, so the typical stretch row of 1.5 mV is not counted as met and stays in
 `signoff/pending`. The 3 mV limit holds in every run with room to spare.
 
 The drawn cells and their own configurations, from their `signoff run` in the same CI run (the
@@ -121,9 +121,9 @@ gives the diode nodes' transfer (gain 2.4 to 2.7) and step response, the decisio
 its own inputs gives its trip points and regeneration time, and the buffer its delay. Its 10 mV
 delay is 5.0 to 5.6 % short of the whole comparator's at the three corners (limit 15 %), its 5 mV
 delay 8 to 9 % short and its 50 mV delay within 1.5 %. Its hysteresis is within 0.7 %. Its offset
-sigma, the root sum of each device pair's Pelgrom term over the gain in front of it, is 1.65 to
-1.81 mV (fold sinks 1.0 mV, diode loads 0.85 mV, decision pair 0.77 mV, decision loads 0.6 mV,
-input pair 0.47 mV), and its yield of |offset| below 3 mV is 90 to 93 %. `doc/sizing.rst` sets
+sigma, the root sum of each device pair's Pelgrom term over the gain in front of it, is 1.57 to
+1.72 mV (fold sinks 1.0 mV, decision pair 0.77 mV, diode loads 0.67 mV, decision loads 0.6 mV,
+input pair 0.47 mV), and its yield of |offset| below 3 mV is 92 to 94 %. `doc/sizing.rst` sets
 the hand sizing beside it.
 
 `make compare` (schematic, `doc/compare.rst`) runs the same signal path with each cascode gate

@@ -51,7 +51,7 @@ Min and max are over the points of `signoff run signoff/ninecornercomp.toml` unl
 | Untrimmed offset sigma at typical, 30 samples |  | 1.37 |  | mV | tt | at most 1.5 mV | met (stretch) | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
 | Untrimmed offset sigma, 300 samples a point | 1.56 |  | 1.93 | mV | 11 points: tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V; ff_hot, -40 C, vcm 0 V; ff_hot, 125 C, vcm 0 V; ff_hot, 125 C, vcm 0.8 V | at most 3 mV | met | schematic, `make mc` |
 | Mean offset of the mismatch samples |  | 0.329 |  | mV | tt, 30 samples | at least -1, at most 1 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Offset yield against the 3 mV sigma limit | 90.33 |  | 93.13 | % | least at ff_hot | none |  | model, `make model` |
+| Offset yield against the 3 mV sigma limit | 91.87 |  | 94.46 | % | least at ff_hot | none |  | model, `make model` |
 | Tail current change, 2.2 to 3.6 V |  |  | 0.462 | % | max at ff_hot, vcm 0 V | at most 2 % | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
 | Input-referred noise, 1 kHz to 10 MHz (.noise estimate) | 104 |  | 184 | uVrms | max at ss_cold, 125 C, vcm 0 V | at most 250 uV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
 | Supply current, worse output state |  | 51.7 | 54.2 | uA | typ at tt, 3.3 V, 27 C; max over 53 points of make corners, at ss, 3.6 V, 125 C, vcm 0.8 V | at most 120 uA at typical | met | typ extracted bias and preamp, `signoff run signoff/ninecornercomp.toml`; max schematic, `make corners` |
@@ -63,26 +63,26 @@ Each figure of `make model`'s Python model beside the transistor figure it was f
 
 | Corner | Figure | Model | Transistors | Unit | Error | Transistors from |
 |---|---|---|---|---|---|---|
-| tt | delay_5mv_ns | 47.41 | 52.1 | ns | -9.0 % | model bench, whole comparator on the extracted core |
+| tt | delay_5mv_ns | 47.4 | 52.1 | ns | -9.0 % | model bench, whole comparator on the extracted core |
 | tt | delay_10mv_ns | 36.4 | 38.57 | ns | -5.6 % | model bench, whole comparator on the extracted core |
 | tt | delay_50mv_ns | 20.61 | 20.92 | ns | -1.5 % | model bench, whole comparator on the extracted core |
 | tt | hysteresis_mv | 11.34 | 11.39 | mV | -0.4 % | model bench, whole comparator on the extracted core |
-| tt | offset_sigma_mv | 1.718 | 1.822 | mV | -5.7 % | make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic |
-| tt | offset_yield_pct | 91.92 |  | % |  | model only, |offset| below 3 mV |
+| tt | offset_sigma_mv | 1.634 | 1.822 | mV | -10.3 % | make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic |
+| tt | offset_yield_pct | 93.37 |  | % |  | model only, |offset| below 3 mV |
 | tt | noise_uvrms | 135.6 | 135.6 | uV | +0.0 % | noise bench at the same point, extracted core |
 | ss_cold | delay_5mv_ns | 42.63 | 46.62 | ns | -8.6 % | model bench, whole comparator on the extracted core |
 | ss_cold | delay_10mv_ns | 32.89 | 34.61 | ns | -5.0 % | model bench, whole comparator on the extracted core |
 | ss_cold | delay_50mv_ns | 18.93 | 19.08 | ns | -0.8 % | model bench, whole comparator on the extracted core |
 | ss_cold | hysteresis_mv | 9.705 | 9.77 | mV | -0.7 % | model bench, whole comparator on the extracted core |
-| ss_cold | offset_sigma_mv | 1.648 | 1.667 | mV | -1.2 % | make mc at the same temperature, worse of 2 points (-40 C, 0.8 V), 300 samples, schematic |
-| ss_cold | offset_yield_pct | 93.13 |  | % |  | model only, |offset| below 3 mV |
+| ss_cold | offset_sigma_mv | 1.566 | 1.667 | mV | -6.1 % | make mc at the same temperature, worse of 2 points (-40 C, 0.8 V), 300 samples, schematic |
+| ss_cold | offset_yield_pct | 94.46 |  | % |  | model only, |offset| below 3 mV |
 | ss_cold | noise_uvrms | 108.9 | 108.9 | uV | +0.0 % | noise bench at the same point, extracted core |
 | ff_hot | delay_5mv_ns | 55.38 | 60.34 | ns | -8.2 % | model bench, whole comparator on the extracted core |
 | ff_hot | delay_10mv_ns | 42.65 | 44.99 | ns | -5.2 % | model bench, whole comparator on the extracted core |
 | ff_hot | delay_50mv_ns | 23.81 | 24.05 | ns | -1.0 % | model bench, whole comparator on the extracted core |
 | ff_hot | hysteresis_mv | 13.78 | 13.79 | mV | -0.1 % | model bench, whole comparator on the extracted core |
-| ff_hot | offset_sigma_mv | 1.806 | 1.934 | mV | -6.6 % | make mc at the same temperature, worse of 2 points (125 C, 0 V), 300 samples, schematic |
-| ff_hot | offset_yield_pct | 90.33 |  | % |  | model only, |offset| below 3 mV |
+| ff_hot | offset_sigma_mv | 1.721 | 1.934 | mV | -11.0 % | make mc at the same temperature, worse of 2 points (125 C, 0 V), 300 samples, schematic |
+| ff_hot | offset_yield_pct | 91.87 |  | % |  | model only, |offset| below 3 mV |
 | ff_hot | noise_uvrms | 176.9 | 176.9 | uV | -0.0 % | noise bench at the same point, extracted core |
 
 ## Plots
