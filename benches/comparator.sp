@@ -3,27 +3,28 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 .include ../cells/ninecornercomp.spice
 
 .param step_upper=0.005 step_lower=-0.005 od=0.01
-* A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
-* which may land on the other branch inside the hysteresis band: allow more steps. At 500,
-* a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch. At the
+* trip point's jump that is the only way on, and 100 steps keep it from costing a thousand; a
+* point solved again inside the band may land on the other branch, which the latest crossing
+* of the two fine legs each way passes over.
+.options method=gear reltol=1e-4 itl1=1000 itl2=100
 
 xbench vdd 0 vid inp inn ibias out harness
 
-* DC sweeps move vsweep; the steps are in vstep, from 0 at t = 0 to 100 mV below the band
-* at 1 ns, a rise edge at 200 ns and a fall edge at 900 ns, 500 ns windows so a slow part still prints
-vsweep vid vpattern dc 0
+* DC sweeps move vsweep through the sweep subcircuit; the steps are in vstep, from 0 at t = 0
+* to 100 mV below the band at 1 ns, a rise edge at 200 ns and a fall edge at 900 ns, 500 ns windows so a slow part still prints
+vsweep index 0 dc 0
+xsweep index vid vpattern sweep
 vstep vpattern 0 dc 0 pwl(0 0 1n {step_lower-0.1} 200n {step_lower-0.1} 201n {step_upper+od} 700n {step_upper+od}
 + 701n {step_upper+0.1} 900n {step_upper+0.1} 901n {step_lower-od} 1400n {step_lower-od})
 
-.save v(inp) v(inn) v(out) v(vdd)
+.save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * static trip points
-set trip_measure
 source $ROOT/benches/trip_sweeps.ngspice
 alterparam step_upper = $upper
 alterparam step_lower = $lower

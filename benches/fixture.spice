@@ -30,6 +30,19 @@ cmida mida vss 1p
 cmid mid vss 1p
 .ends reference
 
+* Trip-sweep input. A DC sweep moves the index source, and vid follows a piecewise-linear
+* path of 13 breakpoints set by trip_sweeps.ngspice: coarse steps far from a trip point and fine
+* ones across it, up and down in one sweep. At the defaults vid is the pattern alone.
+.param sweep_x0=0 sweep_x1=1 sweep_x2=2 sweep_x3=3 sweep_x4=4 sweep_x5=5 sweep_x6=6 sweep_x7=7 sweep_x8=8 sweep_x9=9 sweep_x10=10 sweep_x11=11 sweep_x12=12
+.param sweep_y0=0 sweep_y1=0 sweep_y2=0 sweep_y3=0 sweep_y4=0 sweep_y5=0 sweep_y6=0 sweep_y7=0 sweep_y8=0 sweep_y9=0 sweep_y10=0 sweep_y11=0 sweep_y12=0
+.subckt sweep index vid pattern
+bmap vid pattern v = pwl(v(index),
++ {sweep_x0}, {sweep_y0}, {sweep_x1}, {sweep_y1}, {sweep_x2}, {sweep_y2}, {sweep_x3}, {sweep_y3},
++ {sweep_x4}, {sweep_y4}, {sweep_x5}, {sweep_y5}, {sweep_x6}, {sweep_y6}, {sweep_x7}, {sweep_y7},
++ {sweep_x8}, {sweep_y8}, {sweep_x9}, {sweep_y9}, {sweep_x10}, {sweep_y10}, {sweep_x11}, {sweep_y11},
++ {sweep_x12}, {sweep_y12})
+.ends sweep
+
 * sized sg13_hv inverter and 50 fF
 .subckt load vdd vss in
 xln next in vss vss sg13_hv_nmos w=1u l=0.6u ng=1

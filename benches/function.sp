@@ -21,8 +21,10 @@ xdrive cm vid inp inn 0 drive
 xdut vdd 0 inp inn ibias out ninecornercomp
 xload vdd 0 out load
 
-* DC sweeps move vsweep; the pattern is in vstep, which starts from 0 at t = 0
-vsweep vid vpattern dc 0
+* DC sweeps move vsweep through the sweep subcircuit; the pattern is in vstep, which starts
+* from 0 at t = 0
+vsweep index 0 dc 0
+xsweep index vid vpattern sweep
 vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 + {shift+15.001u} {step_upper+0.05} {shift+18u} {step_upper+0.05} {shift+18.001u} {step_lower-0.05}
 + {shift+21u} {step_lower-0.05} {shift+21.001u} {step_upper+0.01} {shift+24u} {step_upper+0.01} {shift+24.001u} {step_lower-0.01}
@@ -30,18 +32,18 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 + {shift+33u} {step_lower-0.005} {shift+33.001u} {band_mid} {shift+36u} {band_mid} {shift+36.001u} {step_upper+0.01}
 + {shift+39u} {step_upper+0.01} {shift+39.001u} {band_mid} {shift+42u} {band_mid})
 
-* A sweep point that Newton does not solve in itl2 steps is solved again from scratch,
-* which may land on the other branch inside the hysteresis band: allow more steps. At 500,
-* a point beside the trip point at ss, -40 C, 2.2 V, 0.8 V failed every fallback.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000
-.save v(inp) v(inn) v(out) v(vdd)
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch. At the
+* trip point's jump that is the only way on, and 100 steps keep it from costing a thousand; a
+* point solved again inside the band may land on the other branch, which the latest crossing
+* of the two fine legs each way passes over.
+.options method=gear reltol=1e-4 itl1=1000 itl2=100
+.save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * trip points at the final supply
-set trip_measure
 source $ROOT/benches/trip_sweeps.ngspice
 let upper = $upper
 let lower = $lower

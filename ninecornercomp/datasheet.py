@@ -359,10 +359,9 @@ def run_folder(out):
 def trip_sweeps(folder):
     """The upward and downward sweeps of a comparator run, and its trip points in mV."""
     try:
-        ups = measure.sweep_tables(folder, "trip_up")
-        downs = measure.sweep_tables(folder, "trip_down")
-        upper = max(measure.usable_trip_points(ups, +1))
-        lower = min(measure.usable_trip_points(downs, -1))
+        ups, downs = measure.sweep_legs(folder)
+        upper = max(measure.trip_point(table, +1) for table in ups)
+        lower = min(measure.trip_point(table, -1) for table in downs)
     except measure.MeasureError as error:
         raise DatasheetError(f"{folder}: {error}") from None
     return ups, downs, upper, lower

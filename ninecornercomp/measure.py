@@ -128,75 +128,65 @@ def note(text):
 # its t = 0 value, which can be another input than the sweep's; such a point is no point of it.
 SWEEP_TOLERANCE = 1e-3
 
+# A trip point counts only where the sweep steps at most this far (V), inside a fine window.
+FINE_STEP = 1e-4
+
 
 def trip_point(table, direction):
-    vid, out, vdd = table["vid"], table["out"], table["vdd"]
-    if "v-sweep" in table.columns:
-        kept = np.abs(vid - table["v-sweep"]) <= SWEEP_TOLERANCE
-        if not np.all(kept):
-            dropped = ", ".join(f"{1000 * value:.4g}" for value in table["v-sweep"][~kept])
-            note(f"{table.name}: points at {dropped} mV were solved at another input and are dropped")
-            vid, out, vdd = vid[kept], out[kept], vdd[kept]
+    """Input at the first crossing of vdd/2 in one leg, in mV, interpolated between the two points
+    around it, which must be fine-sweep points solved at their own input."""
+    vid, out, vdd, target = table["vid"], table["out"], table["vdd"], table["target"]
+    kept = np.abs(vid - target) <= SWEEP_TOLERANCE
+    if not np.all(kept):
+        dropped = ", ".join(f"{1000 * value:.4g}" for value in target[~kept])
+        note(f"{table.name}: points at {dropped} mV were solved at another input and are dropped")
+        vid, out, vdd, target = vid[kept], out[kept], vdd[kept], target[kept]
     position, sense = crossings(out, vdd / 2)
     if len(position) == 0:
         raise Missing(f"{table.name}: out never crosses vdd/2")
     if sense[0] != direction:
         way = "upward" if direction > 0 else "downward"
         raise MeasureError(f"{table.name}: out first crosses vdd/2 the wrong way (expected {way})")
+    index = int(position[0])
+    step = abs(target[index + 1] - target[index])
+    if step > FINE_STEP:
+        raise MeasureError(f"{table.name}: out crosses vdd/2 between points {1000 * step:.3g} mV apart, "
+                           "outside the fine window")
     return 1000 * at(position[0], vid)
 
 
-def sweep_tables(folder, prefix):
-    """The tables PREFIX_1.txt, PREFIX_2.txt, ... of one run, numbered from 1 without a gap."""
-    numbers = []
-    for path in folder.glob(f"{prefix}_*.txt"):
-        number = path.stem[len(prefix) + 1:]
-        if not number.isdigit():
-            raise MeasureError(f"{path.name}: not a numbered sweep")
-        numbers.append(int(number))
-    if not numbers:
-        raise Missing(f"{prefix}_1.txt: no such file")
-    numbers.sort()
-    if numbers != list(range(1, len(numbers) + 1)):
-        raise Missing(f"{prefix}_{len(numbers)}.txt: the sweeps are not numbered 1 to {len(numbers)}")
-    return [read_table(folder / f"{prefix}_{number}.txt") for number in numbers]
-
-
-def usable_trip_points(tables, direction):
-    """Trip point of each sweep of one direction. A sweep that ngspice aborted (it stops short of
-    the others' end) and crossed nothing before that is left out with a note; a whole sweep
-    without a crossing still fails."""
-    ends = [table["v-sweep"][-1] if "v-sweep" in table.columns else table["vid"][-1] for table in tables]
-    furthest = max(ends) if direction > 0 else min(ends)
-    points = []
-    for table, end in zip(tables, ends):
-        try:
-            points.append(trip_point(table, direction))
-        except Missing:
-            if abs(end - furthest) < 1e-6:
-                raise
-            note(f"{table.name}: the sweep stops at {1000 * end:.4g} mV, before any crossing, and is left out")
-    if not points:
-        raise Missing("no sweep of this direction crosses vdd/2")
-    return points
+def sweep_legs(folder):
+    """The upward and downward legs of the fine trip sweep in trip_fine.txt, split where its target
+    input turns. The legs alternate, upward first, and come in pairs."""
+    table = read_table(folder / "trip_fine.txt")
+    step = np.sign(np.diff(table["target"]))
+    if len(step) == 0 or np.any(step == 0):
+        raise MeasureError(f"{table.name}: the target input stalls between two points")
+    turns = np.nonzero(step[1:] != step[:-1])[0] + 1
+    bounds = [0, *turns, len(step)]
+    ups, downs = [], []
+    for number, (first, last) in enumerate(zip(bounds[:-1], bounds[1:]), 1):
+        leg = Table(f"{table.name} leg {number}", table.columns, table.data[first:last + 1])
+        (ups if step[first] > 0 else downs).append(leg)
+    if step[0] < 0 or len(ups) != len(downs):
+        raise MeasureError(f"{table.name}: {len(ups)} upward and {len(downs)} downward legs, "
+                           "not pairs starting upward")
+    return ups, downs
 
 
 def trip_figures(folder):
-    """Trip points from one or more DC sweeps each way. A sweep can leave a branch of the bistable
+    """Trip points from the fine legs of the trip sweep. A leg can leave a branch of the bistable
     circuit early (a Newton step that lands on the other branch) but never late, since the branch
     ends at the trip point: the upper trip point is the latest upward crossing, the lower the latest
     downward one."""
-    ups = sweep_tables(folder, "trip_up")
-    downs = sweep_tables(folder, "trip_down")
-    if len(ups) != len(downs):
-        raise MeasureError(f"{len(ups)} upward sweeps but {len(downs)} downward ones")
-    uppers = usable_trip_points(ups, +1)
-    lowers = usable_trip_points(downs, -1)
+    ups, downs = sweep_legs(folder)
+    uppers = [trip_point(table, +1) for table in ups]
+    lowers = [trip_point(table, -1) for table in downs]
     upper, lower = max(uppers), min(lowers)
     for way, values in (("upward", uppers), ("downward", lowers)):
         if max(values) - min(values) > 0.2:
             listed = ", ".join(f"{value:.4g}" for value in values)
-            note(f"{way} sweeps disagree ({listed} mV); the latest crossing is taken")
+            note(f"{way} legs disagree ({listed} mV); the latest crossing is taken")
     figure("trip_upper_mv", upper)
     figure("trip_lower_mv", lower)
     figure("hysteresis_mv", upper - lower)

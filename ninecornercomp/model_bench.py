@@ -398,9 +398,9 @@ def comparator_run(folder, start):
     title, body = deck[0], [line for line in deck[1:] if not line.lower().startswith(".include")]
     text = start.replace(start.splitlines()[0], title, 1) + f".include {ROOT}/cells/ninecornercomp.spice\n"
     run(folder, "comparator", text + "\n".join(body) + "\n")
-    uppers = measure.usable_trip_points(measure.sweep_tables(folder, "trip_up"), +1)
-    lowers = measure.usable_trip_points(measure.sweep_tables(folder, "trip_down"), -1)
-    upper, lower = max(uppers), min(lowers)
+    ups, downs = measure.sweep_legs(folder)
+    upper = max(measure.trip_point(table, +1) for table in ups)
+    lower = min(measure.trip_point(table, -1) for table in downs)
     delays = {}
     for overdrive in (5, 10, 50):
         try:

@@ -55,20 +55,37 @@ def failed(result):
 
 # trip points
 
-def write_trips(folder, upper_mv, lower_mv, up_out=None, number=1):
-    vid = np.arange(-60, 60.01, 0.5) * 1e-3
-    ramp = 1e-3
-    rising = np.interp(vid, [upper_mv * 1e-3 - ramp, upper_mv * 1e-3 + ramp], [0, VDD])
-    write(folder / f"trip_up_{number}.txt", {"v-sweep": vid, "vid": vid,
-                                             "out": rising if up_out is None else up_out, "vdd": VDD})
-    down = vid[::-1]
-    falling = np.interp(down, [lower_mv * 1e-3 - ramp, lower_mv * 1e-3 + ramp], [0, VDD])
-    write(folder / f"trip_down_{number}.txt", {"v-sweep": down, "vid": down, "out": falling, "vdd": VDD})
+def trip_leg(way, trip_mv, fine_mv=0.05):
+    """One leg of the trip sweep in mV: 1 mV steps from the range's end to a 3 mV window around the
+    trip point, fine steps across it and 1 mV steps on to the other end."""
+    start, enter = -20 * way, trip_mv - 1.5 * way
+    approach = np.arange(start, enter, way * 1.0)
+    window = enter + way * fine_mv * np.arange(round(3 / fine_mv) + 1)
+    tail = np.arange(window[-1] + way, 20 * way, way * 1.0)
+    return np.concatenate([approach, window, tail, [20.0 * way]])
+
+
+def write_trips(folder, uppers, lowers, up_out=None, target_offset_mv=0.0):
+    """The fine trip sweep: one upward and one downward leg for each pair of trip points, out ramping
+    over +/-0.1 mV around each, so linear interpolation finds each trip point exactly."""
+    legs = []
+    for upper, lower in zip(uppers, lowers):
+        # each leg after the first starts where the one before ended
+        up = trip_leg(+1, upper)[0 if not legs else 1:]
+        down = trip_leg(-1, lower)[1:]
+        legs.append((up, np.interp(up, [upper - 0.1, upper + 0.1], [0, VDD])))
+        legs.append((down, np.interp(down, [lower - 0.1, lower + 0.1], [0, VDD])))
+    vid = np.concatenate([values for values, _ in legs]) * 1e-3
+    out = np.concatenate([level for _, level in legs])
+    if up_out is not None:
+        out[:len(legs[0][0])] = up_out(legs[0][0])
+    write(folder / "trip_fine.txt", {"index": np.arange(len(vid)), "vid": vid, "out": out, "vdd": VDD,
+                                     "target": vid + target_offset_mv * 1e-3})
 
 
 @pytest.mark.parametrize("upper, lower, offset", [(7.0, -3.0, 2.0), (3.0, -7.0, -2.0)])
 def test_trip_points(tmp_path, run, upper, lower, offset):
-    write_trips(tmp_path, upper, lower)
+    write_trips(tmp_path, [upper, upper], [lower, lower])
     result = run("trip", tmp_path)
     assert result.code == 0
     assert result.figures["trip_upper_mv"] == pytest.approx(upper, abs=1e-6)
@@ -77,9 +94,10 @@ def test_trip_points(tmp_path, run, upper, lower, offset):
     assert result.figures["offset_mv"] == pytest.approx(offset, abs=1e-6)
 
 
-def test_trip_points_of_a_handmade_table(run):
-    # v-sweep sits 0.1 mV off vid, so reading the wrong column shows
-    result = run("trip", CASES / "trip")
+def test_trip_points_from_vid_not_from_the_target(tmp_path, run):
+    # the target sits 0.3 mV off vid, inside the tolerance, so reading the wrong column shows
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0], target_offset_mv=0.3)
+    result = run("trip", tmp_path)
     assert result.code == 0
     assert result.figures == pytest.approx({"trip_upper_mv": 7.0, "trip_lower_mv": -3.0,
                                             "hysteresis_mv": 10.0, "offset_mv": 2.0})
@@ -87,104 +105,93 @@ def test_trip_points_of_a_handmade_table(run):
 
 @pytest.mark.parametrize("early_first", [True, False])
 def test_trip_takes_the_latest_crossing_of_each_way(tmp_path, run, early_first):
-    # one sweep left each branch 4 mV early; the others agree
-    early, late = (1, 2) if early_first else (2, 1)
-    write_trips(tmp_path, 3.0, 1.0, number=early)
-    write_trips(tmp_path, 7.0, -3.0, number=late)
-    write_trips(tmp_path, 6.9, -2.9, number=3)
+    # one pair of legs left each branch 1 mV early
+    uppers, lowers = ([6.0, 7.0], [-2.0, -3.0]) if early_first else ([7.0, 6.0], [-3.0, -2.0])
+    write_trips(tmp_path, uppers, lowers)
     result = run("trip", tmp_path)
     assert result.code == 0
     assert result.figures["trip_upper_mv"] == pytest.approx(7.0, abs=1e-6)
     assert result.figures["trip_lower_mv"] == pytest.approx(-3.0, abs=1e-6)
     assert result.figures["hysteresis_mv"] == pytest.approx(10.0, abs=1e-6)
-    assert any("upward sweeps disagree" in text for text in result.notes)
-    assert any("downward sweeps disagree" in text for text in result.notes)
+    assert any("upward legs disagree" in text for text in result.notes)
+    assert any("downward legs disagree" in text for text in result.notes)
+
+
+def test_trip_legs_that_agree_print_no_note(tmp_path, run):
+    write_trips(tmp_path, [7.0, 7.05], [-3.0, -3.05])
+    result = run("trip", tmp_path)
+    assert result.code == 0 and result.notes == []
+    assert result.figures["trip_upper_mv"] == pytest.approx(7.05, abs=1e-6)
 
 
 def test_trip_drops_a_point_solved_at_another_input(tmp_path, run):
-    # a transient-op fallback solved one point of the downward sweep at -105 mV, so out is low
-    # there although the sweep is still above the lower trip point
-    write_trips(tmp_path, 7.0, -3.0)
-    path = tmp_path / "trip_down_1.txt"
+    # a transient-op fallback solved one point of the downward leg at -105 mV, so out is low
+    # there although the leg is still above the lower trip point
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0])
+    path = tmp_path / "trip_fine.txt"
     table = measure.read_table(path)
-    down, falling = table["v-sweep"].copy(), table["out"].copy()
-    vid = down.copy()
-    bogus = np.argmin(np.abs(down - 0.0))
-    vid[bogus], falling[bogus] = -0.105, 0.0
-    write(path, {"v-sweep": down, "vid": vid, "out": falling, "vdd": VDD})
+    vid, out = table["vid"].copy(), table["out"].copy()
+    target = table["target"]
+    bogus = np.nonzero(np.abs(target - 0.0) < 1e-9)[0][1]
+    vid[bogus], out[bogus] = -0.105, 0.0
+    write(path, {"index": table["index"], "vid": vid, "out": out, "vdd": VDD, "target": target})
     result = run("trip", tmp_path)
     assert result.code == 0
     assert result.figures["trip_lower_mv"] == pytest.approx(-3.0, abs=1e-6)
     assert any("solved at another input" in text for text in result.notes)
 
 
-def test_trip_leaves_out_a_sweep_aborted_before_its_crossing(tmp_path, run):
-    write_trips(tmp_path, 7.0, -3.0, number=1)
-    write_trips(tmp_path, 7.05, -3.05, number=2)
-    path = tmp_path / "trip_up_2.txt"
+def test_trip_crossing_outside_the_fine_window_fails(tmp_path, run):
+    # the upward leg crosses at 12 mV, in its 1 mV tail, so its trip point has no fine resolution
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0],
+                up_out=lambda vid: np.interp(vid, [11.9, 12.1], [0, VDD]))
+    result = run("trip", tmp_path)
+    assert failed(result) and "outside the fine window" in result.error and result.figures == {}
+
+
+def test_trip_with_a_leg_missing_fails(tmp_path, run):
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0])
+    path = tmp_path / "trip_fine.txt"
     table = measure.read_table(path)
-    kept = table["v-sweep"] < 0.005
-    write(path, {name: table[name][kept] for name in ("v-sweep", "vid", "out", "vdd")})
+    # cut at the end of the third leg, as a sweep that ngspice gave up on
+    third_end = np.nonzero(np.isclose(table["target"], 0.02))[0][1]
+    kept = np.arange(len(table["target"])) <= third_end
+    write(path, {name: table[name][kept] for name in ("index", "vid", "out", "vdd", "target")})
     result = run("trip", tmp_path)
-    assert result.code == 0
-    assert result.figures["trip_upper_mv"] == pytest.approx(7.0, abs=1e-6)
-    assert any("stops at" in text for text in result.notes)
+    assert failed(result) and "2 upward and 1 downward" in result.error
 
 
-def test_trip_with_every_sweep_of_a_direction_aborted_fails(tmp_path, run):
-    for number in (1, 2):
-        write_trips(tmp_path, 7.0, -3.0, number=number)
-        path = tmp_path / f"trip_up_{number}.txt"
-        table = measure.read_table(path)
-        kept = table["v-sweep"] < 0.004 + 0.001 * number
-        write(path, {name: table[name][kept] for name in ("v-sweep", "vid", "out", "vdd")})
-    assert failed(run("trip", tmp_path))
-
-
-def test_trip_sweeps_that_agree_print_no_note(tmp_path, run):
-    write_trips(tmp_path, 7.0, -3.0, number=1)
-    write_trips(tmp_path, 7.05, -3.05, number=2)
+def test_trip_with_a_stalled_target_fails(tmp_path, run):
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0])
+    path = tmp_path / "trip_fine.txt"
+    table = measure.read_table(path)
+    target = table["target"].copy()
+    target[5] = target[4]
+    write(path, {"index": table["index"], "vid": table["vid"], "out": table["out"], "vdd": VDD, "target": target})
     result = run("trip", tmp_path)
-    assert result.code == 0 and result.notes == []
-    assert result.figures["trip_upper_mv"] == pytest.approx(7.05, abs=1e-6)
+    assert failed(result) and "stalls" in result.error
 
 
-def test_trip_with_a_gap_in_the_sweeps_fails(tmp_path, run):
-    write_trips(tmp_path, 7.0, -3.0, number=1)
-    write_trips(tmp_path, 7.0, -3.0, number=3)
+def test_trip_without_a_target_column_fails(tmp_path, run):
+    write(tmp_path / "trip_fine.txt", {"index": np.arange(3), "vid": [0, 1e-3, 2e-3], "out": [0, 0, VDD],
+                                       "vdd": VDD})
     result = run("trip", tmp_path)
-    assert failed(result) and "not numbered 1 to 2" in result.error
-
-
-def test_trip_with_unequal_sweep_counts_fails(tmp_path, run):
-    write_trips(tmp_path, 7.0, -3.0, number=1)
-    write_trips(tmp_path, 7.0, -3.0, number=2)
-    (tmp_path / "trip_down_2.txt").unlink()
-    result = run("trip", tmp_path)
-    assert failed(result) and "2 upward sweeps but 1 downward" in result.error
+    assert failed(result) and "target" in result.error
 
 
 def test_trip_without_sweeps_fails(tmp_path, run):
     result = run("trip", tmp_path)
-    assert failed(result) and "trip_up_1.txt" in result.error and result.figures == {}
+    assert failed(result) and "trip_fine.txt" in result.error and result.figures == {}
 
 
 def test_trip_without_a_crossing_fails(tmp_path, run):
-    write_trips(tmp_path, 7, -3, up_out=np.zeros(241))
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0], up_out=np.zeros_like)
     result = run("trip", tmp_path)
-    assert failed(result) and result.figures == {}
-
-
-def test_trip_without_a_crossing_in_one_sweep_fails(tmp_path, run):
-    write_trips(tmp_path, 7, -3, number=1)
-    write_trips(tmp_path, 7, -3, up_out=np.zeros(241), number=2)
-    result = run("trip", tmp_path)
-    assert failed(result) and "trip_up_2.txt" in result.error and result.figures == {}
+    assert failed(result) and "never crosses" in result.error and result.figures == {}
 
 
 def test_trip_crossing_the_wrong_way_fails(tmp_path, run):
-    vid = np.arange(-60, 60.01, 0.5) * 1e-3
-    write_trips(tmp_path, 7, -3, up_out=np.interp(vid, [0.006, 0.008], [VDD, 0]))
+    write_trips(tmp_path, [7.0, 7.0], [-3.0, -3.0], up_out=lambda vid: np.interp(vid, [6.0, 8.0], [VDD, 0]))
     result = run("trip", tmp_path)
     assert failed(result) and "wrong way" in result.error
     assert result.figures == {}
@@ -214,7 +221,7 @@ def write_step(folder, overdrive_mv, rise_ns, fall_ns, upper_mv=7.0, lower_mv=-3
 
 
 def write_comparator(folder, rise_ns=12.0, fall_ns=12.0):
-    write_trips(folder, 7.0, -3.0)
+    write_trips(folder, [7.0, 7.0], [-3.0, -3.0])
     for overdrive in (5, 10, 50):
         write_step(folder, overdrive, rise_ns, fall_ns)
 
@@ -240,7 +247,7 @@ def test_delay_is_the_worse_edge(tmp_path, run, rise, fall):
 
 
 def test_delay_uses_the_measured_trip_points(tmp_path, run):
-    write_trips(tmp_path, 3.0, -7.0)
+    write_trips(tmp_path, [3.0, 3.0], [-7.0, -7.0])
     for overdrive in (5, 10, 50):
         write_step(tmp_path, overdrive, 15.0, 25.0, upper_mv=3.0, lower_mv=-7.0)
     result = run("comparator", tmp_path)
