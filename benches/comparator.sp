@@ -3,11 +3,10 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 .include ../cells/ninecornercomp.spice
 
 .param step_upper=0.005 step_lower=-0.005 od=0.01
-* A sweep point that Newton does not solve in itl2 steps is solved again from scratch. At the
-* trip point's jump that is the only way on, and 100 steps keep it from costing a thousand; a
-* point solved again inside the band may land on the other branch, which the latest crossing
-* of the two fine legs each way passes over.
-.options method=gear reltol=1e-4 itl1=1000 itl2=100
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch, which
+* inside the band may land on the other branch, and at the trip point's jump can fail every
+* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 
 xbench vdd 0 vid inp inn ibias out harness
 

@@ -32,11 +32,10 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 + {shift+33u} {step_lower-0.005} {shift+33.001u} {band_mid} {shift+36u} {band_mid} {shift+36.001u} {step_upper+0.01}
 + {shift+39u} {step_upper+0.01} {shift+39.001u} {band_mid} {shift+42u} {band_mid})
 
-* A sweep point that Newton does not solve in itl2 steps is solved again from scratch. At the
-* trip point's jump that is the only way on, and 100 steps keep it from costing a thousand; a
-* point solved again inside the band may land on the other branch, which the latest crossing
-* of the two fine legs each way passes over.
-.options method=gear reltol=1e-4 itl1=1000 itl2=100
+* A sweep point that Newton does not solve in itl2 steps is solved again from scratch, which
+* inside the band may land on the other branch, and at the trip point's jump can fail every
+* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control

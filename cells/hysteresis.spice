@@ -12,29 +12,31 @@ xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 xtail tail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 
 * decision pair
-* W/L 40 keeps it near weak inversion, so its hysteresis, about 36 mV here and 15 mV at the
-* pins at ss, 125 C, scales with kT/q and is set by alpha, not by the current.
-* L stays at 0.5 um because at 0.4 um the length mismatch raised the pair's offset by half.
-xdecp decp ioutp tail tail sg13_hv_pmos w=20u l=0.5u ng=4
-xdecn decn ioutn tail tail sg13_hv_pmos w=20u l=0.5u ng=4
+* W/L 26 sits near weak inversion, so its band scales with kT/q. Its width sets the band
+* against alpha: at 20 um the pins' hysteresis fell to 7.9 to 13.9 mV over the CI points,
+* at 10 um it rose to 9.9 to 17.0 mV, and 13.2 um gives 9.0 to 15.6 mV with half the gate
+* area of 20 um on the diode nodes. L stays at 0.5 um because at 0.4 um the length mismatch
+* raised the pair's offset by half.
+xdecp decp ioutp tail tail sg13_hv_pmos w=13.2u l=0.5u ng=4
+xdecn decn ioutn tail tail sg13_hv_pmos w=13.2u l=0.5u ng=4
 
-* diode and cross-coupled loads, alpha = 4/3
-* Both are built from equal 0.6 um fingers (3 and 4), because unequal widths let the
+* diode and cross-coupled loads, alpha = 7/5
+* Both are built from equal 0.4 um fingers (5 and 7), because unequal widths let the
 * narrow-width effect move alpha, and the hysteresis, with the corner.
-* L of 1.8 um: their current mismatch, divided by the decision pair's Gm and the preamp gain,
-* is the second offset term, and it doubles at L = 0.9 um.
-xdiodep decp decp vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
-xdioden decn decn vss vss sg13_hv_nmos w=1.8u l=1.8u ng=3
-xcrossp decp decn vss vss sg13_hv_nmos w=2.4u l=1.8u ng=4
-xcrossn decn decp vss vss sg13_hv_nmos w=2.4u l=1.8u ng=4
+* L of 1.2 um: the decision nodes' charge sets the regeneration, and going from 1.8 to 1.2 um
+* took 8 ns off the 10 mV delay at ss, 125 C, 2.2 V. Their current mismatch, divided by the
+* decision pair's gm and the preamp gain, is the second offset term.
+xdiodep decp decp vss vss sg13_hv_nmos w=2u l=1.2u ng=5
+xdioden decn decn vss vss sg13_hv_nmos w=2u l=1.2u ng=5
+xcrossp decp decn vss vss sg13_hv_nmos w=2.8u l=1.2u ng=7
+xcrossn decn decp vss vss sg13_hv_nmos w=2.8u l=1.2u ng=7
 
 * push-pull
-* two fingers a mirror, a third of the decision diode's current (about 6 uA once settled),
-* slew hout half the supply in about 7 ns at ss, 125 C, 3.6 V, where one finger took 10 ns
-xmirror pgate decp vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
+* two fingers a mirror of the decision loads' finger, 2/5 of the decision diode's current
+xmirror pgate decp vss vss sg13_hv_nmos w=0.8u l=1.2u ng=2
 xpdiode pgate pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpullup hout pgate vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xpulldown hout decn vss vss sg13_hv_nmos w=1.2u l=1.8u ng=2
+xpulldown hout decn vss vss sg13_hv_nmos w=0.8u l=1.2u ng=2
 
 * bias-valid clamp
 * Without bias the push-pull floats and out can settle either way, which a buck converter
@@ -66,8 +68,8 @@ xhold_clamp hout hold vss vss sg13_hv_nmos w=2u l=0.6u ng=2
 * hold also presets the decision stage to its low state (decp low, decn high), so a release
 * while the preamp has no room yet leaves out low inside the hysteresis band. The matching
 * device on decn is held off and only balances the two nodes' capacitance.
-xhold_preset decp hold vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
-xhold_match decn vss vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
+xhold_preset decp hold vss vss sg13_hv_nmos w=0.4u l=1.2u ng=1
+xhold_match decn vss vss vss sg13_hv_nmos w=0.4u l=1.2u ng=1
 
 * supply valid
 * vbn settles near 1.2 V of supply, before the diode loads leave the preamp room, and the

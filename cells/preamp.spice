@@ -7,10 +7,13 @@ xtail tsrc vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 xtailc tail vbpc tsrc vdd sg13_hv_pmos w=40u l=0.5u ng=8
 
 * input pair, wells on the common source
-* L of 3 um raises V_SG, and with it the tail, so the pair keeps its V_SD at 0 V common
-* mode when hot; W L of 180 um2 for a 0.34 mV threshold sigma
-xinp foldp inp tail tail sg13_hv_pmos w=60u l=3u ng=12
-xinn foldn inn tail tail sg13_hv_pmos w=60u l=3u ng=12
+* W/L 40 puts the pair near weak inversion for Gm at no current, and halves the well and gate
+* area on the tail node, whose swing after a 0.5 V overload set the recovery at L = 3 um
+* (10 mV delay 50.2 against 36.0 ns at ss, 125 C, 2.2 V, 0 V, schematic). L stays at 1.5 um
+* because at 1 um the pair sits at the edge of saturation at ff, 125 C and 0 V common mode,
+* where 1.5 um leaves it 20 mV above V_Dsat. W L of 90 um2 for a 0.47 mV threshold sigma.
+xinp foldp inp tail tail sg13_hv_pmos w=60u l=1.5u ng=12
+xinn foldn inn tail tail sg13_hv_pmos w=60u l=1.5u ng=12
 
 * fold sinks, 12 NMOS sink units (7.2/6) each
 * 15 uA, so that at full steer the light side's cascode still carries 5 uA; their gm exceeds

@@ -248,7 +248,7 @@ def test_design_report(capsys):
     assert figures["n_vds6_margin_v"] == pytest.approx(0.222, abs=1e-3)
     assert figures["p_vds6_margin_v"] == pytest.approx(0.262, abs=1e-3)
     assert figures["n_m6_wl"] == pytest.approx(figures["n_m7_wl"] / figures["n_m"], rel=1e-3)
-    assert figures["alpha"] == pytest.approx(4 / 3, rel=1e-3)
+    assert figures["alpha"] == pytest.approx(7 / 5, rel=1e-3)
     parts = [figures[f"offset_{part}_mv"] for part in ("pair", "sink", "load", "decision", "decision_load")]
     assert figures["offset_sigma_mv"] == pytest.approx(math.sqrt(sum(part**2 for part in parts)), rel=1e-3)
     assert 0 < figures["offset_yield_pct"] < 100
@@ -279,11 +279,11 @@ def broken(tmp_path, old, new):
     ("reference_overdrive_v = 0.62\n", "", "missing key targets.p.reference_overdrive_v"),
     ("nmos_sink = { w = 7.2", "nmos_sink = { w = -7.2", "units.nmos_sink.w must be a positive number"),
     ("load = { w = 4.2", "load = { w = 0", "hysteresis.load.w must be a positive number"),
-    ("pair = { w = 60.0, l = 3.0 }", "pair = 60.0", "missing key preamp.pair.w"),
-    ("diode = { w = 1.8, l = 1.8 }\n", "", "missing key hysteresis.diode.w"),
-    ("cross = { w = 2.4", "cross = { w = 1.2", "hysteresis.cross must have a larger W/L"),
+    ("pair = { w = 60.0, l = 1.5 }", "pair = 60.0", "missing key preamp.pair.w"),
+    ("diode = { w = 2.0, l = 1.2 }\n", "", "missing key hysteresis.diode.w"),
+    ("cross = { w = 2.8", "cross = { w = 1.2", "hysteresis.cross must have a larger W/L"),
     ("n_ut_v = 0.034", "n_ut_v = 0", "kit.n_ut_v must be a positive number"),
-    ("cross = { w = 2.4, l = 1.8 }", "cross = { w = 2.4, l = 1.8 } +", "not valid TOML"),
+    ("cross = { w = 2.8, l = 1.2 }", "cross = { w = 2.8, l = 1.2 } +", "not valid TOML"),
     ("margin_v = 0.262", "margin_v = 0.6", "outside 0 < m <= 1"),
     ('cells = "../cells"\n', "", "missing key drawn.cells"),
     ('n_m6 = "bias/xm6n"', 'n_m6 = "bias/xm6x"', "drawn.n_m6: "),
