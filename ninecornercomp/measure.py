@@ -181,7 +181,7 @@ def usable_trip_points(tables, direction):
     return points
 
 
-def trip_figures(folder):
+def trip_points(folder):
     """Trip points from one or more DC sweeps each way. A sweep can leave a branch of the bistable
     circuit early (a Newton step that lands on the other branch) but never late, since the branch
     ends at the trip point: the upper trip point is the latest upward crossing, the lower the latest
@@ -197,6 +197,11 @@ def trip_figures(folder):
         if max(values) - min(values) > 0.2:
             listed = ", ".join(f"{value:.4g}" for value in values)
             note(f"{way} sweeps disagree ({listed} mV); the latest crossing is taken")
+    return upper, lower
+
+
+def trip_figures(folder):
+    upper, lower = trip_points(folder)
     figure("trip_upper_mv", upper)
     figure("trip_lower_mv", lower)
     figure("hysteresis_mv", upper - lower)
@@ -208,33 +213,46 @@ def trip(folder, options):
     trip_figures(folder)
 
 
-def step_delays(folder, overdrive, upper, lower):
-    table = read_table(folder / f"step_{overdrive}mv.txt")
+def edge_delays(table, upper, lower, pairs):
+    """Delays in ns of the first pairs of input steps, each a rise through the upper trip point and
+    then a fall through the lower one, in the order rise, fall, rise, fall. Each output edge must
+    come after its input edge and before the next one. Also the sample positions of the input edges."""
     time = increasing(table, "time")
     vid, out, vdd = table["vid"], table["out"], table["vdd"]
 
     # input edges through the trip points
     upper_position, upper_sense = crossings(vid, upper / 1000)
     lower_position, lower_sense = crossings(vid, lower / 1000)
-    rise_in = first_after(upper_position[upper_sense > 0], -1)
-    if rise_in is None:
-        raise Missing(f"{table.name}: vid never rises through the upper trip point")
-    fall_in = first_after(lower_position[lower_sense < 0], rise_in)
-    if fall_in is None:
-        raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise")
-    next_in = first_after(upper_position[upper_sense > 0], fall_in)
-    next_in = len(time) if next_in is None else next_in
+    rises, falls = upper_position[upper_sense > 0], lower_position[lower_sense < 0]
+    edges, start = [], -1
+    for pair in range(1, pairs + 1):
+        rise_in = first_after(rises, start)
+        if rise_in is None:
+            raise Missing(f"{table.name}: vid never rises through the upper trip point (rise {pair})")
+        fall_in = first_after(falls, rise_in)
+        if fall_in is None:
+            raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise (fall {pair})")
+        edges += [("rise", rise_in, 1), ("fall", fall_in, -1)]
+        start = fall_in
+    next_in = first_after(rises, start)
+    positions = [position for _, position, _ in edges]
+    ends = positions[1:] + [len(time) if next_in is None else next_in]
 
     # output edges between them
     out_position, out_sense = crossings(out, vdd / 2)
-    rise_out = first_after(out_position[out_sense > 0], rise_in, fall_in)
-    fall_out = first_after(out_position[out_sense < 0], fall_in, next_in)
-    for edge, found, start in (("rise", rise_out, rise_in), ("fall", fall_out, fall_in)):
+    delays = []
+    for (edge, start, sense), end in zip(edges, ends):
+        found = first_after(out_position[out_sense == sense], start, end)
         if found is None:
             moment = 1e9 * at(start, time)
             raise Missing(f"{table.name}: no {edge} of out after the input edge at {moment:.4g} ns")
-    rise = 1e9 * (at(rise_out, time) - at(rise_in, time))
-    fall = 1e9 * (at(fall_out, time) - at(fall_in, time))
+        delays.append(1e9 * (at(found, time) - at(start, time)))
+    return delays, positions
+
+
+def step_delays(folder, overdrive, upper, lower):
+    table = read_table(folder / f"step_{overdrive}mv.txt")
+    (rise, fall), _ = edge_delays(table, upper, lower, 1)
     return rise, fall
 
 
