@@ -271,6 +271,45 @@ def comparator(folder, options):
         figure(f"delay_{overdrive}mv_ns", max(rise, fall))
 
 
+def overload_hold(table, edge, level):
+    """How long vid sat beyond level (signed, in volts) before the input edge at sample position
+    edge, and how long before the edge it left, both in seconds."""
+    time, vid = table["time"], table["vid"]
+    position, sense = crossings(vid, level)
+    earlier = position < edge
+    position, sense = position[earlier], sense[earlier]
+    inward = 1 if level > 0 else -1
+    if len(position) == 0 or sense[-1] != -inward:
+        return 0.0, math.inf
+    leave = at(position[-1], time)
+    enter = at(position[-2], time) if len(position) > 1 else time[0]
+    return leave - enter, at(edge, time) - leave
+
+
+def overload(folder, options):
+    upper, lower = trip_points(folder)
+    note(f"trip points {upper:.4g} and {lower:.4g} mV")
+    table = read_table(folder / "overload.txt")
+    delays, edges = edge_delays(table, upper, lower, 2)
+    rise, fall, overload_rise, overload_fall = delays
+
+    # A deck that never reached the overload would pass for a normal step, so check the input
+    # sat beyond 90 % of the level for the hold time and stepped straight from there.
+    for edge, position, sign in (("rise", edges[2], -1), ("fall", edges[3], 1)):
+        level = 0.9 * sign * options.level
+        held, gap = overload_hold(table, position, level)
+        if held < 0.99 * options.hold or gap > 10e-9:
+            raise MeasureError(f"{table.name}: vid is not beyond {level:g} V for {1e6 * options.hold:g} us "
+                               f"right before the overload {edge} (held {1e6 * held:.4g} us)")
+
+    figure("delay_10mv_rise_ns", rise)
+    figure("delay_10mv_fall_ns", fall)
+    figure("delay_10mv_ns", max(rise, fall))
+    figure("overload_delay_10mv_rise_ns", overload_rise)
+    figure("overload_delay_10mv_fall_ns", overload_fall)
+    figure("overload_delay_10mv_ns", max(overload_rise, overload_fall))
+
+
 def tail(folder, options):
     table = read_table(folder / "tail.txt")
     vdd, current = table["vdd"], table["itail"]
@@ -414,7 +453,7 @@ def function(folder, options):
     figure("errors", total)
 
 
-BENCHES = {"trip": trip, "comparator": comparator, "tail": tail, "noise": noise,
+BENCHES = {"trip": trip, "comparator": comparator, "overload": overload, "tail": tail, "noise": noise,
            "supply": supply, "function": function}
 
 
@@ -428,6 +467,16 @@ def span(text):
     return start, stop
 
 
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
@@ -439,6 +488,11 @@ def parser():
     for state in ("high", "low"):
         states.add_argument(f"--{state}", type=span, required=True, metavar="T0:T1",
                             help=f"window in seconds where out is {state}")
+    overload = benches.add_parser("overload", parents=[common])
+    overload.add_argument("--level", type=positive, required=True, metavar="VOLTS",
+                          help="differential overload before the overload steps")
+    overload.add_argument("--hold", type=positive, required=True, metavar="SECONDS",
+                          help="how long the overload is held")
     pattern = benches.add_parser("function", parents=[common])
     pattern.add_argument("--checks", type=Path, required=True, metavar="FILE",
                          help="sections 'case NAME' of 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'")

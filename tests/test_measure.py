@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -314,6 +315,78 @@ def test_missing_10mv_edge_fails(tmp_path, run):
     write_comparator(tmp_path)
     write_step(tmp_path, 10, 12.0, 12.0, out=np.zeros(2801))
     assert failed(run("comparator", tmp_path))
+
+
+# delay after overload, on hand-made tables with the trip points of tests/cases/trip (7 and -3 mV)
+
+OVERLOAD = CASES / "overload"
+HELD = ("--level", "0.5", "--hold", "3e-6")
+
+
+def overload_folder(folder, case=None, trips=True):
+    if trips:
+        for path in (CASES / "trip").glob("*.txt"):
+            shutil.copy(path, folder)
+    if case:
+        shutil.copy(OVERLOAD / case / "overload.txt", folder)
+    return folder
+
+
+@pytest.mark.parametrize("case, normal, overload", [
+    ("rise_slower", (30.0, 20.0), (41.0, 35.0)),
+    ("fall_slower", (20.0, 30.0), (35.0, 41.0)),
+])
+def test_overload_delays_of_a_handmade_table(tmp_path, run, case, normal, overload):
+    result = run("overload", overload_folder(tmp_path, case), *HELD)
+    assert result.code == 0
+    assert result.notes == ["trip points 7 and -3 mV"]
+    assert result.figures == pytest.approx({
+        "delay_10mv_rise_ns": normal[0],
+        "delay_10mv_fall_ns": normal[1],
+        "delay_10mv_ns": 30.0,
+        "overload_delay_10mv_rise_ns": overload[0],
+        "overload_delay_10mv_fall_ns": overload[1],
+        "overload_delay_10mv_ns": 41.0,
+    }, abs=1e-6)
+
+
+def test_overload_without_its_table_fails(tmp_path, run):
+    result = run("overload", overload_folder(tmp_path), *HELD)
+    assert failed(result) and "overload.txt" in result.error
+    assert result.figures == {}
+
+
+def test_overload_without_trip_sweeps_fails(tmp_path, run):
+    result = run("overload", overload_folder(tmp_path, "rise_slower", trips=False), *HELD)
+    assert failed(result) and "trip_up_1.txt" in result.error
+    assert result.figures == {}
+
+
+def test_overload_missing_edge_fails(tmp_path, run):
+    result = run("overload", overload_folder(tmp_path, "no_overload_fall"), *HELD)
+    assert failed(result) and "no fall of out" in result.error
+    assert result.figures == {}
+
+
+def test_overload_garbled_table_fails(tmp_path, run):
+    result = run("overload", overload_folder(tmp_path, "garbled"), *HELD)
+    assert failed(result) and "line 18" in result.error
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("level, hold", [("0.6", "3e-6"), ("0.5", "4e-6")])
+def test_overload_weaker_or_shorter_than_stated_fails(tmp_path, run, level, hold):
+    result = run("overload", overload_folder(tmp_path, "rise_slower"), "--level", level, "--hold", hold)
+    assert failed(result) and "right before the overload rise" in result.error
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("options", [("--level", "0.5"), ("--level", "-0.5", "--hold", "3e-6"),
+                                     ("--level", "0.5", "--hold", "nan")])
+def test_overload_options_must_be_given_and_positive(tmp_path, run, options):
+    with pytest.raises(SystemExit) as exit:
+        run("overload", overload_folder(tmp_path, "rise_slower"), *options)
+    assert exit.value.code != 0
 
 
 # tail current against supply
