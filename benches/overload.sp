@@ -8,7 +8,7 @@ overload: 10 mV delay from 100 mV outside the band and after 3 us of 0.5 V overl
 
 xbench vdd 0 vid inp inn ibias out harness
 
-* DC sweeps move vsweep; the steps are in vstep, which starts from 0 at t = 0.
+* DC sweeps move vsweep, and the steps are in vstep, which starts from 0 at t = 0.
 * Normal steps as in the comparator bench: a rise at 200 ns and a fall at 900 ns.
 * Then -0.5 V from 1.4 to 4.4 us, a rise to 10 mV past the upper trip point, +0.5 V from
 * 4.8 to 7.8 us and a fall to 10 mV past the lower one, each step with a 400 ns window.
@@ -31,8 +31,8 @@ alterparam step_upper = $upper
 alterparam step_lower = $lower
 
 * all four steps
-* A largest step of 0.3 ns, not the comparator bench's 0.1 ns, halves the time of the 6 us of
-* overload; at ss_cold and tt it moved no delay by more than 0.1 ns.
+* A largest step of 0.3 ns, not the comparator bench's 0.1 ns, cuts the transient from about 3
+* to 1 minute, most of it in the 6 us of overload. At ss_cold and tt no delay moved by more than 0.1 ns.
 reset
 tran 0.1n 8200n 0 0.3n
 let vid = v(inp) - v(inn)
