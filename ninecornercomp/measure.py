@@ -174,7 +174,7 @@ def sweep_legs(folder):
     return ups, downs
 
 
-def trip_figures(folder):
+def trip_points(folder):
     """Trip points from the fine legs of the trip sweep. A leg can leave a branch of the bistable
     circuit early (a Newton step that lands on the other branch) but never late, since the branch
     ends at the trip point: the upper trip point is the latest upward crossing, the lower the latest
@@ -187,6 +187,11 @@ def trip_figures(folder):
         if max(values) - min(values) > 0.2:
             listed = ", ".join(f"{value:.4g}" for value in values)
             note(f"{way} legs disagree ({listed} mV); the latest crossing is taken")
+    return upper, lower
+
+
+def trip_figures(folder):
+    upper, lower = trip_points(folder)
     figure("trip_upper_mv", upper)
     figure("trip_lower_mv", lower)
     figure("hysteresis_mv", upper - lower)
@@ -198,33 +203,46 @@ def trip(folder, options):
     trip_figures(folder)
 
 
-def step_delays(folder, overdrive, upper, lower):
-    table = read_table(folder / f"step_{overdrive}mv.txt")
+def edge_delays(table, upper, lower, pairs):
+    """Delays in ns of the first pairs of input steps, each a rise through the upper trip point and
+    then a fall through the lower one, in the order rise, fall, rise, fall. Each output edge must
+    come after its input edge and before the next one. Also the sample positions of the input edges."""
     time = increasing(table, "time")
     vid, out, vdd = table["vid"], table["out"], table["vdd"]
 
     # input edges through the trip points
     upper_position, upper_sense = crossings(vid, upper / 1000)
     lower_position, lower_sense = crossings(vid, lower / 1000)
-    rise_in = first_after(upper_position[upper_sense > 0], -1)
-    if rise_in is None:
-        raise Missing(f"{table.name}: vid never rises through the upper trip point")
-    fall_in = first_after(lower_position[lower_sense < 0], rise_in)
-    if fall_in is None:
-        raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise")
-    next_in = first_after(upper_position[upper_sense > 0], fall_in)
-    next_in = len(time) if next_in is None else next_in
+    rises, falls = upper_position[upper_sense > 0], lower_position[lower_sense < 0]
+    edges, start = [], -1
+    for pair in range(1, pairs + 1):
+        rise_in = first_after(rises, start)
+        if rise_in is None:
+            raise Missing(f"{table.name}: vid never rises through the upper trip point (rise {pair})")
+        fall_in = first_after(falls, rise_in)
+        if fall_in is None:
+            raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise (fall {pair})")
+        edges += [("rise", rise_in, 1), ("fall", fall_in, -1)]
+        start = fall_in
+    next_in = first_after(rises, start)
+    positions = [position for _, position, _ in edges]
+    ends = positions[1:] + [len(time) if next_in is None else next_in]
 
     # output edges between them
     out_position, out_sense = crossings(out, vdd / 2)
-    rise_out = first_after(out_position[out_sense > 0], rise_in, fall_in)
-    fall_out = first_after(out_position[out_sense < 0], fall_in, next_in)
-    for edge, found, start in (("rise", rise_out, rise_in), ("fall", fall_out, fall_in)):
+    delays = []
+    for (edge, start, sense), end in zip(edges, ends):
+        found = first_after(out_position[out_sense == sense], start, end)
         if found is None:
             moment = 1e9 * at(start, time)
             raise Missing(f"{table.name}: no {edge} of out after the input edge at {moment:.4g} ns")
-    rise = 1e9 * (at(rise_out, time) - at(rise_in, time))
-    fall = 1e9 * (at(fall_out, time) - at(fall_in, time))
+        delays.append(1e9 * (at(found, time) - at(start, time)))
+    return delays, positions
+
+
+def step_delays(folder, overdrive, upper, lower):
+    table = read_table(folder / f"step_{overdrive}mv.txt")
+    (rise, fall), _ = edge_delays(table, upper, lower, 1)
     return rise, fall
 
 
@@ -241,6 +259,45 @@ def comparator(folder, options):
         figure(f"delay_{overdrive}mv_rise_ns", rise)
         figure(f"delay_{overdrive}mv_fall_ns", fall)
         figure(f"delay_{overdrive}mv_ns", max(rise, fall))
+
+
+def overload_hold(table, edge, level):
+    """How long vid sat beyond level (signed, in volts) before the input edge at sample position
+    edge, and how long before the edge it left, both in seconds."""
+    time, vid = table["time"], table["vid"]
+    position, sense = crossings(vid, level)
+    earlier = position < edge
+    position, sense = position[earlier], sense[earlier]
+    inward = 1 if level > 0 else -1
+    if len(position) == 0 or sense[-1] != -inward:
+        return 0.0, math.inf
+    leave = at(position[-1], time)
+    enter = at(position[-2], time) if len(position) > 1 else time[0]
+    return leave - enter, at(edge, time) - leave
+
+
+def overload(folder, options):
+    upper, lower = trip_points(folder)
+    note(f"trip points {upper:.4g} and {lower:.4g} mV")
+    table = read_table(folder / "overload.txt")
+    delays, edges = edge_delays(table, upper, lower, 2)
+    rise, fall, overload_rise, overload_fall = delays
+
+    # A deck that never reached the overload would pass for a normal step, so check the input
+    # sat beyond 90 % of the level for the hold time and stepped straight from there.
+    for edge, position, sign in (("rise", edges[2], -1), ("fall", edges[3], 1)):
+        level = 0.9 * sign * options.level
+        held, gap = overload_hold(table, position, level)
+        if held < 0.99 * options.hold or gap > 10e-9:
+            raise MeasureError(f"{table.name}: vid is not beyond {level:g} V for {1e6 * options.hold:g} us "
+                               f"right before the overload {edge} (held {1e6 * held:.4g} us)")
+
+    figure("delay_10mv_rise_ns", rise)
+    figure("delay_10mv_fall_ns", fall)
+    figure("delay_10mv_ns", max(rise, fall))
+    figure("overload_delay_10mv_rise_ns", overload_rise)
+    figure("overload_delay_10mv_fall_ns", overload_fall)
+    figure("overload_delay_10mv_ns", max(overload_rise, overload_fall))
 
 
 def tail(folder, options):
@@ -386,7 +443,7 @@ def function(folder, options):
     figure("errors", total)
 
 
-BENCHES = {"trip": trip, "comparator": comparator, "tail": tail, "noise": noise,
+BENCHES = {"trip": trip, "comparator": comparator, "overload": overload, "tail": tail, "noise": noise,
            "supply": supply, "function": function}
 
 
@@ -400,6 +457,16 @@ def span(text):
     return start, stop
 
 
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive number")
+    return value
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
@@ -411,6 +478,11 @@ def parser():
     for state in ("high", "low"):
         states.add_argument(f"--{state}", type=span, required=True, metavar="T0:T1",
                             help=f"window in seconds where out is {state}")
+    overload = benches.add_parser("overload", parents=[common])
+    overload.add_argument("--level", type=positive, required=True, metavar="VOLTS",
+                          help="differential overload before the overload steps")
+    overload.add_argument("--hold", type=positive, required=True, metavar="SECONDS",
+                          help="how long the overload is held")
     pattern = benches.add_parser("function", parents=[common])
     pattern.add_argument("--checks", type=Path, required=True, metavar="FILE",
                          help="sections 'case NAME' of 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'")
