@@ -6,7 +6,10 @@ table keeps each fault it could show, what changed, and the bench or run that no
 to DR10 came from the first plan, DR11 to DR15 from the revised one, and DR16 from a second
 reading of the revised plan. DR17 to DR21 came from a review of the first cut, which ran the
 schematic at full steer, under mismatch at both common-mode ends and through power-up; the
-figures in their fixes are from the runs named there.
+figures in their fixes are from the runs named there. DR22 to DR26 came from a review of the plan
+for speed margin and modes, and DR27 to DR30 from a review of the drawn core, the model and the
+datasheet, which ran overload steps, mismatch on the delay and the CI time. DR24 and DR25 concern
+the fast range and the offset trim, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +166,70 @@ figures in their fixes are from the runs named there.
        and one trip-sweep script for the comparator, trip and function benches. The function and
        margins benches wire their own supply, since they ramp it or probe inside the macro
      - the benches named in the fix
+   * - DR22
+     - Referred to the input the diode nodes move at Gm / C, so raising the gain into the decision
+       stage slows them as much as it speeds the decision: gain 5 at ff_hot took the model's 10 mV
+       delay from 42.6 to 51.4 ns
+     - serious
+     - Speed from Gm / C at the same gain and current. The input pair went to 60/1.5 um (W/L 40,
+       from 60/3), the decision pair to 13.2/0.5 um (from 20/0.5) and the decision loads to
+       L = 1.2 um with alpha 7/5 (from L = 1.8 um, 4/3). The 10 mV delay at ss, 125 C, 2.2 V, 0 V
+       fell from 43.6 to 32.5 ns on the schematic and from 48.4 to 37.7 ns with bias and preamp
+       extracted; doc/speed.rst keeps each sizing tried
+     - delay_10mv and delay_spread_10mv rows; doc/speed.rst
+   * - DR23
+     - A positive-feedback load or a bleed that raises the gain to 5 turns the light diode off at
+       full steer, and recovering it costs about 24 ns
+     - serious
+     - No positive-feedback load or bleed was added; the gain stays near 2.5 and the light diode
+       keeps 5 uA at full steer
+     - project row overload_delay_10mv, a step from full steer at every CI point
+   * - DR24
+     - At twice the current the fold cascode has no room at 2.2 V (ss, 125 C, 0.8 V)
+     - serious
+     - Open: the fast range is not built yet
+     - listed in signoff/pending
+   * - DR25
+     - A trim current copied from the reference gives a step I / Gm that moves by -13 to +21 %
+       over process and temperature, unlike the offset it cancels
+     - serious
+     - Open: the offset trim is not built yet
+     - listed in signoff/pending
+   * - DR26
+     - A fine trip sweep that starts inside the hysteresis band can start on either branch and
+       return the window's start, which nothing flags
+     - serious
+     - Every leg of the trip sweeps starts at its own end of the +/-20 mV range and reaches its
+       3 mV fine window by 1 mV steps along one branch; a crossing outside the window moves the
+       window and sweeps again, and the measurement refuses a crossing between points more than
+       0.1 mV apart
+     - known-answer tests on a bistable test deck (tests/test_trip_sweeps.py: a 12 mV band around
+       a 3 mV window, trip points on the coarse grid, no crossing, a trip point near the range's
+       end) and the measurement's tests
+   * - DR27
+     - The 10 mV delay after 3 us of 0.5 V overload was 58.4 ns at ss, 125 C, 2.2 V, 0 V (49.3 ns
+       from 100 mV outside the band), 8 to 9 ns over the normal step at every CI corner
+     - serious
+     - The cause was the input pair's tail node, which carries the pair's wells and sat 0.1 V low at
+       full steer (doc/failures.rst). With the pair at L = 1.5 um the delay after overload is
+       41.9 ns there, 4.2 ns over the normal step (bias and preamp extracted)
+     - overload bench, project row overload_delay_10mv at every CI point
+   * - DR28
+     - Over 16 mismatch samples at ss, 125 C, 2.2 V, 0 V the 10 mV delay was 46.9 to 50.1 ns, two
+       samples over 50 ns, and the delay rows are judged without mismatch
+     - serious
+     - The faster decision path of DR22
+     - project row delay_10mv_samples (16 samples at that point, overload bench)
+   * - DR29
+     - The least hysteresis of 3600 ``make mc`` samples was 5.08 mV (ff, -40 C, 0.8 V), 0.08 mV
+       from the limit
+     - moderate
+     - Target of 1 mV inside the window at every ``make mc`` point. The new sizes keep the nominal
+       band where it was (9.0 to 15.6 mV); ``make mc`` has not run at them yet
+     - make mc, listed in signoff/pending until it has run
+   * - DR30
+     - CI took 33 minutes, most of it about 450 trip-bench runs of six 450-point DC sweeps
+     - moderate
+     - One coarse sweep and one fine sweep of four legs (DR26): a trip-bench run takes 11 s instead
+       of 39.5 s on the extracted core at tt
+     - CI time of a clean clone, recorded in the README

@@ -253,3 +253,49 @@ sits near 2 V, so those were the points at one end of the sweep, with the pair f
 28.8 uS at tt where the load has 22.6 uS at balance. Only the diode loads' offset term used it
 (0.85 mV at tt, about a quarter too high). The points are now the ones nearest to a zero input,
 with a test on a square-law load whose conductance differs between balance and the sweep's end.
+
+A coarse and fine trip sweep that was slower than the fine one
+--------------------------------------------------------------
+The first coarse and fine trip sweeps ran a coarse sweep and two fine sweeps each way, six DC
+sweeps of 41 to 114 points against the six of about 450 before, and took 50 s against 39.5 s at
+tt on the extracted core. Each DC sweep starts from a solve from scratch, which here takes about
+5400 Newton iterations and 4.3 s of dynamic gmin stepping whatever the options (nodesets on the
+bias lines, other gmin factors or source stepping did no better), and with ``itl2=1000`` the
+point past each trip point could spend a thousand iterations before its own fallback. The points
+themselves cost about a millisecond each. The fix puts all legs of one kind into one sweep along
+a piecewise-linear path: one coarse sweep up and down, then one fine sweep up, down, up and down,
+so a run solves from scratch twice. A trip-bench run takes 11 s on the extracted core at tt.
+
+Trip points lost at the jump with itl2 = 100
+--------------------------------------------
+With ``itl2=100`` the trip bench took 5.5 s instead of 8 s on the schematic, but one mismatch
+sample in 30 at tt (sample 26) and one at ff, -40 C, 3.6 V, 0.8 V (sample 16) failed every
+fallback at the point past a trip point, so the fine sweep stopped and the run was void. The
+trip, comparator, function and overload benches keep ``itl2=1000``, with which both samples run.
+
+Delay after an overload set by the input pair's tail node
+---------------------------------------------------------
+The 10 mV delay after 3 us of 0.5 V overload was 50.2 ns against 43.6 ns from 100 mV outside the
+band (ss, 125 C, 2.2 V, 0 V common mode, schematic). At full steer with the inputs at -0.25 and
++0.25 V, the pair's tail node sat 0.1 V below its level at balance, the conducting pair device
+was in triode (V_SD 74 mV) and the fold node of the light side had risen by 0.1 V. On release
+the tail node, which carries the wells of two 60/3 um devices, recovered over 30 ns, and while
+it did, both diode loads carried more than their share and the diode nodes' common mode sagged
+by 80 mV. The input pair went to L = 1.5 um (W/L 40), which halves that area and raises Gm, and
+the overload penalty fell to 3.5 ns.
+
+Input pair at the edge of saturation at L = 1 um
+------------------------------------------------
+With the input pair at 60/1 um the 10 mV delay was 31.8 ns and 34.6 ns after overload at the
+slowest point, but the margins bench put the pair 12 mV below V_Dsat at balance at ff, 125 C,
+2.2 V and 0 V common mode (72 mV above it at L = 3 um), the case that DR17 found. At L = 1.5 um
+it sits 20 mV above V_Dsat there, for 1.4 ns more delay (2.1 ns after overload, alpha 3/2 in both).
+
+Hysteresis balanced against the decision stage's speed
+------------------------------------------------------
+Shorter decision loads (L 1.8 to 1.2 um) took 8 ns off the 10 mV delay, and with the faster pair
+the gain to the diode nodes rose, so the hysteresis fell to 6.4 to 10.9 mV over the CI points
+(alpha 4/3). Alpha 3/2 gave 8.7 to 17.4 mV at L = 1.5 um, too close to 20 mV for the mismatch
+spread, and alpha 7/5 7.9 to 13.9 mV, too close to 5 mV. The decision pair's width sets the band
+between them: 13.2 um (from 20 um) gives 9.0 to 15.6 mV, the base design's 8.7 to 15.2 mV, and
+takes gate area off the diode nodes as well.
