@@ -8,7 +8,4 @@ xinvp1 mid in vdd vdd sg13_hv_pmos w=0.6u l=0.5u ng=1
 * second inverter, the size of the load inverter, drives it and 50 fF in about 1 ns
 xinvn2 out mid vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xinvp2 out mid vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-
-* wire load
-xcw_mid mid vss cparasitic c=2f
 .ends buffer

@@ -76,10 +76,4 @@ xhold_match decn vss vss vss sg13_hv_nmos w=0.6u l=1.8u ng=1
 * bench, 10 us ramp), with the preamp already in control of the decision stage.
 xok_diode supply_ok supply_ok vdd vdd sg13_hv_pmos w=1u l=0.8u ng=1
 xok_sink supply_ok vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
-
-* wire loads
-xcw_tail tail vss cparasitic c=3f
-xcw_decp decp vss cparasitic c=2f
-xcw_decn decn vss cparasitic c=2f
-xcw_pgate pgate vss cparasitic c=2f
 .ends hysteresis
