@@ -34,13 +34,13 @@ signoff: $(VENV)/ready layout
 		signoff run $$config || exit 1; \
 	done
 
-# bias and preamp from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
+# bias, preamp, hysteresis and buffer from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 # LU.b and the wide-metal spacings of the drawn cells, by our own script
 rules: $(VENV)/ready layout
-	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds
+	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds build/gds/hysteresis.gds build/gds/buffer.gds
 
 # delay and hysteresis on the extracted core and on the schematic at the three corners, both
 # common-mode ends and the rows' supply and temperature ends, with each drawn cell's area and
