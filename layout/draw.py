@@ -39,6 +39,12 @@ ROW_GAP = 2.0
 COLUMN = 0.07
 COLUMN_WIDTH = 0.16
 GATE_START = 0.34
+# Devices drawn as units of two fingers on one shared drain, which halves the drain diffusion on their
+# output node. (The hysteresis cell's one-finger diode loads, drawn as two fingers of half their width,
+# lost on their longer row's wiring what they gained in diffusion.)
+PAIRED = {"preamp": {"xcasp", "xcasn"}}
+# Fingers of one unit stand at this pitch beyond their length.
+FINGER_GAP = 0.38
 # A MIM capacitor's bottom plate (Metal5) overlaps its MIM by this much on each side, and its top
 # plate's TopMetal1 tab reaches this far above the bottom plate.
 PLATE_MARGIN = 0.6
@@ -64,7 +70,7 @@ def read_cell(cell):
             name, plus, minus, model = words[:4]
             values = dict(word.split("=") for word in words[4:])
             devices[name] = dict(model=model, nets=(plus, minus), body=None,
-                                 w=micron(values["w"]), l=micron(values["l"]), units=1)
+                                 w=micron(values["w"]), l=micron(values["l"]), units=1, fingers=1)
             continue
         values = dict(word.split("=") for word in words[6:] if "=" in word)
         if (len(words) < 6 or words[5] not in ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -72,11 +78,14 @@ def read_cell(cell):
             raise ValueError(f"cells/{cell}.spice: can't draw '{line}'")
         name, drain, gate, source, body, model = words[:6]
         fingers = int(values.get("ng", "1"))
+        paired = name in PAIRED.get(cell, ())
         width = round(micron(values["w"]) / fingers, 4)
         if abs(width * 100 - round(width * 100)) > 1e-6:
             raise ValueError(f"{name}: finger width {width} um is no multiple of 10 nm")
-        devices[name] = dict(model=model, nets=(source, gate, drain), body=body,
-                             w=width, l=micron(values["l"]), units=fingers)
+        if paired and fingers % 2:
+            raise ValueError(f"{name}: {fingers} fingers don't make pairs")
+        devices[name] = dict(model=model, nets=(source, gate, drain), body=body, w=width, l=micron(values["l"]),
+                             units=fingers // 2 if paired else fingers, fingers=2 if paired else 1)
     return ports, devices
 
 
@@ -206,29 +215,39 @@ class Drawing:
         self.stubs += [(row, nets[0], middle, top + 1.2), (row, nets[1], left - 0.1, top + 0.8)]
         return x + w + 2 * PLATE_MARGIN
 
-    def unit(self, row, model, nets, w, l, x, y, tie=None):
-        """One single-finger transistor, each terminal on an M1 stub up to its track; with tie (the
-        tie strip's height and net), a source on the tie's net joins the strip below instead, and a
-        gate and then a drain on it join the source by a bar across the unit's top."""
-        self.place("nmosHV" if model.endswith("nmos") else "pmosHV", {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
+    def unit(self, row, model, nets, w, l, fingers, x, y, tie=None):
+        """One transistor of one finger, or of two on a shared drain (source, drain, source), each
+        terminal on an M1 stub up to its track; with tie (the tie strip's height and net), a source on
+        the tie's net joins the strip below instead, and a gate and then a drain on it join the source
+        by a bar across the unit's top."""
+        self.place("nmosHV" if model.endswith("nmos") else "pmosHV",
+                   {"w": f"{w * fingers}u", "l": f"{l}u", "ng": f"{fingers}"}, x, y)
 
-        # gate contact above the active
+        # gate contact above the active, the fingers' gates joined by a poly bar clear of the drain
+        pitch = l + FINGER_GAP
         gate = x + GATE_START + l / 2
-        self.box(GATPOLY, x + GATE_START, y + w, x + GATE_START + l, y + w + 0.45)
+        for finger in range(fingers):
+            start = x + GATE_START + finger * pitch
+            self.box(GATPOLY, start, y + w, start + l, y + w + 0.45)
+        if fingers > 1:
+            self.box(GATPOLY, gate, y + w + 0.15, gate + pitch, y + w + 0.45)
         self.place("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
                    gate, y + w + 0.3, 90)
 
         source, drain = x + COLUMN + COLUMN_WIDTH / 2, x + GATE_START + l + 0.11 + COLUMN_WIDTH / 2
+        sources = [source] + [drain + pitch] * (fingers > 1)
         stubs = [(row, nets[0], source, y + w), (row, nets[1], gate, y + w + 0.3), (row, nets[2], drain, y + w)]
+        stubs += [(row, nets[0], column, y + w) for column in sources[1:]]
         if tie and nets[0] == tie[1]:
-            self.box(METAL1, source - COLUMN_WIDTH / 2, tie[0], source + COLUMN_WIDTH / 2, y + 0.1)
+            for column in sources:
+                self.box(METAL1, column - COLUMN_WIDTH / 2, tie[0], column + COLUMN_WIDTH / 2, y + 0.1)
             joined = 1 + (nets[1] == tie[1]) + (nets[1] == nets[2] == tie[1])
             if joined > 1:
-                self.box(METAL1, x + COLUMN, y + w - 0.1, (gate + 0.105, drain + COLUMN_WIDTH / 2)[joined - 2],
-                         y + w + 0.45)
-            stubs = stubs[joined:]
+                end = (gate + 0.105, max(sources + [drain]) + COLUMN_WIDTH / 2)[joined - 2]
+                self.box(METAL1, x + COLUMN, y + w - 0.1, end, y + w + 0.45)
+            stubs = [stub for stub in stubs[joined:] if stub[1] != tie[1] or stub[2] not in sources]
         self.stubs += stubs
-        return x + GATE_START + l + 0.34
+        return x + GATE_START + l + 0.34 + (fingers - 1) * pitch
 
 
 def symmetric(nets):
@@ -242,10 +261,10 @@ def symmetric(nets):
 def width(kind, units):
     """Width of a row from its left edge to the end of its tie strip."""
     if kind == "cmim":
-        return sum(w + 2 * PLATE_MARGIN + UNIT_GAP for _, _, w, _ in units) + UNIT_GAP
+        return sum(w + 2 * PLATE_MARGIN + UNIT_GAP for _, _, w, _, _ in units) + UNIT_GAP
     x = UNIT_GAP + 0.5
-    for _, _, _, l in units:
-        x = x + GATE_START + l + 0.34 + UNIT_GAP
+    for _, _, _, l, fingers in units:
+        x = x + GATE_START + l + 0.34 + (fingers - 1) * (l + FINGER_GAP) + UNIT_GAP
     return x
 
 
@@ -259,7 +278,7 @@ def draw(cell):
         if kind == "cmim":
             capacitors = order(devices)
             placed.update(dict.fromkeys(capacitors, 1))
-            rows.append((kind, rail, [tuple(devices[name][key] for key in ("model", "nets", "w", "l"))
+            rows.append((kind, rail, [tuple(devices[name][key] for key in ("model", "nets", "w", "l", "fingers"))
                                       for name in capacitors]))
             continue
         units = []
@@ -267,7 +286,7 @@ def draw(cell):
             device = devices[name]
             assert device["model"] == f"sg13_hv_{kind}" and device["body"] == rail, f"{name} is out of row {row}"
             placed[name] += 1
-            units.append((device["model"], device["nets"], device["w"], device["l"]))
+            units.append((device["model"], device["nets"], device["w"], device["l"], device["fingers"]))
         # dummies at both ends, shorted to the rail so that LVS drops them
         dummy = (f"sg13_hv_{kind}", (rail,) * 3)
         units = [dummy + units[0][2:]] + units + [dummy + units[-1][2:]]
@@ -282,9 +301,9 @@ def draw(cell):
         left = right - width(kind, units) if cell in COMPACT else 0.0
         if kind == "cmim":
             base, x = y, left + UNIT_GAP
-            for _, nets, w, l in units:
+            for _, nets, w, l, _ in units:
                 x = drawing.capacitor(row, nets, w, l, x, base) + UNIT_GAP
-            tallest = max(l for _, _, _, l in units) + PLATE_MARGIN + CAP_RISE
+            tallest = max(l for _, _, _, l, _ in units) + PLATE_MARGIN + CAP_RISE
         else:
             # tie strip under the row, joined at its left end (a compact cell's at its right end)
             # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
@@ -292,15 +311,15 @@ def draw(cell):
             base = y + tap_height + TAP_GAP
             x = left + UNIT_GAP + 0.5
             tie = (y + 0.1, rail) if cell in COMPACT else None
-            for model, nets, w, l in units:
-                x = drawing.unit(row, model, nets, w, l, x, base, tie) + UNIT_GAP
+            for model, nets, w, l, fingers in units:
+                x = drawing.unit(row, model, nets, w, l, fingers, x, base, tie) + UNIT_GAP
             drawing.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{x - left:.2f}u", "l": f"{tap_height}u"},
                           left, y)
             end = x - 0.42 if cell in COMPACT else left
             drawing.box(METAL1, end + 0.08, y + 0.1, end + 0.34, base)
             drawing.stubs.append((row, rail, end + 0.21, base))
 
-            tallest = max(w for _, _, w, _ in units)
+            tallest = max(w for _, _, w, _, _ in units)
             if kind == "pmos":
                 drawing.box(PSD, left + 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2, base + tallest + 0.4)
                 drawing.box(NWELL, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
