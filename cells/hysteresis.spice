@@ -8,17 +8,18 @@
 xloadp ioutp ioutp vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 xloadn ioutn ioutn vdd vdd sg13_hv_pmos w=4.2u l=3.2u ng=1
 
-* decision tail, 8 PMOS source units, 10 uA
-xtail tail vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
+* decision tail, 12 PMOS source units, 15 uA
+* The drawn decision nodes carry their wiring, and the extra 5 uA regenerates them 3 to 4 ns
+* sooner at ss, 125 C, 2.2 V for 10 fF of wiring on each.
+xtail tail vbp vdd vdd sg13_hv_pmos w=60u l=1u ng=12
 
 * decision pair
-* W/L 26 sits near weak inversion, so its band scales with kT/q. Its width sets the band
-* against alpha: at 20 um the pins' hysteresis fell to 7.9 to 13.9 mV over the CI points,
-* at 10 um it rose to 9.9 to 17.0 mV, and 13.2 um gives 9.0 to 15.6 mV with half the gate
-* area of 20 um on the diode nodes. L stays at 0.5 um because at 0.4 um the length mismatch
-* raised the pair's offset by half.
-xdecp decp ioutp tail tail sg13_hv_pmos w=13.2u l=0.5u ng=4
-xdecn decn ioutn tail tail sg13_hv_pmos w=13.2u l=0.5u ng=4
+* W/L 40 keeps it near weak inversion, so its band scales with kT/q. With the 15 uA tail its
+* width sets the band against alpha: 20 um gives 9.0 to 15.4 mV at the pins over the CI
+* points, 16 um 16.3 mV and 13.2 um 17.4 mV at ss, 125 C. L stays at 0.5 um because at
+* 0.4 um the length mismatch raised the pair's offset by half.
+xdecp decp ioutp tail tail sg13_hv_pmos w=20u l=0.5u ng=4
+xdecn decn ioutn tail tail sg13_hv_pmos w=20u l=0.5u ng=4
 
 * diode and cross-coupled loads, alpha = 7/5
 * Both are built from equal 0.4 um fingers (5 and 7), because unequal widths let the
@@ -78,10 +79,4 @@ xhold_match decn vss vss vss sg13_hv_nmos w=0.4u l=1.2u ng=1
 * bench, 10 us ramp), with the preamp already in control of the decision stage.
 xok_diode supply_ok supply_ok vdd vdd sg13_hv_pmos w=1u l=0.8u ng=1
 xok_sink supply_ok vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
-
-* wire loads
-xcw_tail tail vss cparasitic c=3f
-xcw_decp decp vss cparasitic c=2f
-xcw_decn decn vss cparasitic c=2f
-xcw_pgate pgate vss cparasitic c=2f
 .ends hysteresis

@@ -671,7 +671,7 @@ def ranges(config):
     for row in config["rows"].values():
         for name, listed in row["at"].items():
             if name in values:
-                values[name] += listed
+                values[name] += listed if isinstance(listed, list) else [listed]
     typical = config["corners"].get("tt")
     if typical is None:
         raise DatasheetError(f"{CONFIG}: no corner tt")
