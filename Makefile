@@ -42,13 +42,13 @@ layout:
 rules: $(VENV)/ready layout
 	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds build/gds/hysteresis.gds build/gds/buffer.gds
 
-# delay and hysteresis on the extracted core and on the schematic at the three corners, both
+# delay and hysteresis on the extracted cells and on the schematic at the three corners, both
 # common-mode ends and the rows' supply and temperature ends, with each drawn cell's area and
 # wiring capacitance, in doc/extract.txt.
 # signoff sim exits with 1 when a row is missed, which is recorded; any other failure stops.
 EXTRACT_AT := --at vcm=0.0,0.8
 extract: $(VENV)/ready layout
-	@{ echo "# Written by make extract: comparator bench on the extracted bias and preamp, then on the schematic."; \
+	@{ echo "# Written by make extract: comparator bench on the extracted cells, then on the schematic."; \
 	for netlist in extracted schematic; do \
 		flag=$$([ $$netlist = schematic ] && echo --schematic || true); \
 		log=build/extract-$$netlist.log; \
@@ -56,15 +56,17 @@ extract: $(VENV)/ready layout
 			> $$log 2>&1 || [ $$? -eq 1 ]; \
 		grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
 	done; \
-	for cell in bias preamp; do \
+	for cell in bias preamp hysteresis buffer; do \
 		status=0; \
 		signoff run signoff/$$cell.toml --out build/extract/$$cell > build/extract-$$cell.log 2>&1 || status=$$?; \
 		echo "$$cell: $$(tail -n 1 build/extract-$$cell.log) (exit status $$status)"; \
 		python3 -c "import json, sys; print(sys.argv[2] + ': area', json.load(open(sys.argv[1]))['figures'][sys.argv[2] + '.area_um2'], 'um2')" \
 			build/extract/$$cell/report.json $$cell; \
 	done; \
-	signoff extract $(MAIN) bias preamp --to build/extract/netlists > /dev/null; \
-	$(PYTHON) -m ninecornercomp.wiring build/extract/netlists/bias.spice build/extract/netlists/preamp.spice; \
+	signoff extract $(MAIN) bias preamp hysteresis buffer --to build/extract/netlists > /dev/null; \
+	$(PYTHON) -m ninecornercomp.wiring --nets decp,decn,pgate,tail,foldp,foldn \
+		build/extract/netlists/bias.spice build/extract/netlists/preamp.spice \
+		build/extract/netlists/hysteresis.spice build/extract/netlists/buffer.spice; \
 	} > doc/extract.txt
 	@cat doc/extract.txt
 
