@@ -301,6 +301,22 @@ def decision_trip(folder, name, direction):
     return measure.at(wanted[-1], vd)
 
 
+def schematic_hysteresis(folder, text):
+    """The deck with the hysteresis cell from its schematic, under a name of its own, since an
+    extracted cell numbers its devices afresh and device probes need the schematic's names. The
+    probes read operating-point gm, which the layout's wiring does not change."""
+    source = (ROOT / "cells" / "hysteresis.spice").read_text()
+    if source.count(".subckt hysteresis ") != 1 or source.count(".ends hysteresis") != 1:
+        raise BenchError("cells/hysteresis.spice: expected one subcircuit hysteresis")
+    renamed = source.replace(".subckt hysteresis ", ".subckt hysteresis_schematic ")
+    (folder / "hysteresis_schematic.spice").write_text(renamed.replace(".ends hysteresis", ".ends hysteresis_schematic"))
+    instance = "xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis\n"
+    if text.count(instance) != 1:
+        raise BenchError("the decision deck has no single hysteresis instance")
+    include = f".include {folder / 'hysteresis_schematic.spice'}\n"
+    return text.replace(instance, include + instance.replace(" hysteresis\n", " hysteresis_schematic\n"))
+
+
 def decision_block(folder, start, preamp):
     # a first pass finds the trip points, a second probes gm just below the upper one
     text = (start + SUPPLY_AND_BIAS + DECISION).replace("{common}", f"{preamp['common']:.6g}")
@@ -308,7 +324,8 @@ def decision_block(folder, start, preamp):
     trip_up = decision_trip(folder, "decision_up.txt", +1)
     trip_down = decision_trip(folder, "decision_down.txt", -1)
     probe = math.floor((trip_up - 0.002) / 0.0005) * 0.0005
-    output = run(folder, "decision_probe", text + DECISION_PROBE.replace("{probe}", f"{probe:.6g}"))
+    output = run(folder, "decision_probe", schematic_hysteresis(folder, text)
+                 + DECISION_PROBE.replace("{probe}", f"{probe:.6g}"))
     gm = {device: echoed(output, f"gm_{device}") for device in
           ("decp", "decn", "diodep", "dioden", "crossp", "crossn")}
     return trip_up, trip_down, gm

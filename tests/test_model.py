@@ -198,3 +198,18 @@ def test_diode_load_conductance_is_taken_at_balance():
     voltage = 2.6 - np.sqrt(current / 1e-5)
     assert model_bench.conductance_at_balance(x, voltage, current) == pytest.approx(20e-6, rel=1e-2)
     assert model_bench.conductance_at_balance(x[::-1], voltage[::-1], current[::-1]) == pytest.approx(20e-6, rel=1e-2)
+
+
+def test_decision_probe_takes_the_hysteresis_schematic(tmp_path):
+    deck = "title\nxhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis\nxbuffer vdd 0 hout out buffer\n"
+    text = model_bench.schematic_hysteresis(tmp_path, deck)
+    assert "xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis_schematic\n" in text
+    assert f".include {tmp_path / 'hysteresis_schematic.spice'}\n" in text
+    copy = (tmp_path / "hysteresis_schematic.spice").read_text()
+    assert ".subckt hysteresis_schematic vdd vss ioutp ioutn vbp vbn hout" in copy
+    assert ".ends hysteresis_schematic" in copy and "xdecp decp ioutp tail tail" in copy
+
+
+def test_decision_probe_without_a_hysteresis_instance_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.schematic_hysteresis(tmp_path, "title\nxbuffer vdd 0 hout out buffer\n")
