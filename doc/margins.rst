@@ -24,10 +24,10 @@ full cascode and the full cascode itself are the devices with the least room.
      - 104 to 146
      - ff_hot, -40 C, 2.2 V, 0.8 V
    * - input pair at balance
-     - 64 and up
+     - 11 and up
      - ff_hot, 125 C, 3.6 V, 0 V
    * - input pair, on side at full steer
-     - 66 and up
+     - 4 and up
      - ff_hot, 125 C, 3.6 V, 0 V
    * - fold sink at balance
      - 135 to 177
@@ -39,7 +39,7 @@ full cascode and the full cascode itself are the devices with the least room.
      - 273 and up
      - ss_cold, 125 C, 2.2 V, 0.8 V
    * - fold cascode under the full current
-     - 78 and up
+     - 73 and up
      - ss_cold, 125 C, 2.2 V, 0.8 V
    * - bias NMOS feed sinks
      - 109 to 142
@@ -57,7 +57,7 @@ full cascode and the full cascode itself are the devices with the least room.
      - 79 and up
      - ff_hot, 125 C, 3.6 V
    * - decision tail source
-     - 397 and up
+     - 374 and up
      - ff_hot, -40 C, 2.2 V, at balance
 
 Both triode devices stay in triode at every point (M6p 104 to 148 mV and the M6n units 198 to
@@ -79,3 +79,9 @@ that slope out (see the design failures).
 The least room of all is the fold cascode under the full current, slow, hot, at 2.2 V and the
 top of the common-mode range. Its drain is the diode load's gate, one V_SG below the supply, so
 that margin is set by the diode load's size, 4.2/3.2 um, and not by the bias.
+
+The input pair has the least room of the signal path since it went from 60/3 to 60/1.5 um for
+speed (doc/failures.rst). At 0 V common mode, hot and fast, its V_SG is lowest while the fold
+nodes sit where the triode reference puts the sinks, so at balance it is 11 mV above V_Dsat at
+ff_hot, 125 C, 3.6 V (64 mV at L = 3 um) and its on side 4 mV at full steer. It stays in
+saturation at every CI point, but with little to spare there; at L = 1 um it left saturation.
