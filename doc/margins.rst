@@ -27,7 +27,7 @@ full cascode and the full cascode itself are the devices with the least room.
      - 11 and up
      - ff_hot, 125 C, 3.6 V, 0 V
    * - input pair, on side at full steer
-     - 4 and up
+     - -113 and up
      - ff_hot, 125 C, 3.6 V, 0 V
    * - fold sink at balance
      - 135 to 177
@@ -83,5 +83,8 @@ that margin is set by the diode load's size, 4.2/3.2 um, and not by the bias.
 The input pair has the least room of the signal path since it went from 60/3 to 60/1.5 um for
 speed (doc/failures.rst). At 0 V common mode, hot and fast, its V_SG is lowest while the fold
 nodes sit where the triode reference puts the sinks, so at balance it is 11 mV above V_Dsat at
-ff_hot, 125 C, 3.6 V (64 mV at L = 3 um) and its on side 4 mV at full steer. It stays in
-saturation at every CI point, but with little to spare there; at L = 1 um it left saturation.
+ff_hot, 125 C, 3.6 V (64 mV at L = 3 um). It is in saturation at balance at every CI point, but
+with little to spare there; at L = 1 um it left saturation. At full steer the side that carries
+the whole tail is in triode there, as it was at L = 3 um (-71 mV), because the light side's fold
+node rises above the tail node. The comparator's output is decided by then, and the overload
+row times the recovery from that state at every CI point.
