@@ -34,7 +34,9 @@ foreach overdrive 5 10 50
   set od = "$&od"
   alterparam od = $od
   reset
-  tran 0.1n 1400n
+  * A largest step of 0.3 ns, not the 0.1 ns print step, halves the run; at ss, 125 C, 2.2 V, 0 V
+  * it moved the 5, 10 and 50 mV delays by 0.04, 0.05 and 0.02 ns.
+  tran 0.1n 1400n 0 0.3n
   let vid = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)

@@ -299,3 +299,15 @@ the gain to the diode nodes rose, so the hysteresis fell to 6.4 to 10.9 mV over 
 spread, and alpha 7/5 7.9 to 13.9 mV, too close to 5 mV. The decision pair's width sets the band
 between them: 13.2 um (from 20 um) gives 9.0 to 15.6 mV, the base design's 8.7 to 15.2 mV, and
 takes gate area off the diode nodes as well.
+
+Drawn decision nodes three times slower than their estimate
+-----------------------------------------------------------
+The first drawing of the hysteresis cell placed each device as a row of single-finger units, joined
+by M2 tracks the length of each row and M1 trunks at the cell's edge. Extracted, it put 29 and
+31 fF of wiring on the decision nodes ``decp`` and ``decn`` (2 fF in the netlist's estimate),
+16 fF on each diode node, 11 fF on ``hout`` and 32 fF on the decision tail. With all four cells
+extracted the 10 mV delay at ss, 125 C, 2.2 V, 0 V was 54.7 ns and 59.5 ns after overload,
+against 37.7 and 41.9 ns with the hysteresis cell from its netlist. The decision nodes cost the
+most: each fF on them adds about 0.8 ns there. The decision tail went to 15 uA, which takes 3 to
+4 ns off with 10 fF on each decision node, and the cell was drawn again around a compact
+decision core.
