@@ -213,7 +213,8 @@ the fast range and the offset trim, which are not built yet.
      - The cause was the input pair's tail node, which carries the pair's wells and sat 0.1 V low at
        full steer (doc/failures.rst). With the pair at L = 1.5 um the delay after overload is
        41.9 ns there, 4.2 ns over the normal step (bias and preamp extracted)
-     - overload bench, project row overload_delay_10mv at every CI point
+     - overload bench (from the settled overload, which gave the delay of a 3 us hold to
+       0.02 ns), project row overload_delay_10mv at every CI point
    * - DR28
      - Over 16 mismatch samples at ss, 125 C, 2.2 V, 0 V the 10 mV delay was 46.9 to 50.1 ns, two
        samples over 50 ns, and the delay rows are judged without mismatch

@@ -261,37 +261,38 @@ def comparator(folder, options):
         figure(f"delay_{overdrive}mv_ns", max(rise, fall))
 
 
-def overload_hold(table, edge, level):
-    """How long vid sat beyond level (signed, in volts) before the input edge at sample position
-    edge, and how long before the edge it left, both in seconds."""
-    time, vid = table["time"], table["vid"]
-    position, sense = crossings(vid, level)
-    earlier = position < edge
-    position, sense = position[earlier], sense[earlier]
-    inward = 1 if level > 0 else -1
-    if len(position) == 0 or sense[-1] != -inward:
-        return 0.0, math.inf
-    leave = at(position[-1], time)
-    enter = at(position[-2], time) if len(position) > 1 else time[0]
-    return leave - enter, at(edge, time) - leave
+def overload_step(table, trip_mv, sense, level):
+    """Delay in ns of the one step of an overload run. The run starts at the operating point with
+    vid at -sense * level, the settled overload, and vid must stay beyond 90 % of it until it
+    steps through the trip point; a deck that never reached the overload would pass for a normal
+    step otherwise."""
+    time = increasing(table, "time")
+    vid, out, vdd = table["vid"], table["out"], table["vdd"]
+    held = -sense * 0.9 * level
+    if -sense * (vid[0] - held) < 0:
+        raise MeasureError(f"{table.name}: vid starts at {vid[0]:.4g} V, not beyond {held:.4g} V")
+    position, way = crossings(vid, trip_mv / 1000)
+    step = first_after(position[way == sense], -1)
+    if step is None:
+        raise Missing(f"{table.name}: vid never steps through the trip point {trip_mv:.4g} mV")
+    leave = first_after(crossings(vid, held)[0], -1)
+    if leave is None or at(step, time) - at(leave, time) > 2e-9:
+        raise MeasureError(f"{table.name}: vid leaves {held:.4g} V more than 2 ns before it steps "
+                           "through the trip point")
+    edges, way = crossings(out, vdd / 2)
+    found = first_after(edges[way == sense], step)
+    if found is None:
+        edge = "rise" if sense > 0 else "fall"
+        raise Missing(f"{table.name}: no {edge} of out after the step at {1e9 * at(step, time):.4g} ns")
+    return 1e9 * (at(found, time) - at(step, time))
 
 
 def overload(folder, options):
     upper, lower = trip_points(folder)
     note(f"trip points {upper:.4g} and {lower:.4g} mV")
-    table = read_table(folder / "overload.txt")
-    delays, edges = edge_delays(table, upper, lower, 2)
-    rise, fall, overload_rise, overload_fall = delays
-
-    # A deck that never reached the overload would pass for a normal step, so check the input
-    # sat beyond 90 % of the level for the hold time and stepped straight from there.
-    for edge, position, sign in (("rise", edges[2], -1), ("fall", edges[3], 1)):
-        level = 0.9 * sign * options.level
-        held, gap = overload_hold(table, position, level)
-        if held < 0.99 * options.hold or gap > 10e-9:
-            raise MeasureError(f"{table.name}: vid is not beyond {level:g} V for {1e6 * options.hold:g} us "
-                               f"right before the overload {edge} (held {1e6 * held:.4g} us)")
-
+    (rise, fall), _ = edge_delays(read_table(folder / "overload_normal.txt"), upper, lower, 1)
+    overload_rise = overload_step(read_table(folder / "overload_rise.txt"), upper, +1, options.level)
+    overload_fall = overload_step(read_table(folder / "overload_fall.txt"), lower, -1, options.level)
     figure("delay_10mv_rise_ns", rise)
     figure("delay_10mv_fall_ns", fall)
     figure("delay_10mv_ns", max(rise, fall))
@@ -481,8 +482,6 @@ def parser():
     overload = benches.add_parser("overload", parents=[common])
     overload.add_argument("--level", type=positive, required=True, metavar="VOLTS",
                           help="differential overload before the overload steps")
-    overload.add_argument("--hold", type=positive, required=True, metavar="SECONDS",
-                          help="how long the overload is held")
     pattern = benches.add_parser("function", parents=[common])
     pattern.add_argument("--checks", type=Path, required=True, metavar="FILE",
                          help="sections 'case NAME' of 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'")

@@ -324,27 +324,38 @@ def test_missing_10mv_edge_fails(tmp_path, run):
     assert failed(run("comparator", tmp_path))
 
 
-# delay after overload, on hand-made tables with the trip points of tests/cases/trip (7 and -3 mV)
+# delay after overload, on tables made here with the trip points of tests/cases/trip (7 and -3 mV)
 
-OVERLOAD = CASES / "overload"
-HELD = ("--level", "0.5", "--hold", "3e-6")
+LEVEL = ("--level", "0.5")
 
 
-def overload_folder(folder, case=None, trips=True):
+def write_overload_step(path, sense, delay_ns, start=None, trip_mv=None, out=None):
+    """One overload run: vid held at -sense 0.5 V from the operating point, a 1 ns step at 200 ns
+    to 10 mV past the trip point, out edge delay_ns after vid crosses it."""
+    trip = (7.0 if sense > 0 else -3.0) if trip_mv is None else trip_mv
+    start = -sense * 0.5 if start is None else start
+    final = (trip + sense * 10) * 1e-3
+    time_ns = np.arange(0, 640.01, 0.25)
+    vid = np.interp(time_ns, [0, 200, 201, 640], [start, start, final, final])
+    crossing = crossing_time(200, 201, start, final, trip * 1e-3)
+    low, high = (0, VDD) if sense > 0 else (VDD, 0)
+    level = np.interp(time_ns, [crossing + delay_ns - 1, crossing + delay_ns + 1], [low, high])
+    write(path, {"time": time_ns * 1e-9, "vid": vid, "out": level if out is None else out, "vdd": VDD})
+
+
+def overload_folder(folder, normal=(30.0, 20.0), overload=(41.0, 35.0), trips=True, **changes):
     if trips:
-        for path in (CASES / "trip").glob("*.txt"):
-            shutil.copy(path, folder)
-    if case:
-        shutil.copy(OVERLOAD / case / "overload.txt", folder)
+        shutil.copy(CASES / "trip" / "trip_fine.txt", folder)
+    write_step(folder, 10, *normal)
+    (folder / "step_10mv.txt").rename(folder / "overload_normal.txt")
+    write_overload_step(folder / "overload_rise.txt", +1, overload[0], **changes.get("rise", {}))
+    write_overload_step(folder / "overload_fall.txt", -1, overload[1], **changes.get("fall", {}))
     return folder
 
 
-@pytest.mark.parametrize("case, normal, overload", [
-    ("rise_slower", (30.0, 20.0), (41.0, 35.0)),
-    ("fall_slower", (20.0, 30.0), (35.0, 41.0)),
-])
-def test_overload_delays_of_a_handmade_table(tmp_path, run, case, normal, overload):
-    result = run("overload", overload_folder(tmp_path, case), *HELD)
+@pytest.mark.parametrize("normal, overload", [((30.0, 20.0), (41.0, 35.0)), ((20.0, 30.0), (35.0, 41.0))])
+def test_overload_delays(tmp_path, run, normal, overload):
+    result = run("overload", overload_folder(tmp_path, normal, overload), *LEVEL)
     assert result.code == 0
     assert result.notes == ["trip points 7 and -3 mV"]
     assert result.figures == pytest.approx({
@@ -354,45 +365,63 @@ def test_overload_delays_of_a_handmade_table(tmp_path, run, case, normal, overlo
         "overload_delay_10mv_rise_ns": overload[0],
         "overload_delay_10mv_fall_ns": overload[1],
         "overload_delay_10mv_ns": 41.0,
-    }, abs=1e-6)
+    }, abs=1e-3)
 
 
-def test_overload_without_its_table_fails(tmp_path, run):
-    result = run("overload", overload_folder(tmp_path), *HELD)
-    assert failed(result) and "overload.txt" in result.error
+@pytest.mark.parametrize("name", ["overload_normal.txt", "overload_rise.txt", "overload_fall.txt"])
+def test_overload_without_a_table_fails(tmp_path, run, name):
+    (overload_folder(tmp_path) / name).unlink()
+    result = run("overload", tmp_path, *LEVEL)
+    assert failed(result) and name in result.error
     assert result.figures == {}
 
 
 def test_overload_without_trip_sweeps_fails(tmp_path, run):
-    result = run("overload", overload_folder(tmp_path, "rise_slower", trips=False), *HELD)
+    result = run("overload", overload_folder(tmp_path, trips=False), *LEVEL)
     assert failed(result) and "trip_fine.txt" in result.error
     assert result.figures == {}
 
 
 def test_overload_missing_edge_fails(tmp_path, run):
-    result = run("overload", overload_folder(tmp_path, "no_overload_fall"), *HELD)
+    result = run("overload", overload_folder(tmp_path, fall={"out": np.zeros(2561)}), *LEVEL)
     assert failed(result) and "no fall of out" in result.error
     assert result.figures == {}
 
 
+def test_overload_swapped_edge_fails(tmp_path, run):
+    # out falls after the rising step
+    swapped = VDD - np.interp(np.arange(0, 640.01, 0.25), [240, 242], [0, VDD])
+    result = run("overload", overload_folder(tmp_path, rise={"out": swapped}), *LEVEL)
+    assert failed(result) and "no rise of out" in result.error
+    assert result.figures == {}
+
+
 def test_overload_garbled_table_fails(tmp_path, run):
-    result = run("overload", overload_folder(tmp_path, "garbled"), *HELD)
+    path = overload_folder(tmp_path) / "overload_rise.txt"
+    lines = path.read_text().splitlines()
+    lines[17] = lines[17].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run("overload", tmp_path, *LEVEL)
     assert failed(result) and "line 18" in result.error
     assert result.figures == {}
 
 
-@pytest.mark.parametrize("level, hold", [("0.6", "3e-6"), ("0.5", "4e-6")])
-def test_overload_weaker_or_shorter_than_stated_fails(tmp_path, run, level, hold):
-    result = run("overload", overload_folder(tmp_path, "rise_slower"), "--level", level, "--hold", hold)
-    assert failed(result) and "right before the overload rise" in result.error
+@pytest.mark.parametrize("edge, start", [("rise", -0.3), ("fall", 0.3), ("rise", 0.5)])
+def test_overload_weaker_than_stated_fails(tmp_path, run, edge, start):
+    result = run("overload", overload_folder(tmp_path, **{edge: {"start": start}}), *LEVEL)
+    assert failed(result) and "not beyond" in result.error
     assert result.figures == {}
 
 
-@pytest.mark.parametrize("options", [("--level", "0.5"), ("--level", "-0.5", "--hold", "3e-6"),
-                                     ("--level", "0.5", "--hold", "nan")])
-def test_overload_options_must_be_given_and_positive(tmp_path, run, options):
+def test_overload_stated_higher_than_run_fails(tmp_path, run):
+    result = run("overload", overload_folder(tmp_path), "--level", "0.6")
+    assert failed(result) and "overload_rise.txt: vid starts at -0.5 V, not beyond -0.54 V" in result.error
+
+
+@pytest.mark.parametrize("options", [(), ("--level", "-0.5"), ("--level", "nan")])
+def test_overload_level_must_be_given_and_positive(tmp_path, run, options):
     with pytest.raises(SystemExit) as exit:
-        run("overload", overload_folder(tmp_path, "rise_slower"), *options)
+        run("overload", overload_folder(tmp_path), *options)
     assert exit.value.code != 0
 
 
