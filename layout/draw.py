@@ -1,6 +1,7 @@
 # Draws the bias, preamp, hysteresis and buffer cells from the kit's PCells, with sizes read from cells/*.spice.
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py [-rd cells=bias]
 
+import collections
 import fnmatch
 import os
 import re
@@ -23,15 +24,14 @@ METAL2_TEXT = (10, 25)
 UNIT_GAP = 0.5
 TAP_GAP = 1.0
 # The bias lines are quiet, so the preamp spreads its tracks against coupling, and the buffer too,
-# whose small first inverter drives mid beside in. The decision nodes' capacitance sets the
-# decision stage's speed, so the hysteresis cell keeps the least pitch.
-TRACK_PITCH = {"bias": 0.6, "preamp": 1.0, "hysteresis": 0.6, "buffer": 1.0}
+# whose small first inverter drives mid beside in.
+TRACK_PITCH = {"bias": 0.6, "preamp": 1.0, "buffer": 1.0}
 TRACK_WIDTH = 0.3
-TRUNK_PITCH = {"bias": 0.7, "preamp": 1.0, "hysteresis": 0.7, "buffer": 1.0}
+TRUNK_PITCH = {"bias": 0.7, "preamp": 1.0, "buffer": 1.0}
 # Compact cells: their rows end at the trunks, so that a narrow row's tracks stay short; a unit's
 # terminals on the row's rail join the tie strip below it, which is joined at its right end, so that
 # the rail takes no track along the row; and matched nets' tracks are mirrored about the others.
-COMPACT = {"hysteresis", "buffer"}
+COMPACT = {"buffer"}
 TRUNK_WIDTH = 0.26
 ROW_GAP = 2.0
 
@@ -40,8 +40,7 @@ COLUMN = 0.07
 COLUMN_WIDTH = 0.16
 GATE_START = 0.34
 # Devices drawn as units of two fingers on one shared drain, which halves the drain diffusion on their
-# output node. (The hysteresis cell's one-finger diode loads, drawn as two fingers of half their width,
-# lost on their longer row's wiring what they gained in diffusion.)
+# output node.
 PAIRED = {"preamp": {"xcasp", "xcasn"}}
 # Fingers of one unit stand at this pitch beyond their length.
 FINGER_GAP = 0.38
@@ -49,6 +48,34 @@ FINGER_GAP = 0.38
 # plate's TopMetal1 tab reaches this far above the bottom plate.
 PLATE_MARGIN = 0.6
 CAP_RISE = 2.02
+
+
+# The hysteresis cell is placed by hand about its decision core.
+# A gate contact stands this far beyond its active, and two strips that share the M1 bar between
+# them, with contacts from both sides, stand this far apart.
+CONTACT_RISE = 0.26
+BAR_GAP = 0.77
+# NWell beyond P+ Activ, and NWell to N+ Activ and to a substrate tie (NW.c1, NW.d1, NW.f1); NWell to
+# NWell on another net (NW.b1); and the nBuLay that every ntap1 draws 0.24 um beyond itself, to an NWell
+# on another net (NBL.d).
+WELL_MARGIN = 0.62
+WELL_GAP = 1.8
+BURIED_MARGIN = 0.24
+BURIED_GAP = 2.2
+# The decision loads fill three strips of ten equal fingers, from the bottom, and the M1 bars below,
+# between and above the strips carry decn and decp in turn, so every drain and gate of a load meets its
+# node beside it. Each side has the other's fingers in the places turned by 180 degrees, so both nodes
+# see the same wiring. The outer fingers of the middle strip are the preset and its match, and the
+# other strips end in dummies.
+LOAD_STRIPS = [
+    [None, "xdiodep", "xdiodep", "xcrossn", "xcrossn", "xcrossn", "xcrossn", "xdiodep", "xdiodep", None],
+    ["xhold_preset", "xdiodep", "xcrossp", "xcrossn", "xcrossn", "xcrossp", "xcrossp", "xcrossn", "xdioden",
+     "xhold_match"],
+    [None, "xdioden", "xdioden", "xcrossp", "xcrossp", "xcrossp", "xcrossp", "xdioden", "xdioden", None],
+]
+LOAD_BARS = ["decn", "decp", "decn", "decp"]
+
+Row = collections.namedtuple("Row", "columns gates bottom top")
 
 
 def micron(text):
@@ -120,25 +147,8 @@ def centroid(devices, first, second, flip):
     return [pair[0] if index % 4 in (0, 3) else pair[1] for index in range(count)]
 
 
-def interleave(devices, *pairs):
-    """Matched pairs spread along one row, each pair's units in turn AB, BA, AB, ..., so that both
-    halves of a pair share their centroid, within a third of a unit where a half has an odd count."""
-    for first, second in pairs:
-        assert devices[first]["units"] == devices[second]["units"], f"{first} and {second} differ in units"
-    partner, turns, order = dict(pairs), {}, []
-    for first in spread(devices, *partner):
-        turns[first] = turns.get(first, -1) + 1
-        order += [partner[first], first] if turns[first] % 2 else [first, partner[first]]
-    return order
-
-
-def chain(devices, pattern):
-    """Units of a series string, from the top of the string down (by the number in their names)."""
-    return sorted(line(devices, pattern), key=lambda name: -int(re.sub(r"\D", "", name)))
-
-
 # A row is (kind, rail, order) or (kind, rail, order, "plain") for a row of unmatched units without
-# dummies; kind "cmim" is a row of MIM capacitors.
+# dummies.
 ROWS = {
     "bias": [
         ("nmos", "vss", lambda d: spread(d, "xmn0", "xcg_sink", "xsink_*")),
@@ -157,20 +167,6 @@ ROWS = {
         ("pmos", "tail", lambda d: centroid(d, "xinp", "xinn", True)),
         ("pmos", "vdd", lambda d: spread(d, "xtail", "xtailc")),
     ],
-    # The decision nodes decp and decn, and the diode nodes ioutp and ioutn, each span two
-    # neighbouring rows: the decision loads with the push-pull's mirrors and the bias-valid preset,
-    # the decision pair, and the tail with the diode loads.
-    "hysteresis": [
-        ("nmos", "vss", lambda d: line(d, "xhold_switch", "xhold_sense", "xok_sink"), "plain"),
-        ("pmos", "vdd", lambda d: interleave(d, ("xpdiode", "xpullup"))),
-        ("nmos", "vss", lambda d: interleave(d, ("xcrossp", "xcrossn"), ("xdiodep", "xdioden"))
-         + interleave(d, ("xhold_preset", "xhold_match"), ("xmirror", "xpulldown")) + line(d, "xhold_clamp")),
-        ("pmos", "tail", lambda d: interleave(d, ("xdecp", "xdecn"))),
-        ("pmos", "vdd", lambda d: around(d, "xtail", "xload[pn]")),
-        ("pmos", "vdd", lambda d: chain(d, "xhold_pull*")[:6], "plain"),
-        ("pmos", "vdd", lambda d: chain(d, "xhold_pull*")[6:] + line(d, "xok_diode"), "plain"),
-        ("cmim", None, lambda d: line(d, "xhold_couple")),
-    ],
     "buffer": [
         ("nmos", "vss", lambda d: line(d, "xinvn2", "xinvn1"), "plain"),
         ("pmos", "vdd", lambda d: line(d, "xinvp2", "xinvp1"), "plain"),
@@ -184,6 +180,7 @@ class Drawing:
         self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell(cell)
         self.stubs = []  # row, net, x, y where an M1 stub starts
+        self.placed = collections.Counter()  # fingers placed of each device
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layout.layer(*layer)).insert(pya.DBox(x1, y1, x2, y2))
@@ -198,11 +195,60 @@ class Drawing:
     def stack(self, x, y, layer):
         """Vias from Metal1 up to layer, with the inner metals' pads grown to their least area."""
         self.place("via_stack", {"b_layer": "Metal1", "t_layer": layer, "vn_columns": 1, "vn_rows": 1}, x, y)
-        for pad in (METAL2, METAL3, METAL4):
+        for pad in (METAL1, METAL2, METAL3, METAL4):
             self.box(pad, x - 0.22, y - 0.22, x + 0.22, y + 0.22)
 
-    def capacitor(self, row, nets, w, l, x, y):
-        """A cmim, its top plate (the first net) and bottom plate each on a tab and an M1 stub above it."""
+    def contact(self, x, y):
+        self.place("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1}, x, y)
+
+    def gate_via(self, x, y, side):
+        """A gate contact with a via up to M2 beside it, away from the active (side: 1 above it, -1
+        below), on an M1 pad of M1's least area. Returns the via's height."""
+        self.contact(x, y)
+        self.box(METAL1, x - 0.13, min(y - 0.08, y + side * 0.3), x + 0.13, max(y + 0.08, y + side * 0.3))
+        self.via(x, y + side * 0.11)
+        return y + side * 0.11
+
+    def wire(self, layer, width, *points):
+        """A path through the points, each leg a box of the given width."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            half = width / 2
+            self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def pin(self, net, x1, y1, x2, y2):
+        """A port's pin on an M2 box."""
+        self.box(METAL2, x1, y1, x2, y2)
+        self.box(METAL2_PIN, x1, y1, x2, y2)
+        self.top.shapes(self.layout.layer(*METAL2_TEXT)).insert(pya.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+    def fingers(self, devices, names, rail, x, y, flip=False, series=False):
+        """Fingers of one size on one diffusion, named from the left (None for a dummy on the rail), the
+        active's lower left corner at (x, y). Drains and sources take turns along the row, the first drain
+        on the left (flip: on the right); in series every finger has its drain on the same side. Returns
+        the columns and gates as (x, net) and the active's bottom and top."""
+        sizes = {(devices[name]["model"], devices[name]["w"], devices[name]["l"]) for name in names if name}
+        assert len(sizes) == 1, f"{names} differ in size"
+        (model, w, l), = sizes
+        self.place("nmosHV" if model.endswith("nmos") else "pmosHV",
+                   {"w": f"{round(w * len(names), 4):g}u", "l": f"{l:g}u", "ng": f"{len(names)}"}, x, y)
+        pitch = l + FINGER_GAP
+        nets, gates = [None] * (len(names) + 1), []
+        for index, name in enumerate(names):
+            if name:
+                assert devices[name]["body"] == rail, f"{name} has its body off {rail}"
+                self.placed[name] += 1
+            source, gate, drain = devices[name]["nets"] if name else (rail,) * 3
+            ends = (source, drain) if (index * (not series) + flip) % 2 else (drain, source)
+            for column, net in zip((index, index + 1), ends):
+                assert nets[column] in (None, net), f"{name} meets {nets[column]} on its {net}"
+                nets[column] = net
+            gates.append((x + GATE_START + l / 2 + index * pitch, gate))
+        columns = [(x + COLUMN + COLUMN_WIDTH / 2 + index * pitch, net) for index, net in enumerate(nets)]
+        return Row(columns, gates, y, y + w)
+
+    def capacitor(self, w, l, x, y):
+        """A cmim with its bottom plate's left edge at x, and a tab above it for each plate, which ends in
+        vias down to Metal1. Returns the top plate's and the bottom plate's points on Metal1."""
         left, top = x + PLATE_MARGIN, y + l + PLATE_MARGIN  # top: the bottom plate's upper edge
         self.place("cmim", {"w": f"{w}u", "l": f"{l}u"}, left, y)
         # bottom plate: a Metal5 tab above its left corner
@@ -212,8 +258,7 @@ class Drawing:
         middle = left + w / 2
         self.box(TOP_METAL1, middle - 0.82, top - 2.0, middle + 0.82, top + CAP_RISE)
         self.stack(middle, top + 1.2, "TopMetal1")
-        self.stubs += [(row, nets[0], middle, top + 1.2), (row, nets[1], left - 0.1, top + 0.8)]
-        return x + w + 2 * PLATE_MARGIN
+        return (middle, top + 1.2), (left - 0.1, top + 0.8)
 
     def unit(self, row, model, nets, w, l, fingers, x, y, tie=None):
         """One transistor of one finger, or of two on a shared drain (source, drain, source), each
@@ -260,8 +305,6 @@ def symmetric(nets):
 
 def width(kind, units):
     """Width of a row from its left edge to the end of its tie strip."""
-    if kind == "cmim":
-        return sum(w + 2 * PLATE_MARGIN + UNIT_GAP for _, _, w, _, _ in units) + UNIT_GAP
     x = UNIT_GAP + 0.5
     for _, _, _, l, fingers in units:
         x = x + GATE_START + l + 0.34 + (fingers - 1) * (l + FINGER_GAP) + UNIT_GAP
@@ -271,16 +314,24 @@ def width(kind, units):
 def draw(cell):
     ports, devices = read_cell(cell)
     drawing = Drawing(cell)
+    if cell == "hysteresis":
+        labelled = draw_hysteresis(drawing, devices)
+    else:
+        labelled = draw_rows(drawing, cell, ports, devices)
+    assert labelled == set(ports), f"ports without metal: {set(ports) - labelled}"
+
+    os.makedirs("build/gds", exist_ok=True)
+    drawing.layout.write(f"build/gds/{cell}.gds")
+    return f"build/gds/{cell}.gds"
+
+
+def draw_rows(drawing, cell, ports, devices):
+    """Rows of units with an M2 track a net above each row, joined by M1 trunks at the right. Returns
+    the ports labelled."""
     placed = {name: 0 for name in devices}
     rows = []
 
     for row, (kind, rail, order, *plain) in enumerate(ROWS[cell]):
-        if kind == "cmim":
-            capacitors = order(devices)
-            placed.update(dict.fromkeys(capacitors, 1))
-            rows.append((kind, rail, [tuple(devices[name][key] for key in ("model", "nets", "w", "l", "fingers"))
-                                      for name in capacitors]))
-            continue
         units = []
         for name in order(devices):
             device = devices[name]
@@ -299,31 +350,25 @@ def draw(cell):
     right = max(width(kind, units) for kind, _, units in rows)
     for row, (kind, rail, units) in enumerate(rows):
         left = right - width(kind, units) if cell in COMPACT else 0.0
-        if kind == "cmim":
-            base, x = y, left + UNIT_GAP
-            for _, nets, w, l, _ in units:
-                x = drawing.capacitor(row, nets, w, l, x, base) + UNIT_GAP
-            tallest = max(l for _, _, _, l, _ in units) + PLATE_MARGIN + CAP_RISE
-        else:
-            # tie strip under the row, joined at its left end (a compact cell's at its right end)
-            # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
-            tap_height = 1.0 if kind == "pmos" else 0.6
-            base = y + tap_height + TAP_GAP
-            x = left + UNIT_GAP + 0.5
-            tie = (y + 0.1, rail) if cell in COMPACT else None
-            for model, nets, w, l, fingers in units:
-                x = drawing.unit(row, model, nets, w, l, fingers, x, base, tie) + UNIT_GAP
-            drawing.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{x - left:.2f}u", "l": f"{tap_height}u"},
-                          left, y)
-            end = x - 0.42 if cell in COMPACT else left
-            drawing.box(METAL1, end + 0.08, y + 0.1, end + 0.34, base)
-            drawing.stubs.append((row, rail, end + 0.21, base))
+        # tie strip under the row, joined at its left end (a compact cell's at its right end)
+        # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
+        tap_height = 1.0 if kind == "pmos" else 0.6
+        base = y + tap_height + TAP_GAP
+        x = left + UNIT_GAP + 0.5
+        tie = (y + 0.1, rail) if cell in COMPACT else None
+        for model, nets, w, l, fingers in units:
+            x = drawing.unit(row, model, nets, w, l, fingers, x, base, tie) + UNIT_GAP
+        drawing.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{x - left:.2f}u", "l": f"{tap_height}u"},
+                      left, y)
+        end = x - 0.42 if cell in COMPACT else left
+        drawing.box(METAL1, end + 0.08, y + 0.1, end + 0.34, base)
+        drawing.stubs.append((row, rail, end + 0.21, base))
 
-            tallest = max(w for _, _, w, _, _ in units)
-            if kind == "pmos":
-                drawing.box(PSD, left + 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2, base + tallest + 0.4)
-                drawing.box(NWELL, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
-            drawing.box(THICK_OXIDE, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+        tallest = max(w for _, _, w, _, _ in units)
+        if kind == "pmos":
+            drawing.box(PSD, left + 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2, base + tallest + 0.4)
+            drawing.box(NWELL, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+        drawing.box(THICK_OXIDE, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
 
         # one M2 track a net above the row
         channel = base + tallest + 1.0
@@ -366,11 +411,424 @@ def draw(cell):
             labelled.add(net)
             drawing.box(METAL2_PIN, x1, track_y - TRACK_WIDTH / 2, x2, track_y + TRACK_WIDTH / 2)
             drawing.top.shapes(drawing.layout.layer(*METAL2_TEXT)).insert(pya.DText(net, (x1 + x2) / 2, track_y))
-    assert labelled == set(ports), f"ports without metal: {set(ports) - labelled}"
+    return labelled
 
-    os.makedirs("build/gds", exist_ok=True)
-    drawing.layout.write(f"build/gds/{cell}.gds")
-    return f"build/gds/{cell}.gds"
+
+def span(count, l):
+    """Width of the active of count fingers of length l."""
+    return count * (l + FINGER_GAP) + 2 * COLUMN + COLUMN_WIDTH
+
+
+def draw_hysteresis(drawing, devices):
+    """The decision loads in the middle, the decision pair above them, the diode loads beside the pair
+    and the tail above it, the push-pull below, and the bias-valid clamp below that. Returns the ports
+    labelled."""
+    half = COLUMN_WIDTH / 2
+    vss_vias = collections.defaultdict(list)  # x of an M2 line down the cell: the y of its vias
+
+    def column(x, y1, y2, width=COLUMN_WIDTH):
+        drawing.box(METAL1, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
+
+    def hook(gate, contact_y, columns):
+        """A tied gate's contact joined to the columns beside it."""
+        drawing.contact(gate, contact_y)
+        xs = [gate - 0.13, gate + 0.13] + [x + side for x in columns for side in (-half, half)]
+        drawing.box(METAL1, min(xs), contact_y - 0.08, max(xs), contact_y + 0.08)
+
+    # decision loads
+    load = devices["xdiodep"]
+    pitch = load["l"] + FINGER_GAP
+    step = load["w"] + BAR_GAP
+    top = (len(LOAD_STRIPS) - 1) * step + load["w"]
+    bars = [(-CONTACT_RISE - 0.08, -CONTACT_RISE + 0.08)]
+    bars += [(index * step - BAR_GAP / 2 - 0.08, index * step - BAR_GAP / 2 + 0.08) for index in range(1, len(LOAD_STRIPS))]
+    bars += [(top + CONTACT_RISE - 0.08, top + CONTACT_RISE + 0.08)]
+    reach = [[] for _ in bars]
+    contacts = set()
+    strips = []
+    for index, order in enumerate(LOAD_STRIPS):
+        row = drawing.fingers(devices, order, "vss", -span(len(order), load["l"]) / 2, index * step)
+        strips.append(row)
+        for bar, edge, rise in ((index, row.bottom, -CONTACT_RISE), (index + 1, row.top, CONTACT_RISE)):
+            net, (low, high) = LOAD_BARS[bar], bars[bar]
+            for x, on in row.columns:
+                if on == net:
+                    column(x, min(low, edge), max(high, edge))
+                    reach[bar] += [x - half, x + half]
+            for x, gate in row.gates:
+                if gate == net:
+                    # A finger of the strip across the bar may have its contact here already; the
+                    # two poly pads then overlap, and a second contact would sit too close.
+                    if (bar, round(x, 3)) in contacts:
+                        drawing.box(GATPOLY, x - load["l"] / 2, edge - BAR_GAP, x + load["l"] / 2, edge)
+                    else:
+                        drawing.contact(x, edge + rise)
+                        contacts.add((bar, round(x, 3)))
+                        drawing.box(METAL1, x - 0.13, min(edge + rise, low), x + 0.13, max(edge + rise, high))
+                    reach[bar] += [x - 0.13, x + 0.13]
+
+        # dummies and the match tied at the strip's outer side (the middle strip's bottom); the preset's
+        # gate contact above
+        tie_y = row.top + CONTACT_RISE if index == len(LOAD_STRIPS) - 1 else row.bottom - CONTACT_RISE
+        for finger, (x, gate) in enumerate(row.gates):
+            if gate == "vss":
+                ends = [end for end, net in row.columns[finger:finger + 2] if net == "vss"]
+                for end in ends:
+                    column(end, tie_y, row.bottom if tie_y < row.bottom else row.top)
+                hook(x, tie_y, ends)
+            elif gate == "hold":
+                drawing.contact(x, row.top + CONTACT_RISE)
+                preset = (x, row.top + CONTACT_RISE)
+        for finger, (x, net) in enumerate(row.columns):
+            if net == "vss" and finger % 2:
+                drawing.box(METAL1, x - 0.13, row.bottom, x + 0.13, row.top)
+                drawing.via(x, row.bottom + load["w"] / 2)
+                vss_vias[round(x, 3)].append(row.bottom + load["w"] / 2)
+    # decision pair, a common centroid on one diffusion with a dummy at each end
+    decision = devices["xdecp"]
+    count = decision["units"]
+    assert devices["xdecn"]["units"] == count and count % 2 == 0, "the decision pair's halves differ"
+    order = [None] + ["xdecn"] * (count // 2) + ["xdecp"] * count + ["xdecn"] * (count // 2) + [None]
+    pair = drawing.fingers(devices, order, "tail", -span(len(order), decision["l"]) / 2, top + 2 * WELL_MARGIN)
+
+    # its drains straight down on M1: decp's in the middle to the top bar, and decn's beside them past
+    # that bar's ends, and over fingers of the top strip whose gates are on decn, to the next bar
+    above, beneath = LOAD_BARS[-1], LOAD_BARS[-2]
+    for x, net in pair.columns:
+        if net in (above, beneath):
+            bar = len(bars) - 1 if net == above else len(bars) - 2
+            column(x, bars[bar][0], pair.bottom)
+            reach[bar] += [x - half, x + half]
+        if net == beneath:
+            # a contact of the same node beside the drain is filled up to it
+            contact_y = strips[-1].bottom - CONTACT_RISE
+            for gate_x, gate in strips[-1].gates:
+                if gate == net and abs(gate_x - x) < pitch / 2:
+                    drawing.box(METAL1, min(x - half, gate_x - 0.13), contact_y - 0.08,
+                                max(x + half, gate_x + 0.13), contact_y + 0.08)
+    for (low, high), xs in zip(bars, reach):
+        drawing.box(METAL1, min(xs), low, max(xs), high)
+
+    # one M2 drop on each node, under the pair's drains on its own side, meets its other bar and the
+    # push-pull's gate below the strips
+    inner = [x for x, net in pair.columns if net == above]
+    drops = {}
+    for x, net in ((min(inner), above), (max(inner), beneath)):
+        levels = [sum(bar) / 2 for bar, name in zip(bars, LOAD_BARS) if name == net]
+        for y in levels:
+            drawing.via(x, y)
+        drops[x] = [net, min(levels), max(levels)]
+
+    # its gates, each pair of fingers joined by poly over their drain; the outer fingers' node on M2 at
+    # the contacts, the inner fingers' node on M2 above it
+    gate_y = pair.top + CONTACT_RISE
+    outer = next(gate for x, gate in pair.gates if gate != "tail")
+    level = {"ioutp": gate_y + 0.91, "ioutn": gate_y + 0.91, outer: gate_y + 0.11}
+    iout = {"ioutp": [], "ioutn": []}
+    for finger, (x, net) in enumerate(pair.columns):
+        gate = pair.gates[finger - 1][1] if finger else None
+        if net in ("decp", "decn"):
+            drawing.box(GATPOLY, x - 0.3, pair.top + 0.11, x + 0.3, pair.top + 0.41)
+            if gate == outer:
+                drawing.gate_via(x, gate_y, 1)
+            else:
+                drawing.contact(x, gate_y)
+                column(x, gate_y, level[gate])
+                drawing.via(x, level[gate])
+            iout[gate].append(x)
+    for finger, (x, gate) in enumerate(pair.gates):
+        if gate == "tail":
+            ends = [end for end, _ in pair.columns[finger:finger + 2]]
+            column(ends[0] if finger == 0 else ends[1], pair.top, gate_y)
+            hook(x, gate_y, ends)
+
+    # the pair's well tie on tail, which joins its sources and the tail's drains
+    tap_bottom = max(level.values()) + 0.145 + 0.3
+    pair_left = pair.columns[0][0] - COLUMN - half
+    pair_width = span(len(order), decision["l"])
+    sources = [x for x, net in pair.columns[1:-1] if net == "tail"]
+    tap_width = max(sources) - min(sources) + 0.62
+    drawing.place("ntap1", {"w": f"{tap_width:.2f}u", "l": "1u"}, -tap_width / 2, tap_bottom)
+    tap_top = tap_bottom + 1.0
+    for x in sources:
+        column(x, pair.top, tap_bottom + 0.2)
+    tail_well = (pair_left - WELL_MARGIN, pair.bottom - WELL_MARGIN,
+                 pair_left + pair_width + WELL_MARGIN, tap_top + WELL_MARGIN)
+    drawing.box(NWELL, *tail_well)
+
+    # tail above, its drains joined by a bar under it, which drops to the pair's tie in the middle, its
+    # sources up to its own tie
+    source = devices["xtail"]
+    count = source["units"]
+    order = [None] + ["xtail"] * count + [None]
+    tail_bottom = max(tail_well[3] + WELL_GAP, tap_top + BURIED_MARGIN + BURIED_GAP) + WELL_MARGIN
+    tail = drawing.fingers(devices, order, "vdd", -span(len(order), source["l"]) / 2, tail_bottom)
+    drains = [x for x, net in tail.columns if net == "tail"]
+    drain_bar = (tail.bottom - 0.96, tail.bottom - 0.8)
+    for x in drains:
+        column(x, tail.bottom, drain_bar[0])
+    drawing.box(METAL1, min(drains) - half, drain_bar[0], max(drains) + half, drain_bar[1])
+    column(0.0, drain_bar[1], tap_top - 0.3)
+    bias_y = tail.top + CONTACT_RISE
+    drawing.box(GATPOLY, tail.gates[1][0] - source["l"] / 2, tail.top + 0.11,
+                tail.gates[-2][0] + source["l"] / 2, tail.top + 0.41)
+    for x in drains:
+        bias_m2 = drawing.gate_via(x, bias_y, 1)
+    drawing.box(METAL2, min(drains) - 0.1, bias_m2 - 0.1, max(drains) + 0.1, bias_m2 + 0.1)
+    drawing.pin("vbp", min(drains) - 0.1, bias_m2 - 0.1, min(drains) + 1.0, bias_m2 + 0.1)
+    supply_bottom = bias_m2 + 0.145 + 0.3
+    tail_left = tail.columns[0][0] - COLUMN - half
+    tail_width = span(len(order), source["l"])
+    drawing.place("ntap1", {"w": f"{tail_width:.2f}u", "l": "1u"}, tail_left, supply_bottom)
+    supply_y = supply_bottom + 0.5
+    for x, net in tail.columns[1:-1]:
+        if net == "vdd":
+            column(x, tail.top, supply_bottom + 0.2)
+    for finger, (x, gate) in enumerate(tail.gates):
+        if gate == "vdd":
+            ends = [end for end, _ in tail.columns[finger:finger + 2]]
+            column(ends[0] if finger == 0 else ends[1], tail.top, bias_y)
+            hook(x, bias_y, ends)
+    drawing.via(0.0, supply_y)
+    drawing.pin("vdd", -0.2, supply_y - 0.2, 0.2, supply_y + 0.2)
+    supply_well = [tail_left - WELL_MARGIN, tail.bottom - WELL_MARGIN,
+                   tail_left + tail_width + WELL_MARGIN, supply_bottom + 1.0 + WELL_MARGIN]
+
+    # diode loads beside the pair, each with its drain and gate towards it
+    diode = devices["xloadp"]
+    load_x = max(tail_well[2] + WELL_GAP, pair_width / 2 + BURIED_MARGIN + BURIED_GAP) + WELL_MARGIN
+    diode_width = span(1, diode["l"])
+    for name, sign in (("xloadp", -1), ("xloadn", 1)):
+        x0 = -load_x - diode_width if sign < 0 else load_x
+        row = drawing.fingers(devices, [name], "vdd", x0, pair.top - diode["w"], flip=sign < 0)
+        (drain, net), (source_x, _) = row.columns[::sign]
+        gate = row.gates[0][0] - sign * (diode["l"] / 2 - 0.15)
+        y = level[net]
+        drawing.contact(gate, gate_y)
+        drawing.box(METAL1, min(gate, drain) - 0.13, gate_y - 0.08, max(gate, drain) + 0.13, gate_y + 0.08)
+        column(drain, row.top, y)
+        drawing.via(drain, y)
+        iout[net].append(drain)
+        drawing.wire(METAL1, 0.3, (source_x, row.bottom), (source_x, supply_y), (sign * (tail_width / 2 - 0.3), supply_y))
+        supply_side, supply_bottom_y = source_x, row.bottom
+        well_x = (x0 - WELL_MARGIN, x0 + diode_width + WELL_MARGIN)
+        drawing.box(NWELL, well_x[0], row.bottom - WELL_MARGIN, well_x[1], supply_well[1] + 0.1)
+        supply_well[0 if sign < 0 else 2] = well_x[0 if sign < 0 else 1]
+    drawing.box(NWELL, *supply_well)
+    for net, xs in iout.items():
+        y = level[net]
+        drawing.box(METAL2, min(xs) - 0.1, y - 0.1, max(xs) + 0.1, y + 0.1)
+        end = min(xs) if net == "ioutp" else max(xs)
+        drawing.pin(net, end - 0.45, y - 0.1, end + 0.45, y + 0.1)
+
+    # push-pull: its NMOS below the decision loads, gates on the drops below the strip
+    mirror = devices["xmirror"]
+    count = mirror["units"]
+    order = [None] + ["xmirror"] * count + ["xpulldown"] * count + [None]
+    driver = drawing.fingers(devices, order, "vss", -span(len(order), mirror["l"]) / 2,
+                             -BAR_GAP - mirror["w"])
+    driver_y = driver.bottom - CONTACT_RISE
+    for finger, (x, net) in enumerate(driver.columns):
+        if net in ("pgate", "hout"):
+            gate, node = min(driver.gates[finger - 1:finger + 1], key=lambda gate: abs(gate[0]))
+            drawing.box(GATPOLY, min(x - 0.5, gate - 0.15), driver.bottom - 0.41, max(x + 0.5, gate + 0.15),
+                        driver.bottom - 0.11)
+            drawing.contact(gate, driver_y)
+            drop = min((x for x, (net, _, _) in drops.items() if net == node), key=lambda drop: abs(drop - gate))
+            drops[drop][1] = driver_y
+            drawing.via(drop, driver_y)
+            drawing.box(METAL1, min(drop - 0.105, gate - 0.13), driver_y - 0.25,
+                        max(drop + 0.105, gate + 0.13), driver_y + 0.08)
+        elif net == "vss" and finger % 2:
+            drawing.box(METAL1, x - 0.13, driver.bottom, x + 0.13, driver.top)
+            drawing.via(x, driver.bottom + mirror["w"] / 2)
+            vss_vias[round(x, 3)].append(driver.bottom + mirror["w"] / 2)
+    for x, (net, low, high) in drops.items():
+        drawing.box(METAL2, x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+
+    # substrate ties beside it; the dummies' hooks reach them
+    driver_right = driver.columns[-1][0] + COLUMN + half
+    strip_right = strips[0].columns[-1][0] + COLUMN + half
+    tie_bottom, tie_top = driver.bottom - 0.6, driver.top + 0.1
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * (driver_right + 0.31), sign * strip_right))
+        drawing.place("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{tie_top - tie_bottom:.2f}u"}, x1, tie_bottom)
+    for finger, (x, gate) in enumerate(driver.gates):
+        if gate == "vss":
+            ends = [end for end, _ in driver.columns[finger:finger + 2]]
+            for end in ends:
+                column(end, driver_y, driver.bottom)
+            reach_x = driver_right + 0.6
+            hook(x, driver_y, ends + [reach_x if x > 0 else -reach_x])
+    for x in sorted(vss_vias):
+        if abs(x) > driver_right:
+            drawing.via(x, (tie_bottom + tie_top) / 2)
+            vss_vias[x].append((tie_bottom + tie_top) / 2)
+
+    # push-pull PMOS under its NMOS, the clamp beside it
+    pmos = devices["xpdiode"]
+    push_top = driver.bottom - 2 * WELL_MARGIN
+    push = drawing.fingers(devices, ["xpdiode", "xpullup"], "vdd", -span(2, pmos["l"]) / 2, push_top - pmos["w"])
+    push_y = push.top + CONTACT_RISE
+    out_y = push_y + 0.05
+    drawing.box(GATPOLY, push.gates[0][0] - pmos["l"] / 2, push.top + 0.11,
+                push.gates[1][0] + pmos["l"] / 2, push.top + 0.41)
+    drawing.contact(push.gates[0][0], push_y)
+    (pgate_x, _), (supply_x, _), (out_x, _) = push.columns
+    driver_pgate = [x for x, net in driver.columns if net == "pgate"][0]
+    driver_out = [x for x, net in driver.columns if net == "hout"][0]
+    drawing.wire(METAL1, COLUMN_WIDTH, (driver_pgate, driver.bottom), (driver_pgate, push_y),
+                 (push.gates[0][0], push_y))
+    column(pgate_x, push.top, push_y)
+    column(out_x, push.top, out_y)
+    column(driver_out, driver.bottom, out_y)
+
+    clamp = devices["xhold_clamp"]
+    push_well = (push.columns[0][0] - COLUMN - half - WELL_MARGIN, push.columns[-1][0] + COLUMN + half + WELL_MARGIN)
+    holder = drawing.fingers(devices, ["xhold_clamp"] * clamp["units"], "vss", push_well[1] + WELL_MARGIN,
+                             push.bottom, flip=True)
+    (left_x, _), (clamp_out, _), (right_x, _) = holder.columns
+    drawing.wire(METAL1, COLUMN_WIDTH, (out_x, out_y), (clamp_out, out_y))
+    column(clamp_out, holder.top, out_y)
+    pin_x = (driver_out + left_x) / 2
+    drawing.pin("hout", pin_x - 0.2, out_y - 0.2, pin_x + 0.2, out_y + 0.2)
+    drawing.via(pin_x, out_y)
+    drawing.box(GATPOLY, holder.gates[0][0] - clamp["l"] / 2, holder.bottom - 0.41,
+                holder.gates[1][0] + clamp["l"] / 2, holder.bottom - 0.11)
+    clamp_gate = (holder.gates[1][0], holder.bottom - CONTACT_RISE)
+    drawing.contact(*clamp_gate)
+    bar_y = push.bottom - 0.3
+    for x in (left_x, right_x):
+        drawing.via(x, holder.bottom + clamp["w"] / 2)
+        drawing.box(METAL2, x - 0.1, bar_y - 0.1, x + 0.1, holder.bottom + clamp["w"] / 2 + 0.145)
+    for x in vss_vias:
+        vss_vias[x].append(bar_y)
+    drawing.box(METAL2, min(vss_vias) - 0.1, bar_y - 0.1, max(vss_vias) + 0.1, bar_y + 0.1)
+
+    # the push-pull's well tie
+    supply_tap = (push.bottom - 1.6, push.bottom - 0.6)
+    drawing.place("ntap1", {"w": "2u", "l": "1u"}, -1.0, supply_tap[0])
+    column(supply_x, push.bottom, supply_tap[0] + 0.2)
+    push_well_bottom = supply_tap[0] - WELL_MARGIN
+    drawing.box(NWELL, push_well[0], push_well_bottom, push_well[1], push.top + WELL_MARGIN)
+
+    # vdd down the right side on M2, from the diode load's source to every tie below
+    trunk = [(supply_side, supply_bottom_y)]
+    drawing.via(*trunk[0])
+    drawing.via(supply_x + 0.6, sum(supply_tap) / 2)
+    drawing.wire(METAL2, 0.2, (supply_side, sum(supply_tap) / 2), (supply_x + 0.6, sum(supply_tap) / 2))
+
+    # bias-valid clamp: the string of pull-ups below, in rows of two fingers that run in turn left and
+    # right, each row's gates on vss by a contact in its middle
+    pull = devices["xhold_pull1"]
+    string_width = span(2, pull["l"])
+    # The string's well stands 0.62 um (NW.b) apart from the push-pull's: joined, the nBuLay that the kit
+    # derives under a wide well would meet the tie's own nBuLay in a notch (NBL.b).
+    string_top = push_well_bottom - 2 * WELL_MARGIN
+    hold_y = push_well_bottom - 0.3
+    hold_x = -string_width / 2 - 0.8
+    drawing.wire(METAL1, COLUMN_WIDTH, preset, (hold_x, preset[1]), (hold_x, hold_y))
+    drawing.wire(METAL1, COLUMN_WIDTH, clamp_gate, (holder.columns[-1][0] + 0.5, clamp_gate[1]),
+                 (holder.columns[-1][0] + 0.5, hold_y), (hold_x, hold_y))
+    chain = sorted(names(devices, "xhold_pull*"), key=lambda name: int(re.sub(r"\D", "", name)))
+    row_top = string_top
+    string = []
+    for index in range(0, len(chain), 2):
+        flip = index // 2 % 2 == 1
+        order = chain[index:index + 2][::-1] if flip else chain[index:index + 2]
+        row = drawing.fingers(devices, order, "vdd", -string_width / 2, row_top - pull["w"], flip=flip, series=True)
+        middle = row.columns[1][0]
+        drawing.box(METAL1, middle - 0.13, row.bottom, middle + 0.13, row.top)
+        drawing.box(GATPOLY, middle - 0.5, row.top + 0.11, middle + 0.5, row.top + 0.41)
+        vss_vias[round(middle, 3)].append(drawing.gate_via(middle, row.top + CONTACT_RISE, 1))
+        if string:
+            for (x, net), (_, above) in zip(row.columns, string[-1].columns):
+                if net == above:
+                    column(x, row.top, string[-1].bottom)
+        string.append(row)
+        row_top = row.bottom - BAR_GAP
+    column(string[0].columns[0][0], string[0].top, hold_y)
+    assert string[0].columns[0][1] == "hold" and string[-1].columns[0][1] == "vdd"
+    string_tap = string[-1].bottom - 0.4 - 0.3 - 1.0
+    tap_width = string_width - 2.6
+    drawing.place("ntap1", {"w": f"{tap_width:.2f}u", "l": "1u"}, -string_width / 2, string_tap)
+    column(string[-1].columns[0][0], string[-1].bottom, string_tap + 0.5)
+
+    # supply-valid diode beside the string's tie
+    ok = drawing.fingers(devices, ["xok_diode"], "vdd", -string_width / 2 + tap_width + 0.6, string_tap, flip=True)
+    (ok_supply, _), (ok_x, _) = ok.columns
+    drawing.box(METAL1, -string_width / 2 + tap_width - 0.3, string_tap + 0.35, ok_supply + half, string_tap + 0.65)
+    ok_gate = (ok.gates[0][0], ok.bottom - CONTACT_RISE)
+    drawing.contact(*ok_gate)
+    drawing.wire(METAL1, COLUMN_WIDTH, ok_gate, (ok_x, ok_gate[1]), (ok_x, ok.bottom))
+    drawing.via(ok_supply - 0.6, string_tap + 0.5)
+    drawing.wire(METAL2, 0.2, (supply_side, string_tap + 0.5), (ok_supply - 0.6, string_tap + 0.5))
+    string_well = (-string_width / 2 - WELL_MARGIN, string_tap - WELL_MARGIN,
+                   string_width / 2 + WELL_MARGIN, string_top + WELL_MARGIN)
+    drawing.box(NWELL, *string_well)
+
+    # sense, switch and supply sink below the string
+    sense, switch = devices["xhold_sense"], devices["xhold_switch"]
+    group_top = string_well[1] - WELL_MARGIN
+    x = hold_x - COLUMN - half
+    sensor = drawing.fingers(devices, ["xhold_sense"], "vss", x, group_top - sense["w"])
+    x += span(1, sense["l"]) + 0.5
+    switcher = drawing.fingers(devices, ["xhold_switch"], "vss", x, group_top - switch["w"])
+    x += span(1, switch["l"]) + 0.5
+    sink = drawing.fingers(devices, ["xok_sink"], "vss", x, group_top - devices["xok_sink"]["w"], flip=True)
+    link_y = switcher.bottom - CONTACT_RISE
+    drawing.wire(METAL1, COLUMN_WIDTH, (sensor.columns[1][0], link_y), (switcher.columns[0][0], link_y),
+                 (switcher.columns[0][0], switcher.bottom))
+    drawing.wire(METAL1, COLUMN_WIDTH, (switcher.columns[1][0], switcher.bottom), (switcher.columns[1][0], link_y),
+                 (sink.columns[0][0], link_y))
+    switch_gate = (switcher.gates[0][0], drawing.gate_via(switcher.gates[0][0], link_y, -1))
+    (sink_vss, _), (sink_supply, _) = sink.columns
+    drawing.via(sink_supply, switch_gate[1])
+    drawing.wire(METAL2, 0.2, switch_gate, (ok_x + 0.6, switch_gate[1]), (ok_x + 0.6, ok_gate[1]))
+    drawing.via(ok_x + 0.6, ok_gate[1])
+    drawing.box(METAL1, ok_x, ok_gate[1] - 0.08, ok_x + 0.745, ok_gate[1] + 0.08)
+    bias_n = []
+    for row in (sensor, sink):
+        gate = row.gates[0][0] + (sense["l"] / 2 - 0.3) * (1 if row is sensor else -1)
+        drawing.contact(gate, row.top + CONTACT_RISE)
+        bias_n.append(gate)
+    drawing.box(METAL1, min(bias_n) - 0.13, group_top + CONTACT_RISE - 0.08, max(bias_n) + 0.13,
+                group_top + CONTACT_RISE + 0.08)
+    drawing.via(bias_n[0], group_top + CONTACT_RISE)
+    drawing.pin("vbn", bias_n[0] - 0.2, group_top + CONTACT_RISE - 0.2, bias_n[0] + 0.2,
+                group_top + CONTACT_RISE + 0.2)
+
+    # the group's substrate tie, joined to the one beside the push-pull's NMOS; the hold line passes it
+    # on the left (pSD.j1: a tie stays 0.4 um from an NFET gate)
+    group_bottom = sensor.bottom
+    vss_x = string_width / 2 + 0.6
+    group_tap = group_bottom - 0.65 - 0.6
+    drawing.place("ptap1", {"w": f"{vss_x + 0.5 - sensor.columns[1][0]:.2f}u", "l": "0.6u"},
+                  sensor.columns[1][0] - 0.2, group_tap)
+    column(sink_vss, sink.bottom, group_tap + 0.3)
+    drawing.wire(METAL1, 0.3, (vss_x, group_tap + 0.3), (vss_x, (tie_bottom + tie_top) / 2),
+                 (strip_right - 0.3, (tie_bottom + tie_top) / 2))
+
+    # MIM capacitor from vdd to hold at the bottom
+    couple = devices["xhold_couple"]
+    plate_top = group_tap - 3.0
+    plus, minus = drawing.capacitor(couple["w"], couple["l"], -couple["w"] / 2 - PLATE_MARGIN,
+                                    plate_top - couple["l"] - PLATE_MARGIN)
+    drawing.placed["xhold_couple"] += 1
+    drawing.wire(METAL1, COLUMN_WIDTH, minus, (hold_x, minus[1]), (hold_x, hold_y))
+    drawing.wire(METAL2, 0.3, plus, (supply_side, plus[1]), trunk[0])
+
+    # vss down the cell on M2
+    for x, levels in vss_vias.items():
+        drawing.box(METAL2, x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+    drawing.pin("vss", -0.1, string[-1].top + CONTACT_RISE - 0.5, 0.1, string[-1].top + CONTACT_RISE)
+
+    # thick oxide over every device
+    box = drawing.top.dbbox()
+    drawing.box(THICK_OXIDE, box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
+    missing = [name for name, device in devices.items() if drawing.placed[name] != device["units"]]
+    assert not missing, f"fingers placed and netlist differ for {missing}"
+    return {"vdd", "vss", "ioutp", "ioutn", "vbp", "vbn", "hout"}
 
 
 def picture(gds, png):
