@@ -547,11 +547,11 @@ def draw_hysteresis(drawing, devices):
     pair_left = pair.columns[0][0] - COLUMN - half
     pair_width = span(len(order), decision["l"])
     sources = [x for x, net in pair.columns[1:-1] if net == "tail"]
-    tap_width = max(sources) - min(sources) + 0.62
-    drawing.place("ntap1", {"w": f"{tap_width:.2f}u", "l": "1u"}, -tap_width / 2, tap_bottom)
+    drawing.place("ntap1", {"w": "1u", "l": "1u"}, -0.5, tap_bottom)
     tap_top = tap_bottom + 1.0
     for x in sources:
-        column(x, pair.top, tap_bottom + 0.2)
+        column(x, pair.top, tap_bottom + 0.36)
+    drawing.box(METAL1, min(sources) - half, tap_bottom + 0.2, max(sources) + half, tap_bottom + 0.36)
     tail_well = (pair_left - WELL_MARGIN, pair.bottom - WELL_MARGIN,
                  pair_left + pair_width + WELL_MARGIN, tap_top + WELL_MARGIN)
     drawing.box(NWELL, *tail_well)
