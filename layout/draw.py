@@ -441,7 +441,8 @@ def draw_hysteresis(drawing, devices):
     step = load["w"] + BAR_GAP
     top = (len(LOAD_STRIPS) - 1) * step + load["w"]
     bars = [(-CONTACT_RISE - 0.08, -CONTACT_RISE + 0.08)]
-    bars += [(index * step - BAR_GAP / 2 - 0.08, index * step - BAR_GAP / 2 + 0.08) for index in range(1, len(LOAD_STRIPS))]
+    bars += [(index * step - BAR_GAP / 2 - 0.08, index * step - BAR_GAP / 2 + 0.08)
+             for index in range(1, len(LOAD_STRIPS))]
     bars += [(top + CONTACT_RISE - 0.08, top + CONTACT_RISE + 0.08)]
     reach = [[] for _ in bars]
     contacts = set()
@@ -484,6 +485,7 @@ def draw_hysteresis(drawing, devices):
                 drawing.box(METAL1, x - 0.13, row.bottom, x + 0.13, row.top)
                 drawing.via(x, row.bottom + load["w"] / 2)
                 vss_vias[round(x, 3)].append(row.bottom + load["w"] / 2)
+
     # decision pair, a common centroid on one diffusion with a dummy at each end
     decision = devices["xdecp"]
     count = decision["units"]
@@ -500,7 +502,7 @@ def draw_hysteresis(drawing, devices):
             column(x, bars[bar][0], pair.bottom)
             reach[bar] += [x - half, x + half]
         if net == beneath:
-            # a contact of the same node beside the drain is filled up to it
+            # M1 fills the gap to a contact of the same node beside it
             contact_y = strips[-1].bottom - CONTACT_RISE
             for gate_x, gate in strips[-1].gates:
                 if gate == net and abs(gate_x - x) < pitch / 2:
@@ -509,8 +511,8 @@ def draw_hysteresis(drawing, devices):
     for (low, high), xs in zip(bars, reach):
         drawing.box(METAL1, min(xs), low, max(xs), high)
 
-    # one M2 drop on each node, under the pair's drains on its own side, meets its other bar and the
-    # push-pull's gate below the strips
+    # one M2 drop on each node, under the pair's inner drains, decp's on the left and decn's on the
+    # right, meets the node's other bar and its push-pull gate below the strips
     inner = [x for x, net in pair.columns if net == above]
     drops = {}
     for x, net in ((min(inner), above), (max(inner), beneath)):
@@ -542,7 +544,7 @@ def draw_hysteresis(drawing, devices):
             column(ends[0] if finger == 0 else ends[1], pair.top, gate_y)
             hook(x, gate_y, ends)
 
-    # the pair's well tie on tail, which joins its sources and the tail's drains
+    # the pair's well tie on tail in the middle, above its gate lines, and a bar to its sources
     tap_bottom = max(level.values()) + 0.145 + 0.3
     pair_left = pair.columns[0][0] - COLUMN - half
     pair_width = span(len(order), decision["l"])
@@ -596,7 +598,7 @@ def draw_hysteresis(drawing, devices):
 
     # diode loads beside the pair, each with its drain and gate towards it
     diode = devices["xloadp"]
-    load_x = max(tail_well[2] + WELL_GAP, pair_width / 2 + BURIED_MARGIN + BURIED_GAP) + WELL_MARGIN
+    load_x = max(tail_well[2] + WELL_GAP, 0.5 + BURIED_MARGIN + BURIED_GAP) + WELL_MARGIN
     diode_width = span(1, diode["l"])
     for name, sign in (("xloadp", -1), ("xloadn", 1)):
         x0 = -load_x - diode_width if sign < 0 else load_x
@@ -609,8 +611,9 @@ def draw_hysteresis(drawing, devices):
         column(drain, row.top, y)
         drawing.via(drain, y)
         iout[net].append(drain)
-        drawing.wire(METAL1, 0.3, (source_x, row.bottom), (source_x, supply_y), (sign * (tail_width / 2 - 0.3), supply_y))
-        supply_side, supply_bottom_y = source_x, row.bottom
+        drawing.wire(METAL1, 0.3, (source_x, row.bottom), (source_x, supply_y),
+                     (sign * (tail_width / 2 - 0.3), supply_y))
+        trunk = (source_x, row.bottom)
         well_x = (x0 - WELL_MARGIN, x0 + diode_width + WELL_MARGIN)
         drawing.box(NWELL, well_x[0], row.bottom - WELL_MARGIN, well_x[1], supply_well[1] + 0.1)
         supply_well[0 if sign < 0 else 2] = well_x[0 if sign < 0 else 1]
@@ -684,7 +687,8 @@ def draw_hysteresis(drawing, devices):
     column(driver_out, driver.bottom, out_y)
 
     clamp = devices["xhold_clamp"]
-    push_well = (push.columns[0][0] - COLUMN - half - WELL_MARGIN, push.columns[-1][0] + COLUMN + half + WELL_MARGIN)
+    push_well = (push.columns[0][0] - COLUMN - half - WELL_MARGIN,
+                 push.columns[-1][0] + COLUMN + half + WELL_MARGIN)
     holder = drawing.fingers(devices, ["xhold_clamp"] * clamp["units"], "vss", push_well[1] + WELL_MARGIN,
                              push.bottom, flip=True)
     (left_x, _), (clamp_out, _), (right_x, _) = holder.columns
@@ -712,11 +716,11 @@ def draw_hysteresis(drawing, devices):
     push_well_bottom = supply_tap[0] - WELL_MARGIN
     drawing.box(NWELL, push_well[0], push_well_bottom, push_well[1], push.top + WELL_MARGIN)
 
-    # vdd down the right side on M2, from the diode load's source to every tie below
-    trunk = [(supply_side, supply_bottom_y)]
-    drawing.via(*trunk[0])
+    # vdd comes down the right side on M2 from the right diode load's source, to this tie, the string's
+    # and the MIM capacitor's top plate
+    drawing.via(*trunk)
     drawing.via(supply_x + 0.6, sum(supply_tap) / 2)
-    drawing.wire(METAL2, 0.2, (supply_side, sum(supply_tap) / 2), (supply_x + 0.6, sum(supply_tap) / 2))
+    drawing.wire(METAL2, 0.2, (trunk[0], sum(supply_tap) / 2), (supply_x + 0.6, sum(supply_tap) / 2))
 
     # bias-valid clamp: the string of pull-ups below, in rows of two fingers that run in turn left and
     # right, each row's gates on vss by a contact in its middle
@@ -736,7 +740,8 @@ def draw_hysteresis(drawing, devices):
     for index in range(0, len(chain), 2):
         flip = index // 2 % 2 == 1
         order = chain[index:index + 2][::-1] if flip else chain[index:index + 2]
-        row = drawing.fingers(devices, order, "vdd", -string_width / 2, row_top - pull["w"], flip=flip, series=True)
+        row = drawing.fingers(devices, order, "vdd", -string_width / 2, row_top - pull["w"], flip=flip,
+                              series=True)
         middle = row.columns[1][0]
         drawing.box(METAL1, middle - 0.13, row.bottom, middle + 0.13, row.top)
         drawing.box(GATPOLY, middle - 0.5, row.top + 0.11, middle + 0.5, row.top + 0.41)
@@ -755,14 +760,16 @@ def draw_hysteresis(drawing, devices):
     column(string[-1].columns[0][0], string[-1].bottom, string_tap + 0.5)
 
     # supply-valid diode beside the string's tie
-    ok = drawing.fingers(devices, ["xok_diode"], "vdd", -string_width / 2 + tap_width + 0.6, string_tap, flip=True)
+    ok = drawing.fingers(devices, ["xok_diode"], "vdd", -string_width / 2 + tap_width + 0.6, string_tap,
+                         flip=True)
     (ok_supply, _), (ok_x, _) = ok.columns
-    drawing.box(METAL1, -string_width / 2 + tap_width - 0.3, string_tap + 0.35, ok_supply + half, string_tap + 0.65)
+    drawing.box(METAL1, -string_width / 2 + tap_width - 0.3, string_tap + 0.35, ok_supply + half,
+                string_tap + 0.65)
     ok_gate = (ok.gates[0][0], ok.bottom - CONTACT_RISE)
     drawing.contact(*ok_gate)
     drawing.wire(METAL1, COLUMN_WIDTH, ok_gate, (ok_x, ok_gate[1]), (ok_x, ok.bottom))
     drawing.via(ok_supply - 0.6, string_tap + 0.5)
-    drawing.wire(METAL2, 0.2, (supply_side, string_tap + 0.5), (ok_supply - 0.6, string_tap + 0.5))
+    drawing.wire(METAL2, 0.2, (trunk[0], string_tap + 0.5), (ok_supply - 0.6, string_tap + 0.5))
     string_well = (-string_width / 2 - WELL_MARGIN, string_tap - WELL_MARGIN,
                    string_width / 2 + WELL_MARGIN, string_top + WELL_MARGIN)
     drawing.box(NWELL, *string_well)
@@ -816,7 +823,7 @@ def draw_hysteresis(drawing, devices):
                                     plate_top - couple["l"] - PLATE_MARGIN)
     drawing.placed["xhold_couple"] += 1
     drawing.wire(METAL1, COLUMN_WIDTH, minus, (hold_x, minus[1]), (hold_x, hold_y))
-    drawing.wire(METAL2, 0.3, plus, (supply_side, plus[1]), trunk[0])
+    drawing.wire(METAL2, 0.3, plus, (trunk[0], plus[1]), trunk)
 
     # vss down the cell on M2
     for x, levels in vss_vias.items():
