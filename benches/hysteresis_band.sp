@@ -8,6 +8,10 @@ vref_sup vrs 0 {vdd}
 xref vrs 0 ibias reference
 xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 
+* As in the trip sweeps, a sweep point that Newton gives up on is solved again from scratch,
+* which inside the band can land on the other branch: allow more steps.
+.options itl1=1000 itl2=1000
+
 * The fold's cascodes draw 10 uA from each diode node at balance; idiff moves current from
 * ioutp's side to ioutn's, as the preamp's output current does.
 ifoldp ioutp 0 10u
