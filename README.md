@@ -144,14 +144,14 @@ The other targets:
 
 | Target | What it does | Record |
 |---|---|---|
-| `make layout` | draws `bias` and `preamp` from the kit's PCells with `klayout -zz`, sizes read from `cells/*.spice`, into `build/gds/` | `doc/layout_bias.png`, `doc/layout_preamp.png` |
+| `make layout` | draws the four leaf cells from the kit's PCells with `klayout -zz`, sizes read from `cells/*.spice`, into `build/gds/` | `doc/layout_*.png` |
 | `make rules` | measures LU.b and the wide-metal spacings on the drawn cells with `layout/rules.py` | printed |
-| `make extract` | the comparator bench on the extracted core and on the schematic at the three corners and both common-mode ends, each drawn cell's area and wiring capacitance | `doc/extract.txt` |
+| `make extract` | the comparator bench on the extracted cells and on the schematic at the three corners and both common-mode ends, each drawn cell's area and wiring capacitance, with the decision path's inner nets | `doc/extract.txt` |
 | `make margins` | V_DS - V_Dsat of every device at balance and full steer, schematic | `doc/margins.txt`, `doc/margins_summary.txt`, read in `doc/margins.rst` |
 | `make corners` | every bench at tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the common-mode guard band, schematic (`JOBS=6` by default) | `doc/corners.rst`, `doc/corners.txt` |
 | `make mc` | the trip bench over 300 fixed-seed mismatch samples at both common-mode and both temperature ends of each corner | `doc/mc.txt` |
 | `make sizing` | the hand sizing of `design/sizing.toml`, with the drawn M7 and M6 beside it | printed, read in `doc/sizing.rst` |
-| `make model` | fits the Python model to block simulations at tt, ss_cold and ff_hot (extracted bias and preamp) and holds it against the whole comparator | `doc/model.rst`, `doc/model.csv`, `doc/model_delay.csv` |
+| `make model` | fits the Python model to block simulations at tt, ss_cold and ff_hot (extracted cells) and holds it against the whole comparator | `doc/model.rst`, `doc/model.csv`, `doc/model_delay.csv` |
 | `make compare` | the same signal path with its cascode gates from one plain diode per side, against the triode-referenced bias, schematic, at the CI corner points | `doc/compare.rst`, `doc/compare.csv`, `doc/compare.png` |
 | `make datasheet` | the datasheet and its plots from the last signoff run, two short comparator runs and the records above (runs the whole signoff first if there is no signoff run) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
@@ -168,9 +168,11 @@ met yet and every part not built yet. `.ci/run` installs what CI uses and runs `
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with `bias` and `preamp` extracted from their layouts and `hysteresis` and `buffer` from their netlists, at tt, ss_cold and ff_hot; the model bench; the bias-valid clamp fault and the cross-pair fault on the model's hysteresis |
+| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with all four cells extracted from their layouts, at tt, ss_cold and ff_hot; the overload bench; the model bench; the bias-valid clamp fault and the cross-pair fault on the model's hysteresis |
 | `signoff/bias.toml` | analog | the drawn bias cell: DRC, LVS, the bias lines' copied current and the margin they leave a source and a sink unit; the saturated-triode fault |
 | `signoff/preamp.toml` | analog | the drawn preamp cell: DRC, LVS, its transconductance; the cross-wired pair fault |
+| `signoff/hysteresis.toml` | analog | the drawn hysteresis cell: DRC, LVS, the decision stage's band at the diode nodes; a cross-coupled unit drawn as a diode |
+| `signoff/buffer.toml` | analog | the drawn buffer: DRC, LVS, its delay from `hout` into the specified load |
 | `corners/ninecornercomp.toml` | models | the same rows at tt, ss, ff, sf, fs and the crossings, for `make corners` only, outside CI |
 | `compare/ninecornercomp_diode.toml` | models | the comparison design with plain diode cascode bias, for `make compare` only, outside CI |
 
@@ -181,7 +183,7 @@ met yet and every part not built yet. `.ci/run` installs what CI uses and runs `
 | `cells/` | hand-written SPICE subcircuits, one block a file |
 | `benches/` | ngspice testbenches, one a file, and their fixtures |
 | `layout/` | the klayout.db drawing script and our own rule script |
-| `corners/` | drivers of `make corners` and `make mc`, and the extra corners' configuration |
+| `corners/` | drivers of `make corners`, `make mc` and `make speed`, and the extra corners' configuration |
 | `compare/` | the plain-diode comparison bias cell, its margins bench and configuration, kept outside the IP's cells |
 | `ninecornercomp/` | Python sizing code, the model and its bench, the benches' measurement scripts, the margins, model and comparison summaries, the datasheet generator, device-range and wiring checks |
 | `design/` | sizing targets |
