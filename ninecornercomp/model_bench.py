@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from ninecornercomp import measure
+from ninecornercomp.lengths import SizeError
 from ninecornercomp.model import Comparator, ModelError, integrated_noise, pair_term, power_fit, step_fit, tanh_fit
 from ninecornercomp.model import yield_within
+from ninecornercomp.netlist import read as read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 OVERDRIVES_MV = (2.5, 5, 10, 20, 50, 100)
@@ -413,18 +415,32 @@ def comparator_run(folder, start):
 
 # sizes and mismatch
 
-def device_sizes(cell, names):
-    """W and L in um of named devices of one cell's schematic."""
-    sizes = {}
-    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0] in names:
-            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
-            sizes[words[0]] = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
-    missing = set(names) - set(sizes)
+def device_sizes(netlist, cell, names):
+    """W and L in um of named devices of one cell, as simulated.
+    An extracted cell's devices are renumbered, so its sizes come from cells/, which its layout
+    is drawn from; a schematic, ours or a resized copy, gives its own."""
+    try:
+        devices = netlist_devices(netlist, cell)
+        source = netlist
+        if not any(name in devices for name in names):
+            source = ROOT / "cells" / f"{cell}.spice"
+            devices = netlist_devices(source, cell)
+    except SizeError as error:
+        raise BenchError(str(error)) from None
+    missing = [name for name in names if name not in devices]
     if missing:
-        raise BenchError(f"cells/{cell}.spice: no device {', '.join(sorted(missing))}")
-    return sizes
+        raise BenchError(f"{source}: no device {', '.join(missing)} in {cell}")
+    return {name: (devices[name].w, devices[name].l) for name in names}
+
+
+def netlist_devices(path, cell):
+    try:
+        cells = read_netlist(path)
+    except OSError as error:
+        raise SizeError(f"{path}: cannot read ({error})") from None
+    if cell not in cells:
+        raise SizeError(f"{path}: no subcircuit {cell}")
+    return cells[cell]
 
 
 def mismatch_constants():
@@ -433,10 +449,10 @@ def mismatch_constants():
     return kit["avt_n_mv_um"], kit["avt_p_mv_um"]
 
 
-def offset_terms(preamp, gm):
+def offset_terms(netlist, preamp, gm):
     avt_n, avt_p = mismatch_constants()
-    pre = device_sizes("preamp", ("xinp", "xsinkp"))
-    hys = device_sizes("hysteresis", ("xloadp", "xdecp", "xdiodep", "xcrossp"))
+    pre = device_sizes(netlist, "preamp", ("xinp", "xsinkp"))
+    hys = device_sizes(netlist, "hysteresis", ("xloadp", "xdecp", "xdiodep", "xcrossp"))
     g_pair, gain = preamp["gm_pair"], preamp["gain"]
     g_dec = (gm["decp"] + gm["decn"]) / 2
     loads = math.hypot(pair_term(avt_n, *hys["xdiodep"], (gm["diodep"] + gm["dioden"]) / 2, g_dec),
@@ -476,7 +492,7 @@ def main():
         trip_up, trip_down, gm = decision_block(folder, start, preamp)
         rise, fall, slew, measured = regeneration(folder, start, preamp, trip_up, trip_down)
         buffer_rise, buffer_fall = buffer_block(folder, start, vdd, slew)
-        terms = offset_terms(preamp, gm)
+        terms = offset_terms(netlist, preamp, gm)
         model = Comparator(preamp["gain"], preamp["saturation"], preamp["lag"], preamp["tau"], trip_up, trip_down,
                            rise, fall, buffer_rise, buffer_fall, terms, preamp["noise"])
 

@@ -198,3 +198,29 @@ def test_diode_load_conductance_is_taken_at_balance():
     voltage = 2.6 - np.sqrt(current / 1e-5)
     assert model_bench.conductance_at_balance(x, voltage, current) == pytest.approx(20e-6, rel=1e-2)
     assert model_bench.conductance_at_balance(x[::-1], voltage[::-1], current[::-1]) == pytest.approx(20e-6, rel=1e-2)
+
+
+# device sizes of the offset terms
+
+def test_sizes_come_from_the_simulated_schematic():
+    netlist = CASES / "resized_cells.spice"
+    assert model_bench.device_sizes(netlist, "preamp", ("xinp", "xsinkp")) == {"xinp": (60.0, 3.0),
+                                                                              "xsinkp": (86.4, 6.0)}
+    assert model_bench.device_sizes(netlist, "hysteresis", ("xdecp",)) == {"xdecp": (20.0, 0.5)}
+
+
+def test_an_extracted_cell_takes_its_sizes_from_cells():
+    drawn = model_bench.netlist_devices(model_bench.ROOT / "cells" / "preamp.spice", "preamp")
+    sizes = model_bench.device_sizes(CASES / "extracted_preamp.spice", "preamp", ("xinp",))
+    assert sizes == {"xinp": (drawn["xinp"].w, drawn["xinp"].l)}
+
+
+def test_missing_devices_or_cell_fail():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_sizes(CASES / "half_named_preamp.spice", "preamp", ("xinp", "xsinkp"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_sizes(CASES / "resized_cells.spice", "hysteresis", ("xdecp", "xloadp"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_sizes(CASES / "extracted_preamp.spice", "hysteresis", ("xdecp",))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_sizes(CASES / "no_such_netlist.spice", "preamp", ("xinp",))
