@@ -116,6 +116,11 @@ mc: $(VENV)/ready
 	$(PYTHON) corners/mc.py --samples 300 -j $(JOBS)
 	$(PYTHON) corners/mc_samples.py build/mc
 
+# 10 mV delay against offset sigma for each sizing of design/speed.toml, schematic, in doc/speed.rst, .csv and .png
+.PHONY: speed
+speed: $(VENV)/ready
+	$(PYTHON) corners/speed.py -j $(JOBS)
+
 # doc/datasheet.md and its plots doc/datasheet_*.png, from the last signoff run's spec/ folder, two
 # short comparator runs on the extracted bias and preamp (tt at 3.3 V, 27 C for the transfer curve,
 # ss_cold at 2.2 V, 125 C, 0 V for the 10 mV step) and the records of make corners, extract, mc,

@@ -153,6 +153,7 @@ The other targets:
 | `make sizing` | the hand sizing of `design/sizing.toml`, with the drawn M7 and M6 beside it | printed, read in `doc/sizing.rst` |
 | `make model` | fits the Python model to block simulations at tt, ss_cold and ff_hot (extracted bias and preamp) and holds it against the whole comparator | `doc/model.rst`, `doc/model.csv`, `doc/model_delay.csv` |
 | `make compare` | the same signal path with its cascode gates from one plain diode per side, against the triode-referenced bias, schematic, at the CI corner points | `doc/compare.rst`, `doc/compare.csv`, `doc/compare.png` |
+| `make speed` | the 10 mV delay at the slowest point against the offset sigma at tt, transistors and model, for each sizing of the decision path tried (`design/speed.toml`), schematic | `doc/speed.rst`, `doc/speed.csv`, `doc/speed.png` |
 | `make datasheet` | the datasheet and its plots from the last signoff run, two short comparator runs and the records above (runs the whole signoff first if there is no signoff run) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 `make typ` and `make test` make a venv in `build/` with NumPy, pytest and Matplotlib from PyPI on
