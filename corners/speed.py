@@ -427,19 +427,18 @@ def document(rows, chosen, invocation, timing):
         title,
         "=" * len(title),
         "",
-        "The decision path was resized for speed, and every sizing tried on the way is kept in",
-        "``design/speed.toml``, each as a copy of the cells with some devices resized. The 10 mV",
-        "delay (worse edge) is the overload testbench's at ss_cold, 125 C, 2.2 V and 0 V common mode, the",
-        "slowest point of the delay row, once from 100 mV outside the band and once after 3 us of",
-        "0.5 V overload. The offset sigma and the least and largest hysteresis of the samples come",
-        f"from the trip testbench over {SAMPLES} fixed-seed mismatch samples at tt, 3.3 V, 27 C and",
-        "0.4 V. Every sizing has the same devices, so each sample draws the same mismatch for each",
-        "device, scaled by its area. The nominal band is the least and largest hysteresis without",
-        "mismatch at ff_hot and ss_cold, -40 and 125 C, 2.2 and 3.6 V and 0.8 V, where the band has",
-        "its ends. The model is fitted at tt, 3.3 V, 27 C, and its offset sigma is the root sum of",
-        "each device pair's Pelgrom term over the gain in front of it. Its 10 mV delay is at tt, so it",
-        "stands beside the transistors' delay at tt (the whole comparator in the model testbench),",
-        "not beside the slowest point.",
+        "The decision path was resized for speed (DR22 of the design review findings), and each sizing",
+        "tried on the way is kept in ``design/speed.toml`` as the devices it changes. Each is simulated as a",
+        "resized copy of the cells. The 10 mV delay is the worse edge in the overload testbench at",
+        "ss_cold, 125 C, 2.2 V and 0 V common mode, the slowest point of the delay row, once from 100 mV",
+        "outside the band and once after 3 us of 0.5 V overload. The offset sigma and the samples' band",
+        f"(least and largest hysteresis) come from the trip testbench over {SAMPLES} fixed-seed mismatch",
+        "samples at tt, 3.3 V, 27 C and 0.4 V. Every copy has the same devices in the same order, so a",
+        "sample draws the same random numbers in every sizing. The nominal band is the least and",
+        "largest hysteresis without mismatch at ff_hot and ss_cold, -40 and 125 C, 2.2 and 3.6 V and",
+        "0.8 V. The model is fitted at tt, 3.3 V and 27 C. Its offset sigma is the root sum of each",
+        "device pair's Pelgrom term over the gain in front of it, and its 10 mV delay, at tt, stands",
+        "beside the transistors' own delay at tt from the same testbench, not beside the slowest point.",
         "",
         f"Every figure here is from {COMMAND} on the schematic: ``{invocation}``. {timing}",
         "",
@@ -493,31 +492,45 @@ def document(rows, chosen, invocation, timing):
 
 
 # label offsets in points, tried in turn until a label overlaps no other label or marker
-LABEL_PLACES = [(4, 1, "left"), (4, -7, "left"), (-4, 1, "right"), (-4, -7, "right"),
-                (4, 7, "left"), (4, -13, "left"), (-4, 7, "right"), (-4, -13, "right")]
+LABEL_PLACES = [(5, 1, "left"), (5, -7, "left"), (-5, 1, "right"), (-5, -7, "right"),
+                (5, 7, "left"), (5, -13, "left"), (-5, 7, "right"), (-5, -13, "right"),
+                (0, 8, "center"), (0, -14, "center"), (5, 13, "left"), (-5, 13, "right")]
 
 
-def place_labels(figure, axes, labels, markers):
-    """Each (x, y, text, bold) label beside its point, clear of the others where it can be."""
+def place_labels(figure, axes, labels, markers, segments):
+    """Each (x, y, text, bold) label beside its point, inside the axes, at the place that overlaps
+    the other labels, the markers and the vertical segments ((x, low, high)) least."""
+    from matplotlib.transforms import Bbox
+
     renderer = figure.canvas.get_renderer()
-    taken = [axes.transData.transform(point) for point in markers]
-    boxes = []
+    frame = axes.get_window_extent(renderer)
+    taken = [Bbox.from_bounds(*(axes.transData.transform(point) - 5), 10, 10) for point in markers]
+    for x, low, high in segments:
+        (left, bottom), (_, top) = axes.transData.transform([(x, low), (x, high)])
+        taken.append(Bbox.from_extents(left - 1, bottom, left + 1, top))
+
+    def overlap(box, other):
+        width = min(box.x1, other.x1) - max(box.x0, other.x0)
+        height = min(box.y1, other.y1) - max(box.y0, other.y0)
+        return max(width, 0) * max(height, 0)
+
     for x, y, text, bold in labels:
-        for number, (dx, dy, align) in enumerate(LABEL_PLACES):
+        best = None
+        for dx, dy, align in LABEL_PLACES:
             label = axes.annotate(text, (x, y), xytext=(dx, dy), textcoords="offset points", fontsize=5.5,
                                   ha=align, fontweight="bold" if bold else "normal", color="0.2")
-            box = label.get_window_extent(renderer).expanded(1.05, 1.1)
-            clear = not any(box.overlaps(other) for other in boxes) and \
-                not any(box.contains(*point) for point in taken)
-            if clear or number == len(LABEL_PLACES) - 1:
-                if not clear:
-                    label.remove()
-                    label = axes.annotate(text, (x, y), xytext=LABEL_PLACES[0][:2], textcoords="offset points",
-                                          fontsize=5.5, fontweight="bold" if bold else "normal", color="0.2")
-                    box = label.get_window_extent(renderer)
-                boxes.append(box)
+            box = label.get_window_extent(renderer).padded(1)
+            inside = frame.x0 <= box.x0 and box.x1 <= frame.x1 and frame.y0 <= box.y0 and box.y1 <= frame.y1
+            cost = sum(overlap(box, other) for other in taken) + (0 if inside else 1e6)
+            if best is None or cost < best[0]:
+                if best is not None:
+                    best[1].remove()
+                best = (cost, label, box)
+            else:
+                label.remove()
+            if cost == 0:
                 break
-            label.remove()
+        taken.append(best[2])
 
 
 def plot(rows, chosen, path):
@@ -544,11 +557,13 @@ def plot(rows, chosen, path):
         labels += [(x, y, name, name == chosen) for x, y, name in points]
 
     # one sizing's two transistor delays share their sigma
+    segments = []
     for row in rows:
         figures = row["figures"]
         ends = [figures[name] for name in ("offset_sigma_mv", "delay_10mv_ns", "overload_delay_10mv_ns")]
         if FAILED not in ends:
             axes.plot([ends[0], ends[0]], ends[1:], color="0.6", linewidth=0.6, zorder=2)
+            segments.append((ends[0], min(ends[1:]), max(ends[1:])))
 
     axes.set_xlabel("offset sigma at tt, 3.3 V, 27 C (mV)", fontsize=7)
     axes.set_ylabel("10 mV delay (ns)", fontsize=7)
@@ -558,7 +573,7 @@ def plot(rows, chosen, path):
     axes.legend(fontsize=5.5, loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=3, frameon=False)
     axes.margins(x=0.2, y=0.08)
     figure.tight_layout()
-    place_labels(figure, axes, labels, markers)
+    place_labels(figure, axes, labels, markers, segments)
     figure.savefig(path, dpi=100, pil_kwargs={"optimize": True})
     pyplot.close(figure)
 
@@ -583,6 +598,11 @@ def gather(sizings, build):
                 row["problems"][kind] = problem
         rows.append(row)
     return rows
+
+
+def timing_text(record):
+    return (f"Its {record['runs']} runs of one core each took {record['run_minutes']:.0f} minutes in all, "
+            f"{record['wall_minutes']:.0f} minutes {record['jobs']} at a time.")
 
 
 def write_records(rows, chosen, doc, invocation, timing):
@@ -621,13 +641,13 @@ def main(argv=None):
         selected = [sizing for sizing in sizings if sizing.name in names]
 
     invocation = shlex.join(["corners/speed.py", *arguments])
-    record = options.build / "run.json"
+    run_file = options.build / "run.json"
     if options.summarise:
         try:
-            earlier = json.loads(record.read_text())
-            invocation, timing = earlier["invocation"], earlier["timing"]
-        except (OSError, ValueError, KeyError) as error:
-            print(f"corners/speed.py: {record}: no record of an earlier run ({error})", file=sys.stderr)
+            earlier = json.loads(run_file.read_text())
+            invocation, timing = earlier["invocation"], timing_text(earlier)
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            print(f"corners/speed.py: {run_file}: no record of an earlier run ({error})", file=sys.stderr)
             return 1
         timing += " The records were written again from its build folder by ``corners/speed.py --summarise``."
     else:
@@ -647,10 +667,11 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             records = list(pool.map(lambda job: run(job[0], job[1], options.build / job[0]), jobs))
         wall = (time.monotonic() - start) / 60
-        cpu = sum(record.minutes for record in records)
-        timing = (f"Its {len(records)} runs took {cpu:.0f} minutes of one core each, {wall:.0f} minutes "
-                  f"with {options.jobs} at a time.")
-        record.write_text(json.dumps({"invocation": invocation, "timing": timing}) + "\n")
+        total = sum(record.minutes for record in records)
+        earlier = {"invocation": invocation, "runs": len(records), "run_minutes": round(total, 1),
+                   "wall_minutes": round(wall, 1), "jobs": options.jobs}
+        run_file.write_text(json.dumps(earlier) + "\n")
+        timing = timing_text(earlier)
 
     rows = gather(sizings, options.build)
     write_records(rows, chosen, options.doc, invocation, timing)

@@ -198,3 +198,20 @@ def test_table_marks_the_chosen_sizing_and_the_failures(rows):
 def test_plot_is_written(rows, tmp_path):
     speed.plot(rows, "chosen", tmp_path / "speed.png")
     assert (tmp_path / "speed.png").stat().st_size > 1000
+
+
+def test_records_written_again_from_a_build_folder(tmp_path):
+    status = speed.main(["--summarise", "--sizings", str(CASES / "sizings.toml"), "--build", str(CASES / "runs"),
+                         "--doc", str(tmp_path)])
+    assert status == 1
+    assert (tmp_path / "speed.csv").read_text() == (CASES / "expected.csv").read_text()
+    text = (tmp_path / "speed.rst").read_text()
+    assert "``corners/speed.py -j 2``. Its 8 runs of one core each took 16 minutes in all, 8 minutes 2 at a time." in text
+    assert (tmp_path / "speed.png").exists()
+
+
+def test_summarise_without_an_earlier_run_fails(tmp_path):
+    status = speed.main(["--summarise", "--sizings", str(CASES / "sizings.toml"), "--build", str(tmp_path),
+                         "--doc", str(tmp_path)])
+    assert status == 1
+    assert not (tmp_path / "speed.csv").exists()
