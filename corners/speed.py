@@ -431,7 +431,7 @@ def document(rows, chosen, invocation, timing):
         "tried on the way is kept in ``design/speed.toml`` as the devices it changes. Each is simulated as a",
         "resized copy of the cells. The 10 mV delay is the worse edge in the overload testbench at",
         "ss_cold, 125 C, 2.2 V and 0 V common mode, the slowest point of the delay row, once from 100 mV",
-        "outside the band and once after 3 us of 0.5 V overload. The offset sigma and the samples' band",
+        "outside the band and once from a settled 0.5 V overload. The offset sigma and the samples' band",
         f"(least and largest hysteresis) come from the trip testbench over {SAMPLES} fixed-seed mismatch",
         "samples at tt, 3.3 V, 27 C and 0.4 V. Every copy has the same devices in the same order, so a",
         "sample draws the same random numbers in every sizing. The nominal band is the least and",
@@ -441,6 +441,8 @@ def document(rows, chosen, invocation, timing):
         "beside the transistors' own delay at tt from the same testbench, not beside the slowest point.",
         "",
         f"Every figure here is from {COMMAND} on the schematic: ``{invocation}``. {timing}",
+        "The schematic carries no wiring inside the hysteresis cell, which the drawn cell adds",
+        "(``doc/extract.txt``), so these delays are those of the sizings alone.",
         "",
     ]
     text += summary_sentence(rows, chosen) + [""]

@@ -43,22 +43,22 @@ The figures are from the hand equations only. Nothing here was simulated.
    p_m6_wl = 0.2859  drawn 0.2857
    p_vds6_v = 0.4007
    p_vds6_margin_v = 0.262
-   alpha = 1.333
-   pair_gm_us = 48.39
+   alpha = 1.4
+   pair_gm_us = 60.22
    sink_gm_us = 143.6
    load_gm_us = 23.99
-   decision_gm_us = 60.22
-   diode_gm_us = 15.87
-   cross_gm_us = 21.16
-   preamp_gain = 2.017
-   offset_pair_mv = 0.4743
-   offset_sink_mv = 1.291
-   offset_load_mv = 0.8608
-   offset_decision_mv = 0.998
-   offset_decision_load_mv = 1.098
-   offset_sigma_mv = 2.198
-   offset_yield_pct = 82.76
-   hysteresis_mv = 23.53
+   decision_gm_us = 79.75
+   diode_gm_us = 24.32
+   cross_gm_us = 34.05
+   preamp_gain = 2.51
+   offset_pair_mv = 0.6708
+   offset_sink_mv = 1.037
+   offset_load_mv = 0.6916
+   offset_decision_mv = 0.8018
+   offset_decision_load_mv = 1.203
+   offset_sigma_mv = 2.023
+   offset_yield_pct = 86.19
+   hysteresis_mv = 24.98
 
 Against the cells
 -----------------
@@ -78,9 +78,9 @@ m (PMOS)   0.875        0.875
 =========  ===========  ==================================================
 
 Every other size and current in the report is the drawn one. These include the input pair
-(60/3 um, W/L 20), the 15 uA fold sinks (twelve 7.2/6 um units), the diode loads (4.2/3.2 um), the
-decision pair (20/0.5 um) and alpha = 4/3 from the decision diode (1.8/1.8 um) and the
-cross-coupled device (2.4/1.8 um).
+(60/1.5 um, W/L 40), the 15 uA fold sinks (twelve 7.2/6 um units), the diode loads (4.2/3.2 um),
+the decision pair (20/0.5 um) on its 15 uA tail and alpha = 7/5 from the decision diode (five
+fingers of 0.4/1.2 um) and the cross-coupled device (seven).
 
 Against the measured figures
 ----------------------------
