@@ -52,7 +52,7 @@ extract: $(VENV)/ready layout
 	for netlist in extracted schematic; do \
 		flag=$$([ $$netlist = schematic ] && echo --schematic || true); \
 		log=build/extract-$$netlist.log; \
-		signoff sim $(MAIN) comparator --corner tt,ss_cold,ff_hot $$flag $(EXTRACT_AT) --out build/extract/$$netlist \
+		signoff sim $(MAIN) comparator --corner tt,ss_cold,ff_hot $$flag $(EXTRACT_AT) -j $(JOBS) --out build/extract/$$netlist \
 			> $$log 2>&1 || [ $$? -eq 1 ]; \
 		grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
 	done; \
