@@ -275,9 +275,10 @@ def overload_step(table, trip_mv, sense, level):
     step = first_after(position[way == sense], -1)
     if step is None:
         raise Missing(f"{table.name}: vid never steps through the trip point {trip_mv:.4g} mV")
+    # The pins settle through the drive's 1 kOhm and the pair's gate charge, a few ns for 0.5 V.
     leave = first_after(crossings(vid, held)[0], -1)
-    if leave is None or at(step, time) - at(leave, time) > 2e-9:
-        raise MeasureError(f"{table.name}: vid leaves {held:.4g} V more than 2 ns before it steps "
+    if leave is None or at(step, time) - at(leave, time) > 10e-9:
+        raise MeasureError(f"{table.name}: vid leaves {held:.4g} V more than 10 ns before it steps "
                            "through the trip point")
     edges, way = crossings(out, vdd / 2)
     found = first_after(edges[way == sense], step)

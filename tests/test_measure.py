@@ -413,6 +413,19 @@ def test_overload_weaker_than_stated_fails(tmp_path, run, edge, start):
     assert result.figures == {}
 
 
+def test_overload_that_leaves_its_level_early_fails(tmp_path, run):
+    # vid leaves -0.5 V at 150 ns and ramps to the step, so the step starts from 0.1 V below
+    # the trip point, not from the overload
+    path = overload_folder(tmp_path) / "overload_rise.txt"
+    table = measure.read_table(path)
+    time_ns = table["time"] * 1e9
+    vid = np.interp(time_ns, [0, 150, 200, 201, 640], [-0.5, -0.5, -0.093, 0.017, 0.017])
+    write(path, {"time": table["time"], "vid": vid, "out": table["out"], "vdd": VDD})
+    result = run("overload", tmp_path, *LEVEL)
+    assert failed(result) and "more than 10 ns before" in result.error
+    assert result.figures == {}
+
+
 def test_overload_stated_higher_than_run_fails(tmp_path, run):
     result = run("overload", overload_folder(tmp_path), "--level", "0.6")
     assert failed(result) and "overload_rise.txt: vid starts at -0.5 V, not beyond -0.54 V" in result.error
