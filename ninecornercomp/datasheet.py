@@ -14,6 +14,7 @@ from ninecornercomp import measure
 
 GENERATOR = "python -m ninecornercomp.datasheet"
 CONFIG = "signoff/ninecornercomp.toml"
+CELLS = ("bias", "preamp", "hysteresis", "buffer")
 SIGNOFF_RUN = "signoff run signoff/ninecornercomp.toml"
 TYPICAL_RUN = "signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4"
 SLOWEST_RUN = ("signoff sim signoff/ninecornercomp.toml comparator --corner ss_cold "
@@ -400,16 +401,16 @@ class Inputs:
 
 def read_inputs(options):
     spec = Path(options.spec)
-    paths = {"compare_plot": Path(options.compare_plot),
-             "layout_bias": Path(options.doc) / "layout_bias.png",
-             "layout_preamp": Path(options.doc) / "layout_preamp.png"}
+    config = read_config(options.config)
+    paths = {"compare_plot": Path(options.compare_plot)}
+    paths.update({f"layout_{cell}": Path(options.doc) / f"layout_{cell}.png" for cell in config["drawn"]})
     for path in paths.values():
         if not path.is_file():
             raise DatasheetError(f"{path}: no such file")
     typical_folder = run_folder(options.typical)
     slowest_folder = run_folder(options.slowest)
     return Inputs(
-        config=read_config(options.config),
+        config=config,
         table=read_table_md(spec / "table.md"),
         values=read_values(spec / "values.csv"),
         supply=read_post_log(spec / "supply" / "tt" / "post.log"),
@@ -482,8 +483,20 @@ def fmt(value, digits=3):
     return f"{value:.{digits}g}"
 
 
+def netlists_sentence(inputs):
+    """Which cells the sign-off run simulates extracted, and which from their netlists."""
+    drawn = inputs.config["drawn"]
+    netlist = [cell for cell in CELLS if cell not in drawn]
+    if not netlist:
+        return "That run simulates all four cells as extracted from their layouts (wiring capacitance)."
+    return (f"That run simulates {' and '.join(drawn)} as extracted from their layouts (wiring capacitance) "
+            f"and {' and '.join(netlist)} from their netlists, which is why its own table says \"on the schematic\".")
+
+
 def extracted_label(inputs):
     drawn = inputs.config["drawn"]
+    if set(drawn) == set(CELLS):
+        return "all four cells extracted"
     return f"extracted {' and '.join(drawn)}" if drawn else "schematic"
 
 
@@ -520,7 +533,7 @@ def characteristics(inputs):
     entries = [(figures["delay_50mv_ns"], point) for point, figures in points["extracted"]
                if "delay_50mv_ns" in figures]
     if not entries:
-        raise DatasheetError("extract.txt: no delay_50mv_ns on the extracted core")
+        raise DatasheetError("extract.txt: no delay_50mv_ns on the extracted cells")
     high, low = greatest(entries), least(entries)
     lines.append(Line("Delay, 50 mV overdrive, worse edge", low[0], inputs.typical["delay_50mv_ns"], high[0],
                       "ns", f"max at {describe(high[1])}", "none", "",
@@ -694,7 +707,7 @@ def document(inputs, plots, out):
     supply_current = greatest(row_values(inputs, "supply_current"))[0]
     extracted = extracted_label(inputs)
     _, areas, wiring = inputs.extract
-    for cell in ("bias", "preamp"):
+    for cell in inputs.config["drawn"]:
         if cell not in areas or cell not in wiring:
             raise DatasheetError(f"extract.txt: no area or wiring line of {cell}")
 
@@ -745,9 +758,7 @@ def document(inputs, plots, out):
     text += ["## Electrical characteristics", "",
              f"Min and max are over the points of `{SIGNOFF_RUN}` unless the row says otherwise: corners tt, "
              f"ss_cold and ff_hot at {vdd_low:g} and {vdd_high:g} V, {temp_low:g} and {temp_high:g} C and "
-             f"{vcm_low:g} and {vcm_high:g} V common mode. That run simulates {' and '.join(inputs.config['drawn'])} "
-             "as extracted from their layouts (wiring capacitance) and hysteresis and buffer from their netlists, "
-             "which is why its own table says \"on the schematic\". "
+             f"{vcm_low:g} and {vcm_high:g} V common mode. {netlists_sentence(inputs)} "
              f"Typ is tt, {typical['vdd']:g} V, {typical['temp']:g} C, {typical['vcm']:g} V common mode from "
              f"make datasheet's own run (`{TYPICAL_RUN}`) on the same netlists. Mismatch rows use fixed-seed samples.",
              "",
@@ -769,22 +780,22 @@ def document(inputs, plots, out):
     text += plots_section(inputs, plots, out)
 
     text += ["## Layout", "",
-             "The bias and preamp cells are drawn from the kit's PCells (`make layout`). Their areas and "
-             "wiring capacitance are from `make extract`. The hysteresis stage and buffer are not drawn; "
-             "the layout covers the bias generator and preamp.", "",
+             f"The {' and '.join(inputs.config['drawn'])} cells are drawn from the kit's PCells (`make layout`). "
+             "Their areas and wiring capacitance are from `make extract`.", "",
              table(["Cell", "Area", "Wiring capacitance"],
-                   [[cell, f"{areas[cell]:.0f} um2", f"{wiring[cell]:.0f} fF"] for cell in ("bias", "preamp")]), "",
-             f"![bias layout]({link(inputs.paths['layout_bias'], out)})", "",
-             f"![preamp layout]({link(inputs.paths['layout_preamp'], out)})", ""]
+                   [[cell, f"{areas[cell]:.0f} um2", f"{wiring[cell]:.0f} fF"] for cell in inputs.config["drawn"]]), ""]
+    for cell in inputs.config["drawn"]:
+        text += [f"![{cell} layout]({link(inputs.paths[f'layout_{cell}'], out)})", ""]
     return "\n".join(text)
 
 
 def plots_section(inputs, plots, out):
     transfer, delay, temperature, mc, step = (plots[name] for name in ("transfer", "delay", "temperature", "mc", "step"))
+    extracted = extracted_label(inputs)
     text = ["## Plots", "",
             "### Transfer curve", "",
             f"The DC transfer curve at tt, 3.3 V, 27 C from the trip sweeps of `{TYPICAL_RUN}` "
-            f"(extracted bias and preamp). Trip points {transfer['upper']:+.2f} and {transfer['lower']:+.2f} mV, "
+            f"({extracted}). Trip points {transfer['upper']:+.2f} and {transfer['lower']:+.2f} mV, "
             f"so the hysteresis is {transfer['upper'] - transfer['lower']:.2f} mV.", "",
             f"![Transfer curve]({link(transfer['path'], out)})", "",
             "### Delay against overdrive", "",
@@ -793,7 +804,7 @@ def plots_section(inputs, plots, out):
             f"![Delay against overdrive]({link(delay['path'], out)})", "",
             "### Delay and hysteresis against temperature", "",
             f"The 10 mV delay and the hysteresis at each corner at {temperature['vdd']}, from `{SIGNOFF_RUN}` "
-            f"(extracted bias and preamp), at a common mode of 0 V. At 0.8 V the delay differs by at most "
+            f"({extracted}), at a common mode of 0 V. At 0.8 V the delay differs by at most "
             f"{temperature['delay_gap']:.2f} ns and the hysteresis by {temperature['hysteresis_gap']:.2f} mV.", "",
             f"![Temperature]({link(temperature['path'], out)})", "",
             "### Offset and hysteresis under mismatch", "",
@@ -806,7 +817,7 @@ def plots_section(inputs, plots, out):
             f"![Mismatch]({link(mc['path'], out)})", "",
             "### 10 mV step at the slowest corner", "",
             f"The 10 mV overdrive step at ss_cold, 2.2 V, 125 C, 0 V common mode, from `{SLOWEST_RUN}` "
-            f"(extracted bias and preamp). The rising output follows {step['rise']:.1f} ns after the input "
+            f"({extracted}). The rising output follows {step['rise']:.1f} ns after the input "
             f"crosses the upper trip point and the falling output {step['fall']:.1f} ns after it crosses the lower one.",
             "", f"![10 mV step]({link(step['path'], out)})", "",
             "### Against a plain diode bias", "",

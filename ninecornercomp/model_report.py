@@ -104,7 +104,7 @@ def compare(corner, fit, noise, mc):
         if model_name not in fit:
             raise ReportError(f"{corner}: the model bench printed no {model_name}")
         transistors = fit.get(transistor_name)
-        source = "model bench, whole comparator on the extracted core" if transistors is not None else \
+        source = "model bench, whole comparator on the extracted cells" if transistors is not None else \
             "model bench, not measured by the comparator deck"
         rows.append((corner, name, fit[model_name], transistors, unit, source))
     points = mc.get(corner, [])
@@ -125,7 +125,7 @@ def compare(corner, fit, noise, mc):
     rows.append((corner, "offset_yield_pct", fit["model_offset_yield_pct"], None, "%",
                  "model only, |offset| below 3 mV"))
     rows.append((corner, "noise_uvrms", fit["model_noise_uvrms"], noise, "uV",
-                 "noise bench at the same point, extracted core"))
+                 "noise bench at the same point, extracted cells"))
     return rows
 
 
@@ -160,7 +160,7 @@ The model
 The model in ``ninecornercomp/model.py`` takes each of its parameters from a block simulation at
 the corner where it is used, never from the whole comparator's figures. The model bench
 (``ninecornercomp/model_bench.py``, the ``model`` bench of the sign-off configuration) runs the
-blocks through the netlist that signoff hands it, so the bias and preamp are the extracted ones.
+blocks through the netlist that signoff hands it, so every drawn cell is the extracted one.
 
 * The preamp with the hysteresis stage as load gives the diode nodes' transfer
   v(x) = V_s tanh(A x / V_s) from a DC sweep of the input, their step response (a lag and one

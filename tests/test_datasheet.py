@@ -58,8 +58,8 @@ def test_extract():
     points, areas, wiring = datasheet.read_extract(CASES / "doc/extract.txt")
     assert [figures["delay_50mv_ns"] for _, figures in points["extracted"]] == [18.8, 25.7]
     assert points["schematic"][0][1]["delay_10mv_ns"] == 29.7
-    assert areas == {"bias": 6007.2525, "preamp": 9853.8495}
-    assert wiring == {"bias": 401.8, "preamp": 503.7}
+    assert areas == {"bias": 6007.2525, "preamp": 9853.8495, "hysteresis": 1470.512, "buffer": 167.6675}
+    assert wiring == {"bias": 401.8, "preamp": 503.7, "hysteresis": 86.6, "buffer": 9.8}
 
 
 def test_mc():
