@@ -6,7 +6,7 @@ The model
 The model in ``ninecornercomp/model.py`` takes each of its parameters from a block simulation at
 the corner where it is used, never from the whole comparator's figures. The model bench
 (``ninecornercomp/model_bench.py``, the ``model`` bench of the sign-off configuration) runs the
-blocks through the netlist that signoff hands it, so the bias and preamp are the extracted ones.
+blocks through the netlist that signoff hands it, so every drawn cell is the extracted one.
 
 * The preamp with the hysteresis stage as load gives the diode nodes' transfer
   v(x) = V_s tanh(A x / V_s) from a DC sweep of the input, their step response (a lag and one
@@ -39,27 +39,27 @@ model's against the transistors. The locked row holds the 10 mV delay error to 1
 =======  ================  =====  ===========  ====  =======  ================================================================================================
 Corner   Figure            Model  Transistors  Unit  Error    Transistors from
 =======  ================  =====  ===========  ====  =======  ================================================================================================
-tt       delay_5mv_ns      47.4   52.1         ns    -9.0 %   model bench, whole comparator on the extracted core
-tt       delay_10mv_ns     36.4   38.57        ns    -5.6 %   model bench, whole comparator on the extracted core
-tt       delay_50mv_ns     20.61  20.92        ns    -1.5 %   model bench, whole comparator on the extracted core
-tt       hysteresis_mv     11.34  11.39        mV    -0.4 %   model bench, whole comparator on the extracted core
-tt       offset_sigma_mv   1.634  1.822        mV    -10.3 %  make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic
-tt       offset_yield_pct  93.37               %              model only, |offset| below 3 mV
-tt       noise_uvrms       135.6  135.6        uV    +0.0 %   noise bench at the same point, extracted core
-ss_cold  delay_5mv_ns      42.63  46.62        ns    -8.6 %   model bench, whole comparator on the extracted core
-ss_cold  delay_10mv_ns     32.89  34.61        ns    -5.0 %   model bench, whole comparator on the extracted core
-ss_cold  delay_50mv_ns     18.93  19.08        ns    -0.8 %   model bench, whole comparator on the extracted core
-ss_cold  hysteresis_mv     9.705  9.77         mV    -0.7 %   model bench, whole comparator on the extracted core
-ss_cold  offset_sigma_mv   1.566  1.667        mV    -6.1 %   make mc at the same temperature, worse of 2 points (-40 C, 0.8 V), 300 samples, schematic
-ss_cold  offset_yield_pct  94.46               %              model only, |offset| below 3 mV
-ss_cold  noise_uvrms       108.9  108.9        uV    +0.0 %   noise bench at the same point, extracted core
-ff_hot   delay_5mv_ns      55.38  60.34        ns    -8.2 %   model bench, whole comparator on the extracted core
-ff_hot   delay_10mv_ns     42.64  44.99        ns    -5.2 %   model bench, whole comparator on the extracted core
-ff_hot   delay_50mv_ns     23.81  24.05        ns    -1.0 %   model bench, whole comparator on the extracted core
-ff_hot   hysteresis_mv     13.78  13.79        mV    -0.0 %   model bench, whole comparator on the extracted core
-ff_hot   offset_sigma_mv   1.721  1.934        mV    -11.0 %  make mc at the same temperature, worse of 2 points (125 C, 0 V), 300 samples, schematic
-ff_hot   offset_yield_pct  91.87               %              model only, |offset| below 3 mV
-ff_hot   noise_uvrms       176.9  176.9        uV    -0.0 %   noise bench at the same point, extracted core
+tt       delay_5mv_ns      34.87  36.41        ns    -4.2 %   model bench, whole comparator on the extracted cells
+tt       delay_10mv_ns     27.78  28.51        ns    -2.6 %   model bench, whole comparator on the extracted cells
+tt       delay_50mv_ns     16.46  16.64        ns    -1.1 %   model bench, whole comparator on the extracted cells
+tt       hysteresis_mv     11.7   11.56        mV    +1.2 %   model bench, whole comparator on the extracted cells
+tt       offset_sigma_mv   1.482  1.701        mV    -12.9 %  make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic
+tt       offset_yield_pct  95.7                %              model only, |offset| below 3 mV
+tt       noise_uvrms       111.3  111.3        uV    +0.0 %   noise bench at the same point, extracted cells
+ss_cold  delay_5mv_ns      31.47  32.54        ns    -3.3 %   model bench, whole comparator on the extracted cells
+ss_cold  delay_10mv_ns     25.1   25.52        ns    -1.6 %   model bench, whole comparator on the extracted cells
+ss_cold  delay_50mv_ns     15.15  15.22        ns    -0.4 %   model bench, whole comparator on the extracted cells
+ss_cold  hysteresis_mv     9.85   9.95         mV    -1.0 %   model bench, whole comparator on the extracted cells
+ss_cold  offset_sigma_mv   1.428  1.495        mV    -4.5 %   make mc at the same temperature, worse of 2 points (-40 C, 0 V), 300 samples, schematic
+ss_cold  offset_yield_pct  96.44               %              model only, |offset| below 3 mV
+ss_cold  noise_uvrms       88.66  88.66        uV    +0.0 %   noise bench at the same point, extracted cells
+ff_hot   delay_5mv_ns      40.16  41.47        ns    -3.1 %   model bench, whole comparator on the extracted cells
+ff_hot   delay_10mv_ns     31.94  32.59        ns    -2.0 %   model bench, whole comparator on the extracted cells
+ff_hot   delay_50mv_ns     18.75  19           ns    -1.3 %   model bench, whole comparator on the extracted cells
+ff_hot   hysteresis_mv     14.04  14.05        mV    -0.0 %   model bench, whole comparator on the extracted cells
+ff_hot   offset_sigma_mv   1.562               mV             make mc has no point at this corner
+ff_hot   offset_yield_pct  94.52               %              model only, |offset| below 3 mV
+ff_hot   noise_uvrms       147    147          uV    -0.0 %   noise bench at the same point, extracted cells
 =======  ================  =====  ===========  ====  =======  ================================================================================================
 
 Fitted parameters
@@ -68,28 +68,28 @@ Fitted parameters
 ===========================================  ====  ======  =======  ======
 Parameter                                    Unit  tt      ss_cold  ff_hot
 ===========================================  ====  ======  =======  ======
-input pair gm                                uS    58.69   67.55    48.39
+input pair gm                                uS    74.31   86.69    60.26
 fold sink gm                                 uS    137.5   147      120.5
-diode load gm                                uS    22.56   24.73    19.9
-gain to the diode nodes                            2.601   2.731    2.431
-diode-node swing (tanh saturation)           mV    529.1   466.5    620.4
-diode-node step lag                          ns    3.275   3.058    3.715
-diode-node time constant, step               ns    5.133   4.832    5.805
-diode-node time constant, -3 dB              ns    5.167   4.229    5.579
-decision stage upper trip point              mV    14.75   13.25    16.75
-decision stage lower trip point              mV    -14.75  -13.25   -16.75
-regeneration t_0, rise                       ns    4.776   4.229    4.991
-regeneration k at 10 mV drive, rise          ns    26.38   23.26    30.73
-regeneration power p, rise                         0.6     0.61     0.58
-regeneration t_0, fall                       ns    3.798   3.155    3.828
-regeneration k at 10 mV drive, fall          ns    27.04   23.89    31.52
-regeneration power p, fall                         0.58    0.59     0.55
-hout 0 to vdd at 10 mV overdrive             ns    6.886   4.923    8.258
-buffer delay, rise                           ns    0.9774  1.446    1.057
-buffer delay, fall                           ns    1.321   1.667    1.402
-offset term, input pair                      mV    0.4743  0.4743   0.4743
-offset term, fold sinks                      mV    1.019   0.9461   1.083
-offset term, diode loads                     mV    0.6672  0.6354   0.714
-offset term, decision pair                   mV    0.7737  0.7368   0.8278
-offset term, decision diodes and cross pair  mV    0.6017  0.6213   0.6075
+diode load gm                                uS    22.56   24.72    19.9
+gain to the diode nodes                            3.293   3.504    3.027
+diode-node swing (tanh saturation)           mV    496.4   442.2    576.3
+diode-node step lag                          ns    1.879   1.764    2.136
+diode-node time constant, step               ns    4.123   3.893    4.645
+diode-node time constant, -3 dB              ns    4.487   4.363    4.963
+decision stage upper trip point              mV    19.25   17.25    21.25
+decision stage lower trip point              mV    -19.25  -17.25   -21.25
+regeneration t_0, rise                       ns    3.323   2.959    3.743
+regeneration k at 10 mV drive, rise          ns    19.74   17.76    22.09
+regeneration power p, rise                         0.47    0.49     0.48
+regeneration t_0, fall                       ns    2.669   2.41     2.961
+regeneration k at 10 mV drive, fall          ns    20.51   18.08    23.15
+regeneration power p, fall                         0.46    0.49     0.46
+hout 0 to vdd at 10 mV overdrive             ns    8.56    6.665    9.373
+buffer delay, rise                           ns    1.129   1.715    1.207
+buffer delay, fall                           ns    1.547   2.021    1.582
+offset term, input pair                      mV    0.6708  0.6708   0.6708
+offset term, fold sinks                      mV    0.8048  0.7372   0.8693
+offset term, diode loads                     mV    0.527   0.4951   0.5733
+offset term, decision pair                   mV    0.6111  0.5743   0.6648
+offset term, decision diodes and cross pair  mV    0.6692  0.6855   0.6813
 ===========================================  ====  ======  =======  ======

@@ -129,45 +129,45 @@ against the 0.62 V fitted at W/L 10/2, and the reference branches carry 1.0 uA (
 1.21 uA (PMOS) instead of 1.25 uA.
 
 **Hysteresis.** The hand figure is about twice the bench's because the interpolated gm of the
-decision pair (60 uS at W/L 40 and 5 uA) falls well short of its weak-inversion gm,
-I / (n U_T) = 147 uS. With that weak-inversion gm the same equation gives
-4 n U_T (alpha - 1) / (alpha + 1) = 19.4 mV at the pair and 9.6 mV at the pins, so the bench
-figure of 11.39 mV at 27 C lies between the two bounds. The hand figure also holds n U_T at its
+decision pair (80 uS at W/L 40 and 7.5 uA) falls well short of its weak-inversion gm,
+I / (n U_T) = 221 uS. With that weak-inversion gm the same equation gives
+4 n U_T (alpha - 1) / (alpha + 1) = 22.7 mV at the pair and 9.0 mV at the pins, so the bench
+figure of 11.56 mV at 27 C lies between the two bounds. The hand figure also holds n U_T at its
 27 C value, while the bench's hysteresis grows with temperature.
 
 **Preamp gain.** The gain is the ratio of two interpolated gm values. The interpolation
 understates the pair's gm near weak inversion, and the diode load runs at a square-law overdrive
-of 0.77 V, where mobility reduction likely lowers its gm, so the hand ratio of 2.0 is expected
-to be low. The model's preamp block gives 2.60 at tt (extracted preamp, ``make model``).
+of 0.77 V, where mobility reduction likely lowers its gm, so the hand ratio of 2.5 is expected
+to be low. The model's preamp block gives 3.29 at tt (extracted cells, ``make model``).
 
-**Offset.** The hand sigma of 2.2 mV is 14 to 32 % above the 300-sample figures. The
-decision-stage terms (1.0 and 1.1 mV) are divided by the hand gain and the decision pair's gm,
-and both are low for the reasons above.
+**Offset.** The hand sigma of 2.0 mV is 18 to 38 % above the 300-sample figures (1.47 to
+1.72 mV, ``make mc``). The decision-stage terms (0.8 and 1.2 mV) are divided by the hand gain and
+the decision pair's gm, and both are low for the reasons above.
 
 Against the model
 -----------------
 
 The model takes its gm values, gain and trip points from block simulations (``make model``,
-extracted bias and preamp, tt at 3.3 V and 27 C, recorded in ``doc/model.rst``), and they show
+all four cells extracted, tt at 3.3 V and 27 C, recorded in ``doc/model.rst``), and they show
 where the hand equations go wrong.
 
 ========================================  ========  ======
 Figure at tt                              Hand      Model
 ========================================  ========  ======
-input pair gm                             48.4 uS   58.7 uS
+input pair gm                             60.2 uS   74.3 uS
 fold sink gm                              143.6 uS  137.5 uS
 diode load gm                             24.0 uS   22.6 uS
-preamp gain to the diode nodes            2.02      2.60
-decision band at its own input            47.5 mV   29.5 mV
-hysteresis at the pins                    23.5 mV   11.3 mV
-offset, fold sinks                        1.29 mV   1.02 mV
-offset, decision pair                     1.00 mV   0.77 mV
-offset, decision diodes and cross pair    1.10 mV   0.60 mV
-offset sigma                              2.20 mV   1.63 mV
+preamp gain to the diode nodes            2.51      3.29
+decision band at its own input            62.7 mV   38.5 mV
+hysteresis at the pins                    25.0 mV   11.7 mV
+offset, fold sinks                        1.04 mV   0.80 mV
+offset, decision pair                     0.80 mV   0.61 mV
+offset, decision diodes and cross pair    1.20 mV   0.67 mV
+offset sigma                              2.02 mV   1.48 mV
 ========================================  ========  ======
 
 The hand figures understate the input pair's gm by a fifth, so the gain and every term divided by
-it come out low. The larger error is in the decision stage. Its band at its own input is 29.5 mV
-in the block simulation against the 47.5 mV that the hand equation implies, which is what makes
-the hand hysteresis twice the measured one. The comparator bench gives 11.39 mV at the same
-point, within 0.4 % of the model.
+it come out low. The larger error is in the decision stage. Its band at its own input is 38.5 mV
+in the block simulation against the 62.7 mV that the hand equation implies, which is what makes
+the hand hysteresis twice the measured one. The comparator bench gives 11.56 mV at the same
+point, within 1.2 % of the model.
