@@ -202,7 +202,7 @@ the fast range and the offset trim, which are not built yet.
      - Every leg of the trip sweeps starts at its own end of the +/-20 mV range and reaches its
        3 mV fine window by 1 mV steps along one branch; a crossing outside the window moves the
        window and sweeps again, and the measurement refuses a crossing between points more than
-       0.1 mV apart
+       0.15 mV apart
      - known-answer tests on a bistable test deck (tests/test_trip_sweeps.py: a 12 mV band around
        a 3 mV window, trip points on the coarse grid, no crossing, a trip point near the range's
        end) and the measurement's tests

@@ -311,3 +311,14 @@ against 37.7 and 41.9 ns with the hysteresis cell from its netlist. The decision
 most: each fF on them adds about 0.8 ns there. The decision tail went to 15 uA, which takes 3 to
 4 ns off with 10 fF on each decision node, and the cell was drawn again around a compact
 decision core.
+
+A trip point past which no operating point was found
+----------------------------------------------------
+With fine steps of 0.04 and 0.05 mV, one mismatch sample in the clean-clone CI run (tt, -40 C,
+0.8 V, sample 13, all four cells extracted) and one in the 3600 of ``make mc`` (ff_hot, -40 C,
+0.8 V, sample 189, schematic) found no operating point at the point just past a trip point:
+Newton, gmin stepping, source stepping and the transient operating point all failed, and
+signoff voids a run on any ngspice error, so the offset rows lost their value. The point before
+the jump sits so near the fold that its Jacobian is close to singular. The fine steps went back
+to the 0.09 and 0.11 mV of the first trip sweeps, and all 30 samples at that point then ran. A
+sweep that retried on a moved grid found the trip point too, but the run was void all the same.

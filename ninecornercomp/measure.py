@@ -129,7 +129,7 @@ def note(text):
 SWEEP_TOLERANCE = 1e-3
 
 # A trip point counts only where the sweep steps at most this far (V), inside a fine window.
-FINE_STEP = 1e-4
+FINE_STEP = 1.5e-4
 
 
 def trip_point(table, direction):

@@ -50,8 +50,8 @@ def test_band_wider_than_the_fine_window(tmp_path, capsys, offset):
     assert code == 0, log
     code, figures = measured(tmp_path, capsys)
     assert code == 0
-    assert figures["trip_upper_mv"] == pytest.approx(offset + half_band_mv(), abs=0.05)
-    assert figures["trip_lower_mv"] == pytest.approx(offset - half_band_mv(), abs=0.05)
+    assert figures["trip_upper_mv"] == pytest.approx(offset + half_band_mv(), abs=0.06)
+    assert figures["trip_lower_mv"] == pytest.approx(offset - half_band_mv(), abs=0.06)
     assert figures["hysteresis_mv"] == pytest.approx(2 * half_band_mv(), abs=0.1)
 
 
@@ -61,8 +61,8 @@ def test_trip_point_on_a_coarse_grid_point(tmp_path, capsys):
     assert code == 0, log
     code, figures = measured(tmp_path, capsys)
     assert code == 0
-    assert figures["trip_upper_mv"] == pytest.approx(6.0, abs=0.05)
-    assert figures["trip_lower_mv"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["trip_upper_mv"] == pytest.approx(6.0, abs=0.06)
+    assert figures["trip_lower_mv"] == pytest.approx(-6.0, abs=0.06)
     assert "trip points 0.006" in log
 
 
