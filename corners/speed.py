@@ -542,7 +542,7 @@ def plot(rows, chosen, path):
 
     figure, axes = pyplot.subplots(figsize=(5.4, 3.7))
     series = (("delay_10mv_ns", "offset_sigma_mv", "transistors, from 100 mV outside the band", "o", "C0"),
-              ("overload_delay_10mv_ns", "offset_sigma_mv", "transistors, after 3 us of overload", "^", "C1"),
+              ("overload_delay_10mv_ns", "offset_sigma_mv", "transistors, after a settled 0.5 V overload", "^", "C1"),
               ("model_delay_10mv_tt_ns", "model_offset_sigma_mv", "model, delay at tt", "s", "C2"))
     labels, markers = [], []
     for delay, sigma, legend, marker, colour in series:
