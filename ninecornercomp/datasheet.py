@@ -328,7 +328,9 @@ def read_model(path):
     for line, entry in enumerate(entries, 2):
         if entry["figure"] not in MODEL_FIGURES:
             raise DatasheetError(f"{path} line {line}: unknown figure {entry['figure']!r}")
-        if entry["transistors"] is None and entry["figure"] != "offset_yield_pct":
+        # make mc can lack a corner's point (a failed sample leaves it without a sigma), and
+        # the model report then gives no transistor figure for that corner's offset
+        if entry["transistors"] is None and entry["figure"] not in ("offset_yield_pct", "offset_sigma_mv"):
             raise DatasheetError(f"{path} line {line}: {entry['figure']} has no transistor figure")
     return entries
 

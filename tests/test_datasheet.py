@@ -190,3 +190,21 @@ def test_missing_input_names_the_file(tmp_path, capsys):
     assert datasheet.main(arguments(tmp_path, model=tmp_path / "model.csv")) == 1
     assert f"{tmp_path / 'model.csv'}: no such file" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+
+def test_model_offset_without_a_transistor_figure(tmp_path):
+    # a make mc corner without a sigma leaves the model's offset without a transistor figure
+    path = tmp_path / "model.csv"
+    path.write_text("corner,figure,model,transistors,unit,transistors_from\n"
+                    "ff_hot,offset_sigma_mv,1.56,,mV,make mc has no point at this corner\n")
+    [entry] = datasheet.read_model(path)
+    assert entry["transistors"] is None and entry["model"] == pytest.approx(1.56)
+
+
+def test_model_delay_without_a_transistor_figure_fails(tmp_path):
+    path = tmp_path / "model.csv"
+    path.write_text("corner,figure,model,transistors,unit,transistors_from\n"
+                    "tt,delay_10mv_ns,36,,ns,make extract\n")
+    with pytest.raises(DatasheetError, match="delay_10mv_ns has no transistor figure"):
+        datasheet.read_model(path)

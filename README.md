@@ -52,86 +52,107 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below with the
 transfer curve, delay against overdrive, temperature, mismatch and step plots.
 
-Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone (run on
-2026-12-25 and 26, 8 cores, 31 minutes, all three configurations SIGNOFF PASS). Every row of the
-comparator simulates `bias` and `preamp` as extracted from their drawn layouts (Magic, wiring
-capacitance), with `hysteresis` and `buffer` from their netlists and estimated wire loads between
-the blocks. Corners tt, ss_cold and ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and
-0.8 V common mode where the row sweeps them; mismatch rows use fixed-seed samples, 30 a point.
-signoff's table says "on the schematic" for these rows because `hysteresis` and `buffer` are
-netlists; its notes and the run folders' `cells.spice` show `bias` and `preamp` as extracted.
+Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
+empty HOME (run on 2026-12-26, 8 cores, 29 minutes in all, 381 unit tests passed, SIGNOFF PASS for bias, preamp, hysteresis and buffer and SIGNOFF OPEN for ninecornercomp). Every row of the
+comparator simulates all four cells as extracted from their drawn layouts (Magic, wiring
+capacitance), with estimated wire loads between the blocks. Corners tt, ss_cold and ff_hot, each
+at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps them; mismatch
+rows use fixed-seed samples, 30 a point (16 for the delay row under mismatch).
 
-| Row | Limit | Worst figure | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| delay at 10 mV overdrive, worse edge | at most 50 ns | 48.4 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | met |
-| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.49 (48.4 / 32.6 ns) | all corners | extracted core | met |
-| hysteresis (nominal) | 5 to 20 mV | 8.73 to 15.2 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | extracted core | met |
-| untrimmed offset sigma, 30 samples | at most 3 mV | 1.49 mV | ff_hot (1.29 mV at ss_cold) | extracted core | met |
-| tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | extracted core | met |
-| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 184 uV | ss_cold, 125 C, 0 V | extracted core | met |
-| supply current, typical, 3.3 V, 27 C | at most 120 uA | 51.7 uA | tt | extracted core | met |
-| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | extracted core | met |
-| model against transistors, delay at 10 mV | within 15 % | 5.6 % | tt (5.0 % at ss_cold, 5.2 % at ff_hot) | model; extracted core | met |
-| delay at 5 mV overdrive (stretch) | at most 50 ns | 65.6 ns | ss_cold, 125 C, 2.2 V, 0 V | extracted core | missed, printed only |
-| offset sigma at typical (stretch) | at most 1.5 mV | 1.37 mV | tt | extracted core | met on these 30 samples; see below |
-| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 9.5 to 13.8 mV | tt | extracted core | met |
-| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 1.46 mV | tt, 125 C, 0 V | extracted core | met |
-| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 7.43 to 16.8 mV | least at tt, -40 C, 0 V | extracted core | met |
-| mean offset of the mismatch samples (own row) | -1 to 1 mV | 0.33 mV | tt | extracted core | met |
-| hysteresis of the model (own row) | 5 to 20 mV | 9.70 to 13.8 mV | least at ss_cold | model | met |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| delay at 10 mV overdrive, worse edge | at most 50 ns | 34.8 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
+| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.45 (34.8 / 24.0 ns) | all corners | met |
+| hysteresis (nominal) | 5 to 20 mV | 8.97 to 15.5 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | met |
+| untrimmed offset sigma, 30 samples | at most 3 mV | 2.08 mV | ff_hot (1.92 mV at ss_cold) | met |
+| tail current change, 2.2 to 3.6 V | at most 2 % | 0.47 % | ff_hot, 0 V | met |
+| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 153 uV | ss_cold, 125 C, 0 V | met |
+| supply current, typical, 3.3 V, 27 C | at most 120 uA | 56.2 uA | tt | met |
+| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | met |
+| model against transistors, delay at 10 mV | within 15 % | 2.5 % | tt (1.8 to 2.5 % at the three corners) | met |
+| delay at 5 mV overdrive (stretch) | at most 50 ns | 44.5 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
+| offset sigma at typical (stretch) | at most 1.5 mV | 1.97 mV | tt | missed, printed only |
+| delay at 10 mV from a settled 0.5 V overload (own row) | at most 50 ns | 39.2 ns | ss_cold, 125 C, 3.6 V, 0.8 V | met |
+| delay at 10 mV of each of 16 mismatch samples, slowest point (own row) | at most 50 ns | 32.9 to 36.1 ns | ss_cold, 125 C, 2.2 V, 0 V | met |
+| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 8.52 to 13.8 mV | tt | met |
+| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 2.11 mV | tt, 125 C, 0 V | met |
+| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 6.33 to 17.1 mV | least at tt, -40 C, 0 V | met |
+| mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.10 mV | tt | met |
+| hysteresis of the model (own row) | 5 to 20 mV | 9.85 to 14.0 mV | least at ss_cold | met |
 
-The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.73 mV). It grows with
+The project's own targets for this revision were a 10 mV delay of at most 45 ns at every CI point,
+from 100 mV outside the band and from an overload, both met with 34.8 and 39.2 ns, and a supply
+current of at most 60 uA at typical, met with 56.2 uA. The 30-sample offset sigma of CI (1.97 mV at
+tt) lies above the 300 samples of `make mc` (1.48 to 1.70 mV at tt), within what 30 samples can
+tell. Of the three planted faults of the comparator's configuration, two are caught; the third
+cannot be planted in the drawn hysteresis cell and is listed as a miss in `signoff/pending`, which
+is why that configuration ends SIGNOFF OPEN.
+
+The decision path was resized for speed in this revision (`doc/speed.rst` keeps every sizing
+tried, and `doc/failures.rst` the steps on the way). The input pair went from 60/3 to 60/1.5 um,
+nearer weak inversion, which raises its transconductance from 58.7 to 74.3 uS at tt and halves
+the area on its tail node, whose recovery after an overload set the extra delay there. The
+decision loads went from L = 1.8 to 1.2 um with alpha 7/5, and the decision tail from 10 to
+15 uA, which carries the drawn decision nodes' 8.5 fF of wiring. The 10 mV delay at the slowest
+point fell from 48.4 to 34.8 ns, and from 58.4 to 38.6 ns after overload, with all four cells
+extracted where only bias and preamp were before. The supply current rose from 51.7 to 56.2 uA.
+
+The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.95 mV). It grows with
 temperature because the decision pair runs near weak inversion, where it scales with kT/q.
 
-The offset sigma of the 30-sample rows fell from 2.04 mV at tt in the previous CI run to 1.37 mV
-in this one, although no cell changed. The likely cause, not run down, is that the bench
-reference gained a device, which would move every later device's draw of the fixed-seed
-sequence; 30 samples estimate a sigma only to about 13 %. The 300-sample runs of `make mc` put it at 1.58 to 1.82 mV at tt's temperature ends, and the
-model at 1.63 mV at tt, so the typical stretch row of 1.5 mV is not counted as met and stays in
-`signoff/pending`. The 3 mV limit holds in every run with room to spare.
+The input pair has the least room of the signal path: at ff_hot, 125 C, 3.6 V and 0 V common
+mode it is 11 mV above V_Dsat at balance (64 mV at L = 3 um), which `make margins` records in
+`doc/margins.rst`. At L = 1 um it left saturation there.
 
 The drawn cells and their own configurations, from their `signoff run` in the same CI run (the
 rows on the extracted cell):
 
 | Cell | Area | Checks | Row on the block alone |
 |---|---|---|---|
-| `bias` | 6007 um2 | DRC clean, LVS match | copied current 0.98 to 1.23 uA; unit margin 110 to 140 mV |
-| `preamp` | 9854 um2 | DRC clean, LVS match | transconductance 48.4 to 67.5 uS |
+| `bias` | 6007 um2 | DRC clean, LVS match | copied current 0.98 to 1.24 uA; unit margin 110 to 140 mV |
+| `preamp` | 9854 um2 | DRC clean, LVS match | transconductance 60.3 to 86.6 uS |
+| `hysteresis` | 1471 um2 | DRC clean, LVS match | decision stage's band at the diode nodes 34.8 to 42.4 mV |
+| `buffer` | 168 um2 | DRC clean, LVS match | delay from `hout` into the load 1.01 to 1.58 ns |
 
-`make extract` (run on 2026-12-25) records delay and hysteresis on the extracted core beside the
-schematic over the same 24 points, with each cell's wiring capacitance, in `doc/extract.txt`.
-Extraction adds about 5 ns to the 10 mV delay: 48.4 ns against 43.4 ns on the schematic at
-ss_cold, 125 C, 2.2 V, 0 V, and a spread of 1.48 against 1.51. The hysteresis is the same to
-within 0.01 mV. The drawn cells carry 402 fF (bias) and 504 fF (preamp) of wiring capacitance,
-of which 17 fF sit on each of `ioutp` and `ioutn` and 167 fF on `vbn`. `make margins` records every device's V_DS - V_Dsat at balance and full steer
-(`doc/margins.rst`).
+`make extract` (run on 2026-12-26, `doc/extract.txt`) records delay and hysteresis with all four
+cells extracted beside the schematic over the 24 CI points, with each cell's wiring capacitance.
+Extraction adds about 4 ns to the 10 mV delay: 34.8 ns against 30.6 ns on the schematic at
+ss_cold, 125 C, 3.6 V, 0 V, and a spread of 1.45 against 1.43. The hysteresis is the same to
+within 0.01 mV. The hysteresis cell is drawn about a compact decision core, which puts 8.5 and
+8.6 fF of wiring on the decision nodes, 5.8 and 5.6 fF on the diode nodes and 0.9 fF on `hout`;
+its first drawing, in long rows, put 29 to 31 fF on the decision nodes and took the 10 mV delay
+to 54.7 ns (`doc/failures.rst`). The preamp's fold cascodes are two-finger units on a shared drain,
+which brought the preamp's wiring on each diode node from 17 to 9.5 fF.
 
-`make corners` (schematic, run on 2026-12-25, recorded in `doc/corners.rst`) runs every bench at
-tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the
-common-mode guard band. Every one of its 73 points ran and met every binding row: the 10 mV delay
-stays within 28.8 to 43.4 ns, the hysteresis within 8.7 to 15.2 mV, and the function bench gives
-0 errors everywhere, fs at -40 C and 2.2 V included (the function errors there in the first run
-were the bench's own trip points; see `doc/failures.rst`). The guard band finds no cliff 50 mV
-outside the common-mode range.
+`make mc` (schematic, 300 fixed-seed samples at each of twelve points, run on 2026-12-26,
+`doc/mc.txt` and every sample in `doc/mc_samples.csv`) gives an offset sigma of 1.47 to 1.72 mV
+and sample hysteresis of 5.28 to 18.40 mV. That holds the 5 to 20 mV window, but not the
+project's own target of 1 mV inside it at ff_hot and tt, -40 C (5.28 and 5.70 mV). One sample of
+the 3600 (ff_hot, -40 C, 0.8 V, sample 189) found no operating point just past a trip point, with
+the first fine steps of 0.04 mV; the trip sweeps now step 0.09 and 0.11 mV (`doc/failures.rst`).
 
-`make model` (run on 2026-12-25, `doc/model.rst`) fits the Python model of
+`make model` (run on 2026-12-26, `doc/model.rst`) fits the Python model of
 `ninecornercomp/model.py` to block simulations at tt, ss_cold and ff_hot, each at its own supply
-and temperature, with the bias and preamp extracted. The preamp with the hysteresis stage as load
-gives the diode nodes' transfer (gain 2.4 to 2.7) and step response, the decision stage driven at
-its own inputs gives its trip points and regeneration time, and the buffer its delay. Its 10 mV
-delay is 5.0 to 5.6 % short of the whole comparator's at the three corners (limit 15 %), its 5 mV
-delay 8 to 9 % short and its 50 mV delay within 1.5 %. Its hysteresis is within 0.7 %. Its offset
-sigma, the root sum of each device pair's Pelgrom term over the gain in front of it, is 1.57 to
-1.72 mV (fold sinks 1.0 mV, decision pair 0.77 mV, diode loads 0.67 mV, decision loads 0.6 mV,
-input pair 0.47 mV), and its yield of |offset| below 3 mV is 92 to 94 %. `doc/sizing.rst` sets
-the hand sizing beside it.
+and temperature, with all four cells extracted. Its 10 mV delay is 1.6 to 2.6 % short of the
+whole comparator's at the three corners (limit 15 %), its 5 mV delay 3 to 4 % short and its
+50 mV delay within 1.3 %. Its hysteresis is within 1.2 %. Its offset sigma, the root sum of each
+device pair's Pelgrom term over the gain in front of it, is 1.43 to 1.56 mV (fold sinks 0.80 mV,
+input pair 0.67 mV, decision loads 0.67 mV, decision pair 0.61 mV, diode loads 0.53 mV at tt).
+The decision stage's gm is probed on its schematic, since the drawn cell's devices are numbered
+afresh. `doc/sizing.rst` sets the hand sizing beside it.
 
-`make compare` (schematic, `doc/compare.rst`) runs the same signal path with each cascode gate
-taken from one plain diode per side, sized at tt, at the 24 CI corner points. On the schematic
-and without mismatch, it does as well as the triode-referenced bias: delay and hysteresis differ
-by at most 0.1 ns and 0.07 mV at any point, the worse fold sink keeps 107.5 to 148.2 mV against
-114.7 to 152.5 mV, and the tail source 105.5 to 141.4 mV against 103.9 to 145.5 mV. The
-specification's reason for the technique does not show in this comparison.
+`make speed` (schematic, `doc/speed.rst`, run on 2026-12-26) runs the overload, trip and model
+benches for each sizing tried on the way, from the first cut to the chosen one. On the schematic
+the 10 mV delay at the slowest point went from 42.2 to 30.5 ns and from 48.9 to 33.9 ns after
+overload, and the 30-sample offset sigma at tt from 1.46 to 1.48 mV. The overload runs of four
+sizings were run again through the driver after the overload measurement's settle allowance was
+widened from 2 to 10 ns, which those sizings' larger input pairs needed.
+
+`make margins` (schematic, run on 2026-12-26) records every device's V_DS - V_Dsat at balance and
+full steer (`doc/margins.rst`). `make corners` and `make compare` have not run at the new sizes;
+their records (`doc/corners.rst`, `doc/compare.rst`) are of the first cut. The first cut's
+`make compare` found the plain-diode cascode bias as good as the triode-referenced bias on the
+schematic without mismatch, so the specification's reason for the technique did not show there.
 
 ## Use
 

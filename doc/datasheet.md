@@ -10,14 +10,14 @@ ninecornercomp is a continuous-time comparator with hysteresis for the zero-cros
 
 | Pin | Direction | Range | Load or drive |
 |---|---|---|---|
-| vdd | supply | 2.2 to 3.6 V | 51.7 uA typical |
+| vdd | supply | 2.2 to 3.6 V | 56.2 uA typical |
 | vss | ground | 0 V |  |
 | inp | input | common mode 0 to 0.8 V | driven through 1 kOhm in the testbenches |
 | inn | input | common mode 0 to 0.8 V | driven through 1 kOhm in the testbenches |
 | ibias | current input | 10 uA into the pin, at 0.719 V typical (0.593 to 0.811 V over make corners) | a cascoded PMOS mirror in the testbenches |
 | out | output | 0 V to vdd, high for inp > inn | sg13_hv inverter (NMOS 1.0/0.6 um, PMOS 2.0/0.5 um) and 50 fF |
 
-The pin voltage of `ibias` comes from the supply testbench: 0.719 V at tt, 3.3 V, 27 C in `signoff run signoff/ninecornercomp.toml` (extracted bias and preamp), and 0.593 to 0.811 V over every point of `make corners` (schematic).
+The pin voltage of `ibias` comes from the supply testbench: 0.719 V at tt, 3.3 V, 27 C in `signoff run signoff/ninecornercomp.toml` (all four cells extracted), and 0.593 to 0.811 V over every point of `make corners` (schematic).
 
 ## Operating conditions
 
@@ -35,27 +35,27 @@ The process corners are tt, ss_cold (slow, -40 C corner, worst-case passives) an
 
 ## Electrical characteristics
 
-Min and max are over the points of `signoff run signoff/ninecornercomp.toml` unless the row says otherwise: corners tt, ss_cold and ff_hot at 2.2 and 3.6 V, -40 and 125 C and 0 and 0.8 V common mode. That run simulates bias and preamp as extracted from their layouts (wiring capacitance) and hysteresis and buffer from their netlists, which is why its own table says "on the schematic". Typ is tt, 3.3 V, 27 C, 0.4 V common mode from make datasheet's own run (`signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4`) on the same netlists. Mismatch rows use fixed-seed samples.
+Min and max are over the points of `signoff run signoff/ninecornercomp.toml` unless the row says otherwise: corners tt, ss_cold and ff_hot at 2.2 and 3.6 V, -40 and 125 C and 0 and 0.8 V common mode. That run simulates all four cells as extracted from their layouts (wiring capacitance). Typ is tt, 3.3 V, 27 C, 0.4 V common mode from make datasheet's own run (`signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4`) on the same netlists. Mismatch rows use fixed-seed samples.
 
 | Figure | Min | Typ | Max | Unit | Conditions | Limit | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Delay, 5 mV overdrive, worse edge | 43.5 | 52.1 | 65.6 | ns | max at ss_cold, 2.2 V, 125 C, vcm 0 V | at most 50 ns | unmet (stretch), 65.6 ns against at most 50 | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
-| Delay, 10 mV overdrive, worse edge | 32.6 | 38.6 | 48.4 | ns | max at ss_cold, 2.2 V, 125 C, vcm 0 V | at most 50 ns | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
-| Delay, 50 mV overdrive, worse edge | 18.3 | 20.9 | 25.7 | ns | max at ss_cold, 2.2 V, 125 C, vcm 0.8 V | none |  | extracted bias and preamp, `make extract`; typ from make datasheet's own run, extracted |
-| Delay spread at 10 mV, slowest over fastest |  |  | 1.49 |  | 48.4 ns at ss_cold, 2.2 V, 125 C, vcm 0 V over 32.6 ns at ff_hot, 2.2 V, -40 C, vcm 0.8 V | at most 2.5 | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Hysteresis | 8.73 | 11.4 | 15.2 | mV | min at ff_hot, 2.2 V, -40 C, vcm 0 V, max at ss_cold, 3.6 V, 125 C, vcm 0 V | at least 5, at most 20 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
-| Hysteresis of each mismatch sample, 30 samples a point | 7.43 |  | 16.8 | mV | tt, both temperature and common-mode ends; min at tt, -40 C, vcm 0 V, sample 14 | at least 5, at most 20 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Hysteresis of each mismatch sample, 300 samples a point | 5.1 |  | 18.5 | mV | 11 points: tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V; ff_hot, -40 C, vcm 0 V; ff_hot, 125 C, vcm 0 V; ff_hot, 125 C, vcm 0.8 V | at least 5, at most 20 mV | met | schematic, `make mc` |
-| Untrimmed offset sigma, 30 samples a corner | 1.29 | 1.37 | 1.49 | mV | tt, ss_cold and ff_hot; max at ff_hot, sigma of 30 samples | at most 3 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Untrimmed offset sigma at the range ends, 30 samples a point |  |  | 1.46 | mV | tt, -40 and 125 C, vcm 0 and 0.8 V; max at tt, 125 C, vcm 0 V, sigma of 30 samples | at most 3 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Untrimmed offset sigma at typical, 30 samples |  | 1.37 |  | mV | tt | at most 1.5 mV | met (stretch) | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Untrimmed offset sigma, 300 samples a point | 1.56 |  | 1.93 | mV | 11 points: tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V; ff_hot, -40 C, vcm 0 V; ff_hot, 125 C, vcm 0 V; ff_hot, 125 C, vcm 0.8 V | at most 3 mV | met | schematic, `make mc` |
-| Mean offset of the mismatch samples |  | 0.329 |  | mV | tt, 30 samples | at least -1, at most 1 mV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Offset yield against the 3 mV sigma limit | 91.87 |  | 94.46 | % | least at ff_hot | none |  | model, `make model` |
-| Tail current change, 2.2 to 3.6 V |  |  | 0.462 | % | max at ff_hot, vcm 0 V | at most 2 % | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Input-referred noise, 1 kHz to 10 MHz (.noise estimate) | 104 |  | 184 | uVrms | max at ss_cold, 125 C, vcm 0 V | at most 250 uV | met | extracted bias and preamp, `signoff run signoff/ninecornercomp.toml` |
-| Supply current, worse output state |  | 51.7 | 54.2 | uA | typ at tt, 3.3 V, 27 C; max over 53 points of make corners, at ss, 3.6 V, 125 C, vcm 0.8 V | at most 120 uA at typical | met | typ extracted bias and preamp, `signoff run signoff/ninecornercomp.toml`; max schematic, `make corners` |
-| Model against transistors, 10 mV delay |  |  | -5.61 | % | worst at tt; the signoff run's row: met on the schematic | at most 15 % | met | model against the transistor figure each line of `make model` names |
+| Delay, 5 mV overdrive, worse edge | 30.5 | 36.3 | 44.5 | ns | max at ss_cold, 3.6 V, 125 C, vcm 0 V | at most 50 ns | met (stretch) | all four cells extracted, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
+| Delay, 10 mV overdrive, worse edge | 24 | 28.5 | 34.8 | ns | max at ss_cold, 3.6 V, 125 C, vcm 0 V | at most 50 ns | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
+| Delay, 50 mV overdrive, worse edge | 14.4 | 16.6 | 20.2 | ns | max at ss_cold, 3.6 V, 125 C, vcm 0 V | none |  | all four cells extracted, `make extract`; typ from make datasheet's own run, extracted |
+| Delay spread at 10 mV, slowest over fastest |  |  | 1.45 |  | 34.8 ns at ss_cold, 3.6 V, 125 C, vcm 0 V over 24 ns at ff_hot, 2.2 V, -40 C, vcm 0.8 V | at most 2.5 | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Hysteresis | 8.97 | 11.6 | 15.5 | mV | min at ff_hot, 2.2 V, -40 C, vcm 0 V, max at ss_cold, 3.6 V, 125 C, vcm 0 V | at least 5, at most 20 mV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml`; typ from make datasheet's own run, extracted |
+| Hysteresis of each mismatch sample, 30 samples a point | 6.33 |  | 17.1 | mV | tt, both temperature and common-mode ends; min at tt, -40 C, vcm 0 V, sample 27 | at least 5, at most 20 mV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Hysteresis of each mismatch sample, 300 samples a point | 5.7 |  | 18.4 | mV | 8 points: tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V | at least 5, at most 20 mV | met | schematic, `make mc` |
+| Untrimmed offset sigma, 30 samples a corner | 1.92 | 1.97 | 2.08 | mV | tt, ss_cold and ff_hot; max at ff_hot, sigma of 30 samples | at most 3 mV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Untrimmed offset sigma at the range ends, 30 samples a point |  |  | 2.11 | mV | tt, -40 and 125 C, vcm 0 and 0.8 V; max at tt, 125 C, vcm 0 V, sigma of 30 samples | at most 3 mV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Untrimmed offset sigma at typical, 30 samples |  | 1.97 |  | mV | tt | at most 1.5 mV | unmet (stretch), 1.97 mV against at most 1.5 | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Untrimmed offset sigma, 300 samples a point | 1.48 |  | 1.7 | mV | 8 points: tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V | at most 3 mV | met | schematic, `make mc` |
+| Mean offset of the mismatch samples |  | -0.1 |  | mV | tt, 30 samples | at least -1, at most 1 mV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Offset yield against the 3 mV sigma limit | 94.52 |  | 96.44 | % | least at ff_hot | none |  | model, `make model` |
+| Tail current change, 2.2 to 3.6 V |  |  | 0.465 | % | max at ff_hot, vcm 0 V | at most 2 % | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Input-referred noise, 1 kHz to 10 MHz (.noise estimate) | 84.9 |  | 153 | uVrms | max at ss_cold, 125 C, vcm 0 V | at most 250 uV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
+| Supply current, worse output state |  | 56.2 | 54.2 | uA | typ at tt, 3.3 V, 27 C; max over 53 points of make corners, at ss, 3.6 V, 125 C, vcm 0.8 V | at most 120 uA at typical | met | typ all four cells extracted, `signoff run signoff/ninecornercomp.toml`; max schematic, `make corners` |
+| Model against transistors, 10 mV delay |  |  | -2.58 | % | worst at tt; the signoff run's row: met | at most 15 % | met | model against the transistor figure each line of `make model` names |
 
 ### Model against transistors
 
@@ -63,33 +63,33 @@ Each figure of `make model`'s Python model beside the transistor figure it was f
 
 | Corner | Figure | Model | Transistors | Unit | Error | Transistors from |
 |---|---|---|---|---|---|---|
-| tt | delay_5mv_ns | 47.4 | 52.1 | ns | -9.0 % | model bench, whole comparator on the extracted core |
-| tt | delay_10mv_ns | 36.4 | 38.57 | ns | -5.6 % | model bench, whole comparator on the extracted core |
-| tt | delay_50mv_ns | 20.61 | 20.92 | ns | -1.5 % | model bench, whole comparator on the extracted core |
-| tt | hysteresis_mv | 11.34 | 11.39 | mV | -0.4 % | model bench, whole comparator on the extracted core |
-| tt | offset_sigma_mv | 1.634 | 1.822 | mV | -10.3 % | make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic |
-| tt | offset_yield_pct | 93.37 |  | % |  | model only, |offset| below 3 mV |
-| tt | noise_uvrms | 135.6 | 135.6 | uV | +0.0 % | noise bench at the same point, extracted core |
-| ss_cold | delay_5mv_ns | 42.63 | 46.62 | ns | -8.6 % | model bench, whole comparator on the extracted core |
-| ss_cold | delay_10mv_ns | 32.89 | 34.61 | ns | -5.0 % | model bench, whole comparator on the extracted core |
-| ss_cold | delay_50mv_ns | 18.93 | 19.08 | ns | -0.8 % | model bench, whole comparator on the extracted core |
-| ss_cold | hysteresis_mv | 9.705 | 9.77 | mV | -0.7 % | model bench, whole comparator on the extracted core |
-| ss_cold | offset_sigma_mv | 1.566 | 1.667 | mV | -6.1 % | make mc at the same temperature, worse of 2 points (-40 C, 0.8 V), 300 samples, schematic |
-| ss_cold | offset_yield_pct | 94.46 |  | % |  | model only, |offset| below 3 mV |
-| ss_cold | noise_uvrms | 108.9 | 108.9 | uV | +0.0 % | noise bench at the same point, extracted core |
-| ff_hot | delay_5mv_ns | 55.38 | 60.34 | ns | -8.2 % | model bench, whole comparator on the extracted core |
-| ff_hot | delay_10mv_ns | 42.65 | 44.99 | ns | -5.2 % | model bench, whole comparator on the extracted core |
-| ff_hot | delay_50mv_ns | 23.81 | 24.05 | ns | -1.0 % | model bench, whole comparator on the extracted core |
-| ff_hot | hysteresis_mv | 13.78 | 13.79 | mV | -0.1 % | model bench, whole comparator on the extracted core |
-| ff_hot | offset_sigma_mv | 1.721 | 1.934 | mV | -11.0 % | make mc at the same temperature, worse of 2 points (125 C, 0 V), 300 samples, schematic |
-| ff_hot | offset_yield_pct | 91.87 |  | % |  | model only, |offset| below 3 mV |
-| ff_hot | noise_uvrms | 176.9 | 176.9 | uV | -0.0 % | noise bench at the same point, extracted core |
+| tt | delay_5mv_ns | 34.87 | 36.41 | ns | -4.2 % | model bench, whole comparator on the extracted cells |
+| tt | delay_10mv_ns | 27.78 | 28.51 | ns | -2.6 % | model bench, whole comparator on the extracted cells |
+| tt | delay_50mv_ns | 16.46 | 16.64 | ns | -1.1 % | model bench, whole comparator on the extracted cells |
+| tt | hysteresis_mv | 11.7 | 11.56 | mV | +1.2 % | model bench, whole comparator on the extracted cells |
+| tt | offset_sigma_mv | 1.482 | 1.701 | mV | -12.9 % | make mc has no point at this temperature; worst of 4 points (125 C, 0 V), 300 samples, schematic |
+| tt | offset_yield_pct | 95.7 |  | % |  | model only, |offset| below 3 mV |
+| tt | noise_uvrms | 111.3 | 111.3 | uV | +0.0 % | noise bench at the same point, extracted cells |
+| ss_cold | delay_5mv_ns | 31.46 | 32.54 | ns | -3.3 % | model bench, whole comparator on the extracted cells |
+| ss_cold | delay_10mv_ns | 25.1 | 25.52 | ns | -1.6 % | model bench, whole comparator on the extracted cells |
+| ss_cold | delay_50mv_ns | 15.15 | 15.22 | ns | -0.4 % | model bench, whole comparator on the extracted cells |
+| ss_cold | hysteresis_mv | 9.85 | 9.95 | mV | -1.0 % | model bench, whole comparator on the extracted cells |
+| ss_cold | offset_sigma_mv | 1.428 | 1.495 | mV | -4.5 % | make mc at the same temperature, worse of 2 points (-40 C, 0 V), 300 samples, schematic |
+| ss_cold | offset_yield_pct | 96.44 |  | % |  | model only, |offset| below 3 mV |
+| ss_cold | noise_uvrms | 88.66 | 88.66 | uV | +0.0 % | noise bench at the same point, extracted cells |
+| ff_hot | delay_5mv_ns | 40.16 | 41.47 | ns | -3.1 % | model bench, whole comparator on the extracted cells |
+| ff_hot | delay_10mv_ns | 31.94 | 32.59 | ns | -2.0 % | model bench, whole comparator on the extracted cells |
+| ff_hot | delay_50mv_ns | 18.75 | 19 | ns | -1.3 % | model bench, whole comparator on the extracted cells |
+| ff_hot | hysteresis_mv | 14.04 | 14.05 | mV | -0.0 % | model bench, whole comparator on the extracted cells |
+| ff_hot | offset_sigma_mv | 1.562 |  | mV |  | make mc has no point at this corner |
+| ff_hot | offset_yield_pct | 94.52 |  | % |  | model only, |offset| below 3 mV |
+| ff_hot | noise_uvrms | 147 | 147 | uV | +0.0 % | noise bench at the same point, extracted cells |
 
 ## Plots
 
 ### Transfer curve
 
-The DC transfer curve at tt, 3.3 V, 27 C from the trip sweeps of `signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4` (extracted bias and preamp). Trip points +5.69 and -5.69 mV, so the hysteresis is 11.39 mV.
+The DC transfer curve at tt, 3.3 V, 27 C from the trip sweeps of `signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4` (all four cells extracted). Trip points +5.81 and -5.81 mV, so the hysteresis is 11.63 mV.
 
 ![Transfer curve](datasheet_transfer.png)
 
@@ -101,19 +101,19 @@ The points are the transistor figures and the curves the model's delay, both fro
 
 ### Delay and hysteresis against temperature
 
-The 10 mV delay and the hysteresis at each corner at 2.2 and 3.6 V, from `signoff run signoff/ninecornercomp.toml` (extracted bias and preamp), at a common mode of 0 V. At 0.8 V the delay differs by at most 0.17 ns and the hysteresis by 0.14 mV.
+The 10 mV delay and the hysteresis at each corner at 2.2 and 3.6 V, from `signoff run signoff/ninecornercomp.toml` (all four cells extracted), at a common mode of 0 V. At 0.8 V the delay differs by at most 0.30 ns and the hysteresis by 0.24 mV.
 
 ![Temperature](datasheet_temperature.png)
 
 ### Offset and hysteresis under mismatch
 
-299 to 300 fixed-seed mismatch samples a point of `make mc` (schematic) at 12 points (ff_hot, -40 C, vcm 0 V; ff_hot, -40 C, vcm 0.8 V; ff_hot, 125 C, vcm 0 V; ff_hot, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V; tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V). The dashed curve is a normal distribution of the specification's 3 mV sigma limit, and the lines mark the hysteresis limits of 5 and 20 mV. Offset sigma 1.56 to 1.93 mV a point; hysteresis 5.08 to 18.50 mV.
+299 to 300 fixed-seed mismatch samples a point of `make mc` (schematic) at 12 points (ff_hot, -40 C, vcm 0 V; ff_hot, -40 C, vcm 0.8 V; ff_hot, 125 C, vcm 0 V; ff_hot, 125 C, vcm 0.8 V; ss_cold, -40 C, vcm 0 V; ss_cold, -40 C, vcm 0.8 V; ss_cold, 125 C, vcm 0 V; ss_cold, 125 C, vcm 0.8 V; tt, -40 C, vcm 0 V; tt, -40 C, vcm 0.8 V; tt, 125 C, vcm 0 V; tt, 125 C, vcm 0.8 V). The dashed curve is a normal distribution of the specification's 3 mV sigma limit, and the lines mark the hysteresis limits of 5 and 20 mV. Offset sigma 1.47 to 1.72 mV a point; hysteresis 5.28 to 18.40 mV.
 
 ![Mismatch](datasheet_mismatch.png)
 
 ### 10 mV step at the slowest corner
 
-The 10 mV overdrive step at ss_cold, 2.2 V, 125 C, 0 V common mode, from `signoff sim signoff/ninecornercomp.toml comparator --corner ss_cold --at vdd=2.2 --at temp=125 --at vcm=0.0` (extracted bias and preamp). The rising output follows 48.4 ns after the input crosses the upper trip point and the falling output 48.2 ns after it crosses the lower one.
+The 10 mV overdrive step at ss_cold, 2.2 V, 125 C, 0 V common mode, from `signoff sim signoff/ninecornercomp.toml comparator --corner ss_cold --at vdd=2.2 --at temp=125 --at vcm=0.0` (all four cells extracted). The rising output follows 34.2 ns after the input crosses the upper trip point and the falling output 34.3 ns after it crosses the lower one.
 
 ![10 mV step](datasheet_step.png)
 
@@ -135,13 +135,19 @@ Each figure at tt vdd=3.3 temp=27 vcm=0.4 and its range over all 25 points, a fa
 
 ## Layout
 
-The bias and preamp cells are drawn from the kit's PCells (`make layout`). Their areas and wiring capacitance are from `make extract`. The hysteresis stage and buffer are not drawn; the layout covers the bias generator and preamp.
+The bias and preamp and hysteresis and buffer cells are drawn from the kit's PCells (`make layout`). Their areas and wiring capacitance are from `make extract`.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
 | bias | 6007 um2 | 402 fF |
-| preamp | 9854 um2 | 504 fF |
+| preamp | 9854 um2 | 471 fF |
+| hysteresis | 1471 um2 | 87 fF |
+| buffer | 168 um2 | 10 fF |
 
 ![bias layout](layout_bias.png)
 
 ![preamp layout](layout_preamp.png)
+
+![hysteresis layout](layout_hysteresis.png)
+
+![buffer layout](layout_buffer.png)
