@@ -148,7 +148,7 @@ overload, and the 30-sample offset sigma at tt from 1.46 to 1.48 mV. The overloa
 sizings were run again through the driver after the overload measurement's settle allowance was
 widened from 2 to 10 ns, which those sizings' larger input pairs needed.
 
-Note that `make extract`, `make mc`, `make model` and `make speed` ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before they went to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a step either way, which moves no delay or row here.
+Note that `make extract`, `make mc`, `make model` and `make speed` (but for its four repeated overload runs) ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before they went to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a step either way, which moves no delay or row here.
 
 `make margins` (schematic, run on 2026-12-26) records every device's V_DS - V_Dsat at balance and
 full steer (`doc/margins.rst`). `make corners` and `make compare` have not run at the new sizes;
