@@ -36,7 +36,7 @@ signoff: $(VENV)/ready layout
 
 # bias, preamp, hysteresis and buffer from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+	layout/draw.sh
 
 # LU.b and the wide-metal spacings of the drawn cells, by our own script
 rules: $(VENV)/ready layout

@@ -1,5 +1,5 @@
 # Draws the bias, preamp, hysteresis and buffer cells from the kit's PCells, with sizes read from cells/*.spice.
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py [-rd cells=bias]
+#   layout/draw.sh [cells=bias], which runs KLayout in a temporary folder of its own
 
 import collections
 import fnmatch
