@@ -2,7 +2,7 @@ function: power-up with the reference on time, late and absent, then crossings a
 .include fixture.spice
 .include ../cells/ninecornercomp.spice
 
-.param step_upper=0.005 step_lower=-0.005 band_mid=0 ref_on=0 shift=0 ramp=10u
+.param step_upper=0.005 step_lower=-0.005 band_mid=0 ref_on=0 shift=0 ramp=10u level=1u
 * Both supplies start at sup_start: the full supply during the trip sweeps, since a sweep point
 * that ngspice solves again by a transient operating point takes the sources' values at t = 0
 * (at fs, -40 C, 2.2 V that put vdd at 0 V and the trip points at the sweep's end), then 0 V
@@ -11,7 +11,8 @@ function: power-up with the reference on time, late and absent, then crossings a
 
 * The supply ramps over 10 us (100 ns in the fast case) with the input held low. The reference
 * has its own supply, which ramps ref_on later: 12 us for a late reference, 1 s for none.
-* The input pattern starts shift later, so a late reference has settled before it.
+* The input pattern starts shift later, so a late reference has settled before it, and each of
+* its levels holds for level, 1 us, twenty times the slowest delay.
 * The levels of function_checks.txt follow this pattern.
 vsup vdd 0 dc {vdd} pwl(0 {sup_start} {ramp} {vdd})
 vref_sup vrs 0 dc {vdd} pwl(0 {sup_start} {ref_on+1n} {sup_start} {ref_on+ramp} {vdd})
@@ -26,16 +27,20 @@ xload vdd 0 out load
 vsweep index 0 dc 0
 xsweep index vid vpattern sweep
 vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
-+ {shift+15.001u} {step_upper+0.05} {shift+18u} {step_upper+0.05} {shift+18.001u} {step_lower-0.05}
-+ {shift+21u} {step_lower-0.05} {shift+21.001u} {step_upper+0.01} {shift+24u} {step_upper+0.01} {shift+24.001u} {step_lower-0.01}
-+ {shift+27u} {step_lower-0.01} {shift+27.001u} {step_upper+0.005} {shift+30u} {step_upper+0.005} {shift+30.001u} {step_lower-0.005}
-+ {shift+33u} {step_lower-0.005} {shift+33.001u} {band_mid} {shift+36u} {band_mid} {shift+36.001u} {step_upper+0.01}
-+ {shift+39u} {step_upper+0.01} {shift+39.001u} {band_mid} {shift+42u} {band_mid})
++ {shift+15.001u} {step_upper+0.05} {shift+15u+1*level} {step_upper+0.05} {shift+15.001u+1*level} {step_lower-0.05} {shift+15u+2*level} {step_lower-0.05}
++ {shift+15.001u+2*level} {step_upper+0.01} {shift+15u+3*level} {step_upper+0.01} {shift+15.001u+3*level} {step_lower-0.01} {shift+15u+4*level} {step_lower-0.01}
++ {shift+15.001u+4*level} {step_upper+0.005} {shift+15u+5*level} {step_upper+0.005} {shift+15.001u+5*level} {step_lower-0.005} {shift+15u+6*level} {step_lower-0.005}
++ {shift+15.001u+6*level} {band_mid} {shift+15u+7*level} {band_mid} {shift+15.001u+7*level} {step_upper+0.01} {shift+15u+8*level} {step_upper+0.01}
++ {shift+15.001u+8*level} {band_mid} {shift+15u+9*level} {band_mid})
 
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch, which
 * inside the band may land on the other branch, and at the trip point's jump can fail every
-* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000
+* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V. Newton
+* seldom follows the jump itself, so each jump costs itl2 steps before its fallback, and itl2
+* also bounds each gmin step of a solve from scratch: 200 steps, not 1000, took a trip run from
+* 18 to 12 s, and gave the same trip points for 59 of 60 samples at those two points (0.8 V
+* common mode), the last 0.004 mV apart, with none lost.
+.options method=gear reltol=1e-4 itl1=1000 itl2=200
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
@@ -79,7 +84,7 @@ foreach index 0 1 2 3
     alterparam ramp = 100n
   end
   reset
-  let stop = 42e-6 + 20e-6 * (index = 1)
+  let stop = 24e-6 + 20e-6 * (index = 1)
   * In the fast ramp the step is held to 5 ns, half the default: at 10 ns it ended on a too small
   * timestep at node inp just after the ramp at tt, ff and sf, -40 C, 2.2 V and ff, 27 C, 2.9 V.
   let tmax = 10e-9 - 5e-9 * (index = 3)

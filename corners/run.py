@@ -24,7 +24,7 @@ TEMPERATURES = ["-40", "125"]
 COMMON_MODES = ["0.0", "0.8"]
 # one point inside the ranges at each corner
 INSIDE = {"vdd": "2.9", "temp": "27", "vcm": "0.4"}
-ALL_BENCHES = ["comparator", "trip", "tail", "noise", "supply", "function", "margins"]
+ALL_BENCHES = ["comparator", "overload", "trip", "tail", "noise", "supply", "function", "margins"]
 
 # shortest bench of each block
 BLOCK_BENCHES = {"bias": "tail", "preamp": "noise", "hysteresis": "trip", "buffer": "supply"}

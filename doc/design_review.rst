@@ -55,8 +55,9 @@ the fast range and the offset trim, which are not built yet.
      - A 5 mV step outlasting a short window fails its measurement and voids the binding rows of
        the same run
      - serious
-     - Step windows of 500 ns, the 5 mV figures in the bench's may_fail, the step starting 100 mV
-       outside the band
+     - Step windows of three times the 50 ns limit (150 ns; 500 ns before the benches were
+       shortened for CI time), a 5 mV edge missing from its window a note and the 5 mV figures
+       in the bench's may_fail, the step starting 100 mV outside the band
      - comparator bench
    * - DR7
      - A fast trip ramp adds its lag to each trip point and inflates the hysteresis

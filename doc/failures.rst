@@ -322,3 +322,13 @@ signoff voids a run on any ngspice error, so the offset rows lost their value. T
 the jump sits so near the fold that its Jacobian is close to singular. The fine steps went back
 to the 0.09 and 0.11 mV of the first trip sweeps, and all 30 samples at that point then ran. A
 sweep that retried on a moved grid found the trip point too, but the run was void all the same.
+
+A fault build lost to a temporary file of the kit
+-------------------------------------------------
+The CI run after the trip-sweep fix failed in its faults check: the build of
+``cross_pair_as_diode`` stopped with ``FileNotFoundError: /tmp/via_stack_code_pre.py``. The kit's
+PCell library writes a preprocessed copy of its via-stack module to the temporary folder when it
+loads and deletes it when done, under one fixed name, and signoff builds the faults side by side,
+two of which draw the hysteresis cell, so one drawing deleted the file that the other was about to
+read. ``layout/draw.sh`` now runs each drawing with a temporary folder of its own; three drawings at
+once ran clean.

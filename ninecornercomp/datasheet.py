@@ -371,13 +371,17 @@ def trip_sweeps(folder):
 
 
 def step_run(folder, overdrive):
+    """The steps table of a comparator run, its trip points in mV, the rise and fall delays in ns
+    of one overdrive and the span (s) of that overdrive's pair of steps in the table."""
     _, _, upper, lower = trip_sweeps(folder)
     try:
-        table = measure.read_table(folder / f"step_{overdrive}mv.txt")
-        rise, fall = measure.step_delays(folder, overdrive, upper, lower)
+        table = measure.read_table(folder / "steps.txt")
+        pair = measure.OVERDRIVES_MV.index(overdrive)
+        rise, fall = measure.pair_delays(table, upper, lower, pair)
+        phase = measure.pattern_phase(table)
     except measure.MeasureError as error:
         raise DatasheetError(f"{folder}: {error}") from None
-    return table, upper, lower, rise, fall
+    return table, upper, lower, rise, fall, (4 * pair * phase, 4 * (pair + 1) * phase)
 
 
 # inputs
@@ -1043,15 +1047,16 @@ def plot_mc(samples, limits, path):
 def plot_step(folder, path):
     import matplotlib.pyplot as plt
 
-    table, upper, lower, rise, fall = step_run(folder, 10)
-    time = 1e9 * table["time"]
+    table, upper, lower, rise, fall, (start, stop) = step_run(folder, 10)
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    time = 1e9 * (table["time"][inside] - start)
     figure, (input_axes, output_axes) = plt.subplots(2, 1, figsize=(6, 3.8), sharex=True)
-    input_axes.plot(time, 1000 * table["vid"], color="tab:blue", linewidth=1)
+    input_axes.plot(time, 1000 * table["vid"][inside], color="tab:blue", linewidth=1)
     input_axes.axhline(upper, color="gray", linestyle=":", linewidth=1)
     input_axes.axhline(lower, color="gray", linestyle=":", linewidth=1)
     input_axes.set_ylabel("inp - inn (mV)")
     input_axes.set_ylim(lower - 25, upper + 25)
-    output_axes.plot(time, table["out"], color="tab:red", linewidth=1)
+    output_axes.plot(time, table["out"][inside], color="tab:red", linewidth=1)
     output_axes.set_ylabel("out (V)")
     output_axes.set_xlabel("time (ns)")
     output_axes.text(0.02, 0.5, f"rise {rise:.1f} ns, fall {fall:.1f} ns", transform=output_axes.transAxes,

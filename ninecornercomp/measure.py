@@ -203,54 +203,59 @@ def trip(folder, options):
     trip_figures(folder)
 
 
-def edge_delays(table, upper, lower, pairs):
-    """Delays in ns of the first pairs of input steps, each a rise through the upper trip point and
-    then a fall through the lower one, in the order rise, fall, rise, fall. Each output edge must
-    come after its input edge and before the next one. Also the sample positions of the input edges."""
+# The comparator bench's steps.txt holds a pair of steps for each overdrive, in this order.
+OVERDRIVES_MV = (5, 10, 50)
+
+
+def pattern_phase(table):
+    """The phase of a pattern table, which the deck writes as a column of one value (seconds)."""
+    phase = table["phase"]
+    if not (np.all(phase == phase[0]) and phase[0] > 0):
+        raise MeasureError(f"{table.name}: the phase column is not one positive value")
+    return phase[0]
+
+
+def phase_delay(table, upper, lower, step):
+    """Delay in ns of one step of a pattern that moves at fixed times, one a phase: the input
+    holds for a phase, and step k (from 0) starts at 2k + 1 phases and holds for one phase, a rise
+    through the upper trip point (mV) for even k and a fall through the lower one for odd k. The
+    input must cross its trip point within the step's phase and the output must follow before that
+    phase ends; a later output edge is no delay of this step."""
     time = increasing(table, "time")
+    phase = pattern_phase(table)
     vid, out, vdd = table["vid"], table["out"], table["vdd"]
-
-    # input edges through the trip points
-    upper_position, upper_sense = crossings(vid, upper / 1000)
-    lower_position, lower_sense = crossings(vid, lower / 1000)
-    rises, falls = upper_position[upper_sense > 0], lower_position[lower_sense < 0]
-    edges, start = [], -1
-    for pair in range(1, pairs + 1):
-        rise_in = first_after(rises, start)
-        if rise_in is None:
-            raise Missing(f"{table.name}: vid never rises through the upper trip point (rise {pair})")
-        fall_in = first_after(falls, rise_in)
-        if fall_in is None:
-            raise Missing(f"{table.name}: vid never falls through the lower trip point after its rise (fall {pair})")
-        edges += [("rise", rise_in, 1), ("fall", fall_in, -1)]
-        start = fall_in
-    next_in = first_after(rises, start)
-    positions = [position for _, position, _ in edges]
-    ends = positions[1:] + [len(time) if next_in is None else next_in]
-
-    # output edges between them
-    out_position, out_sense = crossings(out, vdd / 2)
-    delays = []
-    for (edge, start, sense), end in zip(edges, ends):
-        found = first_after(out_position[out_sense == sense], start, end)
-        if found is None:
-            moment = 1e9 * at(start, time)
-            raise Missing(f"{table.name}: no {edge} of out after the input edge at {moment:.4g} ns")
-        delays.append(1e9 * (at(found, time) - at(start, time)))
-    return delays, positions
+    sense = 1 if step % 2 == 0 else -1
+    edge = "rise" if sense > 0 else "fall"
+    begin, finish = (2 * step + 1) * phase, (2 * step + 2) * phase
+    if time[-1] < finish:
+        raise MeasureError(f"{table.name}: ends at {1e9 * time[-1]:.4g} ns, before step {step + 1} "
+                           f"ends at {1e9 * finish:.4g} ns")
+    start, end = np.interp([begin, finish], time, np.arange(len(time)))
+    trip = upper if sense > 0 else lower
+    position, way = crossings(vid, trip / 1000)
+    edge_in = first_after(position[way == sense], start, end)
+    if edge_in is None:
+        raise MeasureError(f"{table.name}: vid does not {edge} through the trip point {trip:.4g} mV "
+                           f"between {1e9 * begin:.4g} and {1e9 * finish:.4g} ns")
+    position, way = crossings(out, vdd / 2)
+    edge_out = first_after(position[way == sense], edge_in, end)
+    if edge_out is None:
+        raise Missing(f"{table.name}: no {edge} of out between the input edge at "
+                      f"{1e9 * at(edge_in, time):.4g} ns and {1e9 * finish:.4g} ns")
+    return 1e9 * (at(edge_out, time) - at(edge_in, time))
 
 
-def step_delays(folder, overdrive, upper, lower):
-    table = read_table(folder / f"step_{overdrive}mv.txt")
-    (rise, fall), _ = edge_delays(table, upper, lower, 1)
-    return rise, fall
+def pair_delays(table, upper, lower, pair):
+    """Rise and fall delays in ns of the pair-th pair of steps (from 0) of a phase pattern."""
+    return tuple(phase_delay(table, upper, lower, 2 * pair + edge) for edge in (0, 1))
 
 
 def comparator(folder, options):
     upper, lower = trip_figures(folder)
-    for overdrive in (5, 10, 50):
+    table = read_table(folder / "steps.txt")
+    for pair, overdrive in enumerate(OVERDRIVES_MV):
         try:
-            rise, fall = step_delays(folder, overdrive, upper, lower)
+            rise, fall = pair_delays(table, upper, lower, pair)
         except Missing as error:
             if overdrive != 5:
                 raise
@@ -291,7 +296,7 @@ def overload_step(table, trip_mv, sense, level):
 def overload(folder, options):
     upper, lower = trip_points(folder)
     note(f"trip points {upper:.4g} and {lower:.4g} mV")
-    (rise, fall), _ = edge_delays(read_table(folder / "overload_normal.txt"), upper, lower, 1)
+    rise, fall = pair_delays(read_table(folder / "overload_normal.txt"), upper, lower, 0)
     overload_rise = overload_step(read_table(folder / "overload_rise.txt"), upper, +1, options.level)
     overload_fall = overload_step(read_table(folder / "overload_fall.txt"), lower, -1, options.level)
     figure("delay_10mv_rise_ns", rise)

@@ -420,10 +420,11 @@ def comparator_run(folder, start):
     ups, downs = measure.sweep_legs(folder)
     upper = max(measure.trip_point(table, +1) for table in ups)
     lower = min(measure.trip_point(table, -1) for table in downs)
+    steps = measure.read_table(folder / "steps.txt")
     delays = {}
-    for overdrive in (5, 10, 50):
+    for pair, overdrive in enumerate(measure.OVERDRIVES_MV):
         try:
-            delays[overdrive] = max(measure.step_delays(folder, overdrive, upper, lower))
+            delays[overdrive] = max(measure.pair_delays(steps, upper, lower, pair))
         except measure.Missing:
             if overdrive != 5:
                 raise

@@ -95,11 +95,17 @@ def test_model_error_sign():
 def test_trip_sweeps_and_step():
     _, _, upper, lower = datasheet.trip_sweeps(TYPICAL)
     assert (upper, lower) == pytest.approx((5.0, -5.0))
-    _, upper, lower, rise, fall = datasheet.step_run(SLOWEST, 10)
+    _, upper, lower, rise, fall, span = datasheet.step_run(SLOWEST, 10)
     assert (upper, lower) == pytest.approx((7.0, -7.0))
-    # input crosses 7 mV at 200.919 ns and -7 mV at 900.919 ns; out crosses vdd/2 at 240.5 and 960.5 ns
+    # the 10 mV pair: input crosses 7 mV at 750.919 ns and -7 mV at 1050.919 ns; out crosses
+    # vdd/2 at 790.5 and 1110.5 ns
     assert rise == pytest.approx(39.581, abs=1e-3)
     assert fall == pytest.approx(59.581, abs=1e-3)
+    assert span == pytest.approx((600e-9, 1200e-9))
+    # the 5 mV pair: 196.5 - 150.958 and 496.5 - 450.958 ns
+    _, _, _, rise, fall, span = datasheet.step_run(SLOWEST, 5)
+    assert (rise, fall) == pytest.approx((45.542, 45.542), abs=1e-3)
+    assert span == pytest.approx((0.0, 600e-9))
 
 
 # missing and garbled inputs

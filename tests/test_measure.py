@@ -204,27 +204,52 @@ def crossing_time(start, stop, value_start, value_stop, level):
     return start + (level - value_start) / (value_stop - value_start) * (stop - start)
 
 
-def write_step(folder, overdrive_mv, rise_ns, fall_ns, upper_mv=7.0, lower_mv=-3.0, swapped=False, out=None):
-    """The comparator bench's step, with out edges a given time after the input crossings."""
-    upper, lower, overdrive = upper_mv * 1e-3, lower_mv * 1e-3, overdrive_mv * 1e-3
-    corners_ns = [0, 200, 201, 700, 701, 900, 901, 1400]
-    levels = [lower - 0.1, lower - 0.1, upper + overdrive, upper + overdrive, upper + 0.1, upper + 0.1,
-              lower - overdrive, lower - overdrive]
-    time_ns = np.arange(0, 1400.01, 0.5)
-    rise_in = crossing_time(200, 201, levels[1], levels[2], upper)
-    fall_in = crossing_time(900, 901, levels[5], levels[6], lower)
-    rise_out, fall_out = rise_in + rise_ns, fall_in + fall_ns
-    high = np.interp(time_ns, [rise_out - 2, rise_out + 2, fall_out - 2, fall_out + 2], [0, VDD, VDD, 0])
+PHASE_NS = 150.0
+
+
+def step_pattern(overdrives_mv, upper_mv, lower_mv):
+    """The input of a phase pattern in mV: 100 mV below the band, then for each overdrive a step
+    to it past the upper trip point, 100 mV above the band and a step to it past the lower one,
+    a phase each with 1 ns edges. Also the times of the input's trip crossings (ns)."""
+    corners, levels, crossings_ns = [0.0], [lower_mv - 100], []
+    moves = 0
+    for overdrive in overdrives_mv:
+        for level, trip in ((upper_mv + overdrive, upper_mv), (upper_mv + 100, None),
+                            (lower_mv - overdrive, lower_mv), (lower_mv - 100, None)):
+            moves += 1
+            moment = moves * PHASE_NS
+            if trip is not None:
+                crossings_ns.append(crossing_time(moment, moment + 1, levels[-1], level, trip))
+            corners += [moment, moment + 1]
+            levels += [levels[-1], level]
+    # the last hold ends the pattern where the last step's phase ends
+    return np.array(corners[:-2] + [moves * PHASE_NS]), np.array(levels[:-2] + [levels[-3]]), crossings_ns
+
+
+def write_steps(path, delays_ns, upper_mv=7.0, lower_mv=-3.0, overdrives_mv=(5, 10, 50), swapped=False,
+                out=None, phase_ns=PHASE_NS, end_ns=None):
+    """A phase-pattern table (the comparator bench's steps.txt): out follows each input trip crossing
+    by the given rise and fall delays, one pair an overdrive, with 4 ns edges."""
+    corners, levels, crossings_ns = step_pattern(overdrives_mv, upper_mv, lower_mv)
+    end = corners[-1] if end_ns is None else end_ns
+    time_ns = np.arange(0, end + 0.01, 0.5)
+    moments, values = [], []
+    for index, crossing in enumerate(crossings_ns):
+        delay = delays_ns[index // 2][index % 2]
+        high = index % 2 == 0
+        moments += [crossing + delay - 2, crossing + delay + 2]
+        values += [0, VDD] if high else [VDD, 0]
+    level = np.interp(time_ns, moments, values, left=0)
     if out is None:
-        out = VDD - high if swapped else high
-    write(folder / f"step_{overdrive_mv}mv.txt",
-          {"time": time_ns * 1e-9, "vid": np.interp(time_ns, corners_ns, levels), "out": out, "vdd": VDD})
+        out = VDD - level if swapped else level
+    write(path, {"time": time_ns * 1e-9, "vid": np.interp(time_ns, corners, levels) * 1e-3, "out": out,
+                 "vdd": VDD, "phase": phase_ns * 1e-9})
+    return time_ns
 
 
-def write_comparator(folder, rise_ns=12.0, fall_ns=12.0):
+def write_comparator(folder, rise_ns=12.0, fall_ns=12.0, delays=None, **options):
     write_trips(folder, [7.0, 7.0], [-3.0, -3.0])
-    for overdrive in (5, 10, 50):
-        write_step(folder, overdrive, rise_ns, fall_ns)
+    return write_steps(folder / "steps.txt", delays or [(rise_ns, fall_ns)] * 3, **options)
 
 
 def test_delay_of_a_12_ns_lag(tmp_path, run):
@@ -247,10 +272,20 @@ def test_delay_is_the_worse_edge(tmp_path, run, rise, fall):
     assert result.figures["delay_10mv_ns"] == pytest.approx(20.0, abs=1e-6)
 
 
+def test_each_overdrive_takes_its_own_pair_of_steps(tmp_path, run):
+    write_comparator(tmp_path, delays=[(40.0, 44.0), (30.0, 33.0), (15.0, 11.0)])
+    result = run("comparator", tmp_path)
+    assert result.code == 0
+    assert result.figures == pytest.approx({
+        "trip_upper_mv": 7.0, "trip_lower_mv": -3.0, "hysteresis_mv": 10.0, "offset_mv": 2.0,
+        "delay_5mv_rise_ns": 40.0, "delay_5mv_fall_ns": 44.0, "delay_5mv_ns": 44.0,
+        "delay_10mv_rise_ns": 30.0, "delay_10mv_fall_ns": 33.0, "delay_10mv_ns": 33.0,
+        "delay_50mv_rise_ns": 15.0, "delay_50mv_fall_ns": 11.0, "delay_50mv_ns": 15.0}, abs=1e-6)
+
+
 def test_delay_uses_the_measured_trip_points(tmp_path, run):
     write_trips(tmp_path, [3.0, 3.0], [-7.0, -7.0])
-    for overdrive in (5, 10, 50):
-        write_step(tmp_path, overdrive, 15.0, 25.0, upper_mv=3.0, lower_mv=-7.0)
+    write_steps(tmp_path / "steps.txt", [(15.0, 25.0)] * 3, upper_mv=3.0, lower_mv=-7.0)
     result = run("comparator", tmp_path)
     assert result.code == 0
     assert result.figures["delay_50mv_rise_ns"] == pytest.approx(15.0, abs=1e-6)
@@ -258,8 +293,7 @@ def test_delay_uses_the_measured_trip_points(tmp_path, run):
 
 
 def test_swapped_edge_fails(tmp_path, run):
-    write_comparator(tmp_path)
-    write_step(tmp_path, 10, 12.0, 12.0, swapped=True)
+    write_comparator(tmp_path, swapped=True)
     result = run("comparator", tmp_path)
     assert failed(result)
     assert not any(name.startswith("delay_10mv") or name.startswith("delay_50mv") for name in result.figures)
@@ -267,61 +301,72 @@ def test_swapped_edge_fails(tmp_path, run):
 
 @pytest.mark.parametrize("rise, fall", [(-5.0, 12.0), (12.0, -50.0)])
 def test_output_edge_before_the_input_fails(tmp_path, run, rise, fall):
-    write_comparator(tmp_path)
-    write_step(tmp_path, 10, rise, fall)
+    write_comparator(tmp_path, delays=[(12.0, 12.0), (rise, fall), (12.0, 12.0)])
     result = run("comparator", tmp_path)
     assert failed(result) and "delay_10mv_ns" not in result.figures
 
 
-def test_output_edge_after_the_next_input_edge_fails(tmp_path, run):
-    # out rises only after the input has fallen again, then falls
-    write_comparator(tmp_path)
-    time_ns = np.arange(0, 1400.01, 0.5)
-    write_step(tmp_path, 10, 0, 0, out=np.interp(time_ns, [1000, 1004, 1100, 1104], [0, VDD, VDD, 0]))
+def test_output_edge_after_its_phase_fails(tmp_path, run):
+    # the 10 mV rise comes 160 ns after its input edge, in the hold that follows its phase
+    write_comparator(tmp_path, delays=[(12.0, 12.0), (160.0, 12.0), (12.0, 12.0)])
     result = run("comparator", tmp_path)
-    assert failed(result) and "delay_10mv_ns" not in result.figures
+    assert failed(result) and "no rise of out" in result.error
+    assert "delay_10mv_ns" not in result.figures
 
 
-def test_missing_5mv_file_is_a_note(tmp_path, run):
-    write_comparator(tmp_path)
-    (tmp_path / "step_5mv.txt").unlink()
+def test_pattern_of_another_phase_fails(tmp_path, run):
+    # the table says 100 ns a phase, the input moves every 150 ns
+    write_comparator(tmp_path, phase_ns=100.0)
+    result = run("comparator", tmp_path)
+    assert failed(result) and "does not fall through the trip point -3 mV between 300 and 400 ns" in result.error
+
+
+@pytest.mark.parametrize("phase", [0.0, -150.0])
+def test_phase_that_is_not_positive_fails(tmp_path, run, phase):
+    write_comparator(tmp_path, phase_ns=phase)
+    result = run("comparator", tmp_path)
+    assert failed(result) and "phase column" in result.error
+
+
+def test_table_that_ends_early_fails(tmp_path, run):
+    write_comparator(tmp_path, end_ns=1700.0)
+    result = run("comparator", tmp_path)
+    assert failed(result) and "before step 6 ends at 1800 ns" in result.error
+
+
+def test_missing_5mv_edge_is_a_note(tmp_path, run):
+    write_comparator(tmp_path, delays=[(200.0, 12.0), (12.0, 12.0), (12.0, 12.0)])
     result = run("comparator", tmp_path)
     assert result.code == 0
     assert len(result.notes) == 1 and result.notes[0].startswith("delay_5mv not measured (")
     assert not any(name.startswith("delay_5mv") for name in result.figures)
     assert result.figures["delay_10mv_ns"] == pytest.approx(12.0, abs=1e-6)
-
-
-def test_missing_5mv_edge_is_a_note(tmp_path, run):
-    write_comparator(tmp_path)
-    write_step(tmp_path, 5, 12.0, 12.0, out=np.zeros(2801))
-    result = run("comparator", tmp_path)
-    assert result.code == 0
-    assert len(result.notes) == 1 and "delay_5mv not measured" in result.notes[0]
-    assert not any(name.startswith("delay_5mv") for name in result.figures)
-    assert "delay_50mv_ns" in result.figures
+    assert result.figures["delay_50mv_ns"] == pytest.approx(12.0, abs=1e-6)
 
 
 def test_missing_5mv_fall_prints_no_5mv_figure(tmp_path, run):
-    write_comparator(tmp_path)
-    write_step(tmp_path, 5, 12.0, 700.0)
+    write_comparator(tmp_path, delays=[(12.0, 200.0), (12.0, 12.0), (12.0, 12.0)])
     result = run("comparator", tmp_path)
     assert result.code == 0 and len(result.notes) == 1
     assert not any(name.startswith("delay_5mv") for name in result.figures)
 
 
-def test_missing_10mv_file_fails(tmp_path, run):
+def test_missing_steps_file_fails(tmp_path, run):
     write_comparator(tmp_path)
-    (tmp_path / "step_10mv.txt").unlink()
+    (tmp_path / "steps.txt").unlink()
     result = run("comparator", tmp_path)
-    assert failed(result) and "step_10mv.txt" in result.error
+    assert failed(result) and "steps.txt" in result.error
     assert "delay_10mv_ns" not in result.figures and "delay_50mv_ns" not in result.figures
 
 
 def test_missing_10mv_edge_fails(tmp_path, run):
-    write_comparator(tmp_path)
-    write_step(tmp_path, 10, 12.0, 12.0, out=np.zeros(2801))
-    assert failed(run("comparator", tmp_path))
+    time_ns = write_comparator(tmp_path)
+    table = measure.read_table(tmp_path / "steps.txt")
+    out = np.where((time_ns > 600) & (time_ns < 1200), 0.0, table["out"])
+    write(tmp_path / "steps.txt", {"time": table["time"], "vid": table["vid"], "out": out, "vdd": VDD,
+                                    "phase": table["phase"]})
+    result = run("comparator", tmp_path)
+    assert failed(result) and "delay_10mv_ns" not in result.figures
 
 
 # delay after overload, on tables made here with the trip points of tests/cases/trip (7 and -3 mV)
@@ -346,8 +391,7 @@ def write_overload_step(path, sense, delay_ns, start=None, trip_mv=None, out=Non
 def overload_folder(folder, normal=(30.0, 20.0), overload=(41.0, 35.0), trips=True, **changes):
     if trips:
         shutil.copy(CASES / "trip" / "trip_fine.txt", folder)
-    write_step(folder, 10, *normal)
-    (folder / "step_10mv.txt").rename(folder / "overload_normal.txt")
+    write_steps(folder / "overload_normal.txt", [normal], overdrives_mv=(10,))
     write_overload_step(folder / "overload_rise.txt", +1, overload[0], **changes.get("rise", {}))
     write_overload_step(folder / "overload_fall.txt", -1, overload[1], **changes.get("fall", {}))
     return folder
