@@ -5,12 +5,12 @@ comparator: static trip points, hysteresis, offset and delay at 5, 10 and 50 mV 
 .param step_upper=0.005 step_lower=-0.005 od5=0.005 od10=0.01 od50=0.05
 * A sweep point that Newton does not solve in itl2 steps is solved again from scratch, which
 * inside the band may land on the other branch, and at the trip point's jump can fail every
-* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V. Newton
-* seldom follows the jump itself, so each jump costs itl2 steps before its fallback, and itl2
-* also bounds each gmin step of a solve from scratch: 200 steps, not 1000, took a trip run from
-* 18 to 12 s, and gave the same trip points for 59 of 60 samples at those two points (0.8 V
-* common mode), the last 0.004 mV apart, with none lost.
-.options method=gear reltol=1e-4 itl1=1000 itl2=200
+* fallback: with 100 steps one mismatch sample in 30 did at tt and at ff, -40 C, 3.6 V, and with
+* 200 a function run at tt, 0.8 V, whose Newton needed more than 200 steps to follow a jump.
+* itl2 also bounds each gmin step of a solve from scratch. The benches keep 1000 steps, slower
+* (that run's sweeps took 21.6 s, against 15.2 s with 500) but with no run lost at the present
+* fine steps.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 
 xbench vdd 0 vid inp inn ibias out harness
 

@@ -4,7 +4,7 @@ overload: 10 mV delay from 100 mV outside the band and from a settled 0.5 V over
 
 .param normal_low=0 normal_high=0 normal_up=0 normal_down=0 held=0 stepped=0 phase=150n
 * itl2 as in the comparator bench, for the trip sweeps
-.options method=gear reltol=1e-4 itl1=1000 itl2=200
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 
 xbench vdd 0 vid inp inn ibias out harness
 

@@ -332,3 +332,14 @@ loads and deletes it when done, under one fixed name, and signoff builds the fau
 two of which draw the hysteresis cell, so one drawing deleted the file that the other was about to
 read. ``layout/draw.sh`` now runs each drawing with a temporary folder of its own; three drawings at
 once ran clean.
+
+Trip points lost at the jump with itl2 = 200
+--------------------------------------------
+For CI time the trip sweeps ran with ``itl2=200``, which took a trip run at ss, 125 C, 2.2 V from
+18 to 12 s (Newton spends up to ``itl2`` steps on a jump it cannot follow before the fallback) and
+gave the same trip points as 1000 steps for 59 of 60 mismatch samples at tt and ff, -40 C, 3.6 V,
+0.8 V. The clean-clone CI run on it passed, but in its faults check one function run at tt, 0.8 V
+(the same circuit, extracted with other net names) found no operating point past a trip point:
+Newton needed more than 200 steps there, and every fallback failed. 500 steps passed that run in
+15.2 s against 21.6 s with 1000; 500 had already lost runs once (see "Sweep points that failed
+every fallback"), so the benches went back to 1000 steps.
