@@ -32,6 +32,8 @@ vstep vpattern 0 dc 0 pwl(0 {step_lower-0.1}
 + {9*phase} {step_lower-0.1} {9*phase+1n} {step_upper+od50} {10*phase} {step_upper+od50} {10*phase+1n} {step_upper+0.1}
 + {11*phase} {step_upper+0.1} {11*phase+1n} {step_lower-od50} {12*phase} {step_lower-od50})
 
+* the trip sweeps' operating-point aid (see benches/make_sweep_aid.py)
+.include sweep_aid_harness.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
@@ -39,6 +41,7 @@ set wr_singlescale
 set wr_vecnames
 
 * static trip points
+source $ROOT/benches/sweep_aid_harness.ngspice
 source $ROOT/benches/trip_sweeps.ngspice
 alterparam step_upper = $upper
 alterparam step_lower = $lower

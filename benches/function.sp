@@ -41,6 +41,8 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 * (that run's sweeps took 21.6 s, against 15.2 s with 500) but with no run lost at the present
 * fine steps.
 .options method=gear reltol=1e-4 itl1=1000 itl2=1000
+* the trip sweeps' operating-point aid (see benches/make_sweep_aid.py)
+.include sweep_aid_top.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
@@ -48,6 +50,7 @@ set wr_singlescale
 set wr_vecnames
 
 * trip points at the final supply
+source $ROOT/benches/sweep_aid_top.ngspice
 source $ROOT/benches/trip_sweeps.ngspice
 let upper = $upper
 let lower = $lower

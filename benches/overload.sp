@@ -23,6 +23,8 @@ vstep vpattern vheld dc 0 pwl(0 {normal_low} {phase} {normal_low} {phase+1n} {no
 + {2*phase} {normal_up} {2*phase+1n} {normal_high} {3*phase} {normal_high} {3*phase+1n} {normal_down} {4*phase} {normal_down})
 vhold vheld 0 dc 0 pwl(0 {held} 10n {held} 11n {stepped} {10n+phase} {stepped})
 
+* the trip sweeps' operating-point aid (see benches/make_sweep_aid.py)
+.include sweep_aid_harness.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
@@ -30,6 +32,7 @@ set wr_singlescale
 set wr_vecnames
 
 * static trip points
+source $ROOT/benches/sweep_aid_harness.ngspice
 source $ROOT/benches/trip_sweeps.ngspice
 let rise_to = $upper + 0.01
 let fall_to = $lower - 0.01

@@ -14,11 +14,14 @@ xsweep index vid 0 sweep
 * (that run's sweeps took 21.6 s, against 15.2 s with 500) but with no run lost at the present
 * fine steps.
 .options itl1=1000 itl2=1000
+* the trip sweeps' operating-point aid (see benches/make_sweep_aid.py)
+.include sweep_aid_harness.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
 .control
 set wr_singlescale
 set wr_vecnames
+source $ROOT/benches/sweep_aid_harness.ngspice
 source $ROOT/benches/trip_sweeps.ngspice
 .endc
 .end

@@ -414,7 +414,11 @@ def buffer_block(folder, start, vdd, edge):
 
 def comparator_run(folder, start):
     deck = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
-    title, body = deck[0], [line for line in deck[1:] if not line.lower().startswith(".include")]
+    # the prefix includes the fixture and the cells; the deck's other includes are benches'
+    title = deck[0]
+    body = [f".include {ROOT}/benches/{line.split()[1]}" if line.lower().startswith(".include") else line
+            for line in deck[1:]
+            if not (line.lower().startswith(".include") and line.split()[1] in ("fixture.spice", "../cells/ninecornercomp.spice"))]
     text = start.replace(start.splitlines()[0], title, 1) + f".include {ROOT}/cells/ninecornercomp.spice\n"
     run(folder, "comparator", text + "\n".join(body) + "\n")
     ups, downs = measure.sweep_legs(folder)
