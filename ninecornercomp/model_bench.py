@@ -151,8 +151,8 @@ end
 # through v(x) = saturation tanh(gain x / saturation) and one pole of time constant tau.
 DECISION_STEP = """\
 .param od=0.01
-vx x 0 pwl(0 {low} 20n {low} 21n {{{upper}+od}} 520n {{{upper}+od}} 521n {high} 720n {high}
-+ 721n {{{lower}-od}} 1220n {{{lower}-od}})
+vx x 0 pwl(0 {low} 20n {low} 21n {{{upper}+od}} 170n {{{upper}+od}} 171n {high} 270n {high}
++ 271n {{{lower}-od}} 420n {{{lower}-od}})
 btarget target 0 v = {saturation} * tanh({gain} * v(x) / {saturation})
 rpole target vd 1k
 cpole vd 0 {capacitance}
@@ -170,10 +170,16 @@ set wr_vecnames
 .end
 """
 
+# the decision-step pattern's windows (s): each step holds 150 ns, five times the slowest
+# regeneration seen (29 ns at ff_hot, 2.5 mV), after 20 ns at 100 mV below the band and 100 ns
+# above it; the windows were 500 ns, with 200 ns above the band, until CI time was cut
+RISE_WINDOW = (20e-9, 170e-9)
+FALL_WINDOW = (270e-9, 420e-9)
+
 STEP = """\
 alterparam od = {overdrive:g}
 reset
-tran 0.25n 1220n
+tran 0.25n 420n
 let vd = v(vd)
 let hout = v(hout)
 let out = v(out)
@@ -371,8 +377,8 @@ def regeneration(folder, start, preamp, trip_up, trip_down):
     slews, buffers = [], {+1: [], -1: []}
     for index, overdrive in enumerate(OVERDRIVES_MV):
         step = table(folder, f"decision_step_{index}.txt")
-        for sense, threshold, window, final in ((+1, trip_up, (20e-9, 520e-9), upper + overdrive / 1000),
-                                                (-1, trip_down, (720e-9, 1220e-9), lower - overdrive / 1000)):
+        for sense, threshold, window, final in ((+1, trip_up, RISE_WINDOW, upper + overdrive / 1000),
+                                                (-1, trip_down, FALL_WINDOW, lower - overdrive / 1000)):
             cross, hout, out = edge_times(step, threshold, sense, *window)
             drives[sense].append(abs(model.diode_nodes(final) - threshold))
             delays[sense].append(hout - cross)
@@ -380,7 +386,7 @@ def regeneration(folder, start, preamp, trip_up, trip_down):
         if overdrive == 10:
             time = measure.increasing(step, "time")
             hout_wave, vdd = step["hout"], step["vdd"][0]
-            rising = (time > 20e-9) & (time < 520e-9)
+            rising = (time > RISE_WINDOW[0]) & (time < RISE_WINDOW[1])
             t_low = measure.at(measure.crossings(hout_wave[rising], 0.1 * vdd)[0][0], time[rising])
             t_high = measure.at(measure.crossings(hout_wave[rising], 0.9 * vdd)[0][0], time[rising])
             slews.append(t_high - t_low)
