@@ -32,8 +32,8 @@ their replicas, and the same cascoded feeds. Only the source of vbpc and vbnc di
 
 The two diodes were sized at tt, 3.3 V, 27 C, 0.4 V common mode so that both gate lines sit where
 the triode bias puts them there (vbpc 1.026 V below vdd, vbnc at 1.014 V). The preamp tail source
-and the fold sinks then start from the same margin in both designs (122.8 against 122.7 mV and
-124.1 against 124.1 mV). The diode design has no M5, M6 or M7 devices and two feed branches
+and the fold sinks then start from the same margin in both designs (122.9 against 123.1 mV and
+124.0 against 124.0 mV at the present sizes). The diode design has no M5, M6 or M7 devices and two feed branches
 fewer.
 
 How the figures were made
@@ -71,7 +71,10 @@ configuration. Every one of the 100 runs finished, and none is recorded as faile
 Results
 -------
 
-The range is over the 24 CI corner points. The full table is in ``doc/compare.csv``.
+Run on 2026-12-26 at the sizes of the speed revision (input pair 60/1.5 um, decision loads at
+L = 1.2 um, 15 uA decision tail), with the benches of that day (one transient of 150 ns phases,
+trip sweeps with the operating-point aid). The range is over the 24 CI corner points. The full
+table is in ``doc/compare.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -83,34 +86,34 @@ The range is over the 24 CI corner points. The full table is in ``doc/compare.cs
      - Diode over the points
      - Least at (triode, diode)
    * - delay, ns
-     - 34.5
-     - 34.5
-     - 28.7 to 43.4
-     - 28.8 to 43.5
+     - 25.1
+     - 25.1
+     - 21.4 to 30.6
+     - 21.4 to 30.6
      - ff_hot, 2.2 V, -40 C, 0.8 V (both)
    * - hysteresis, mV
-     - 11.4
-     - 11.4
-     - 8.7 to 15.2
-     - 8.7 to 15.2
+     - 11.6
+     - 11.6
+     - 9.0 to 15.5
+     - 9.0 to 15.5
      - ff_hot, 2.2 V, -40 C, 0 V (both)
    * - tail source margin, mV
-     - 122.7
-     - 122.8
-     - 103.9 to 145.5
-     - 105.5 to 141.4
+     - 122.9
+     - 123.1
+     - 104.1 to 145.7
+     - 105.8 to 141.6
      - ff_hot, 2.2 V, -40 C, 0.8 V (triode) and ss_cold, 2.2 V, -40 C, 0.8 V (diode)
    * - fold sink margin, mV
-     - 124.1
-     - 124.1
-     - 114.7 to 152.5
-     - 107.5 to 148.2
-     - ff_hot, 2.2 V, -40 C, 0.8 V (both)
+     - 124.0
+     - 124.0
+     - 114.6 to 151.9
+     - 107.5 to 147.6
+     - ff_hot, 2.2 V, -40 C, 0 V (both)
    * - fold cascode margin, mV
-     - 1417.5
-     - 1417.6
-     - 78.4 to 1899.2
-     - 82.3 to 1906.5
+     - 1416.5
+     - 1416.6
+     - 73.3 to 1899.0
+     - 77.2 to 1906.4
      - ss_cold, 2.2 V, 125 C, 0.8 V (both)
 
 .. image:: compare.png
@@ -118,18 +121,19 @@ The range is over the 24 CI corner points. The full table is in ``doc/compare.cs
 What it shows
 -------------
 
-On the schematic and at these points the diode design is as good as the triode-referenced one.
-Delay and hysteresis of the two differ by at most 0.1 ns and 0.07 mV at any point, far less
-than their own spread over the points. The tail source and the fold sinks of both designs stay
-more than 100 mV above V_Dsat at every point.
+On the schematic and at these points the diode design is as good as the triode-referenced one,
+as it was at the first cut's sizes. Delay and hysteresis of the two differ by at most 0.07 ns and
+0.2 mV (two fine steps of the trip sweeps) at any point, far less than their own spread over the
+points. The tail source and the fold sinks of both designs stay more than 100 mV above V_Dsat at
+every point.
 
-The tail source spreads over 36 mV with the diode and 42 mV with the triode bias, and its least
-margin is 1.6 mV higher with the diode. The fold sinks are the other way round. The triode bias
-holds them 7 mV higher at their worst point and spreads them 38 mV against 41 mV. At ss_cold,
+The tail source spreads over 42 mV with the triode bias and 36 mV with the diode, and its least
+margin is 1.6 mV higher with the diode. The fold sinks are the other way round: the triode bias
+holds them 7 mV higher at their worst point and spreads them 37 mV against 40 mV. At ss_cold,
 -40 C, 2.2 V the diode design gives the fold sinks 117.4 mV, where the triode bias gives 129.6 mV,
-and at ff_hot, 3.6 V, -40 C the diode gives the tail source 121.6 mV against 111.5 mV. The fold
-cascode margin is set by the diode loads, not by the bias, and the two designs differ there by
-at most 12.2 mV.
+and at ff_hot, 3.6 V, -40 C, 0 V the diode gives the tail source 121.8 mV against 111.7 mV. The
+fold cascode margin is set by the diode loads, not by the bias, and the two designs differ there
+by at most 12.2 mV.
 
 Both gate lines are referenced to their own rail, so the supply hardly moves either of them. For
 example, the tail source at ss_cold, -40 C, 0 V gains 4.7 mV (triode) and 4.6 mV (diode) from
@@ -137,7 +141,7 @@ example, the tail source at ss_cold, -40 C, 0 V gains 4.7 mV (triode) and 4.6 mV
 
 So this run does not reproduce the specification's statement that a cascode biased from a
 simple diode leaves saturation slow, cold and on a low supply, with a wide swing of delay and
-hysteresis. At ss_cold, -40 C, 2.2 V the diode-biased tail source keeps 105.5 mV and the delay
-differs from the triode design's by 0.1 ns at most. The run does not cover mismatch, the sf and
-fs corners, the extracted layout or a quarter-size cascode device, which the specification names
-as the other alternative.
+hysteresis. At ss_cold, -40 C, 2.2 V the diode-biased tail source keeps 105.8 mV and the delay
+differs from the triode design's by 0.07 ns at most. The run does not cover mismatch, the sf and
+fs corners, the extracted layout, a reference current away from its nominal or a quarter-size
+cascode device, which the specification names as the other alternative.
