@@ -227,8 +227,12 @@ the fast range and the offset trim, which are not built yet.
        from the limit
      - moderate
      - Target of 1 mV inside the window at every ``make mc`` point. The new sizes keep the nominal
-       band where it was (9.0 to 15.6 mV); ``make mc`` has not run at them yet
-     - make mc, listed in signoff/pending until it has run
+       band where it was (9.0 to 15.5 mV); ``make mc`` at them gives 5.28 to 18.40 mV, so the
+       target is missed at ff_hot and tt, -40 C. The spread about the nominal band (about 3.7 mV
+       below, 2.9 mV above) and the band's growth with kT/q (1.73 times) leave no centring that
+       holds 6 and 19 mV; it needs about 7 % less spread from the decision stage's mismatch or a
+       flatter band
+     - make mc (doc/mc.txt); open in signoff/pending with that analysis
    * - DR30
      - CI took 33 minutes, most of it about 450 trip-bench runs of six 450-point DC sweeps
      - moderate

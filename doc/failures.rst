@@ -343,3 +343,13 @@ gave the same trip points as 1000 steps for 59 of 60 mismatch samples at tt and 
 Newton needed more than 200 steps there, and every fallback failed. 500 steps passed that run in
 15.2 s against 21.6 s with 1000; 500 had already lost runs once (see "Sweep points that failed
 every fallback"), so the benches went back to 1000 steps.
+
+An output edge counted at the first instant of power-up
+-------------------------------------------------------
+``make corners`` at the speed revision's sizes counted one error in the function bench's case
+without a reference at 8 of its 45 points (ff and sf at -40 C, tt and fs at 2.9 V, 27 C; never
+in CI): one output edge where none is expected. The edge was at t = 0, where the operating point
+left ``out`` at 5.8e-21 V above a supply of 0 V, and the next point was below half the supply:
+the edge count had no floor, where the low window check has one of 0.1 V. Edges are now counted
+through half the supply with the same floor, with tests of an output a hair above a zero supply
+and of pulses on both sides of half the supply. ``make corners`` ran again with it.

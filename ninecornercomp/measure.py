@@ -431,8 +431,10 @@ def case_errors(folder, case):
             print(f"function {case.name}: out rises past vdd/2 at {points[np.argmax(over > 0)]:g} s "
                   f"inside the low window {start:g}:{stop:g} s", file=sys.stderr)
 
+    # edges through vdd/2 with the low window's floor of 0.1 V: at t = 0 both are zero, and out
+    # at 1e-20 V above a supply of 0 V is no edge
     after, count = case.edges[0]
-    position, _ = crossings(out, vdd / 2)
+    position, _ = crossings(out - np.maximum(vdd / 2, 0.1), 0.0)
     edges = int(np.sum(at(position, time) > after))
     if edges != count:
         print(f"function {case.name}: {edges} output edges after {after:g} s, expected {count}",

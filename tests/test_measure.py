@@ -641,6 +641,30 @@ def test_low_window_catches_a_power_up_glitch(tmp_path, run):
     assert after.figures["errors"] == 0
 
 
+def write_power_up(folder, name, out_at_start, pulse_v):
+    """A supply ramp from 0 V at t = 0 to VDD at 10 us; out starts at out_at_start and pulses to
+    pulse_v from 15 to 16 us, else stays at 0 V."""
+    time = np.linspace(0, 20e-6, 2001)
+    vdd = np.interp(time, [0, 10e-6], [0, VDD])
+    out = np.interp(time, [0, 1e-8, 15e-6, 15.01e-6, 16e-6, 16.01e-6], [out_at_start, 0, 0, pulse_v, pulse_v, 0])
+    write(folder / f"function_{name}.txt", {"time": time, "out": out, "vdd": vdd})
+
+
+@pytest.mark.parametrize("start", [5.8e-21, 0.0])
+def test_no_edge_counted_where_supply_and_output_are_zero(tmp_path, run, start):
+    # out a hair above the zero supply at t = 0, as ngspice's operating point left it
+    write_power_up(tmp_path, "none", start, 0.0)
+    result = run("function", tmp_path, "--checks", checks(tmp_path, "case none\nlow 0 20e-6\nedges 0 0\n"))
+    assert result.code == 0 and result.figures["errors"] == 0 and result.figures["edges_none"] == 0
+
+
+@pytest.mark.parametrize("pulse, edges", [(VDD, 2), (1.0, 0), (2.0, 2)])
+def test_edges_cross_half_the_supply(tmp_path, run, pulse, edges):
+    write_power_up(tmp_path, "none", 5.8e-21, pulse)
+    result = run("function", tmp_path, "--checks", checks(tmp_path, "case none\nedges 0 0\n"))
+    assert result.figures["edges_none"] == edges and result.figures["errors"] == edges
+
+
 def test_errors_add_up_over_cases_in_either_order(tmp_path, run):
     write_function(tmp_path, "late")
     write_quiet(tmp_path, "none")
