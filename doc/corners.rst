@@ -11,7 +11,7 @@ point on its own. Nothing here gates CI. The supply current limit is stated at t
 and 27 C only, so a miss elsewhere is information. The tail testbench sweeps its own supply
 from 2.2 to 3.6 V, so its figures do not depend on the point's supply.
 
-These records were made by ``corners/run.py -j 2`` on 2026-12-25. The runs took 1.89 CPU hours and 58 minutes with 2 parallel signoff runs.
+These records were made by ``corners/run.py -j 6`` on 2026-12-26. The runs took 1.27 CPU hours and 13 minutes with 6 parallel signoff runs.
 Every signoff line is in ``doc/corners.txt``.
 
 Process, supply, temperature and common mode
@@ -19,47 +19,21 @@ Process, supply, temperature and common mode
 
 Each figure is the worst over every point run, with the point where it occurs.
 
-==========  ===============  ======================  =============  ===========================  ============================
-Bench       Figure           Limit                   Worst          Where                        Status
-==========  ===============  ======================  =============  ===========================  ============================
-function    errors           at most 0               0              tt vdd=2.2 temp=-40 vcm=0.0  met
-comparator  delay_10mv_ns    at most 50              43.44 ns       ss vdd=2.2 temp=125 vcm=0.0  met
-comparator  delay_10mv_ns    at least 0              28.75 ns       ff vdd=2.2 temp=-40 vcm=0.8  met (stretch)
-comparator  delay_5mv_ns     at most 50              60.04 ns       ss vdd=2.2 temp=125 vcm=0.8  missed at 20 of 45 (stretch)
-comparator  hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-tail        tail_change_pct  at most 2               0.4927 %       ff vdd=2.2 temp=-40 vcm=0.0  met
-noise       vn_in_uvrms      at most 250             185.2 uV       ss vdd=2.2 temp=125 vcm=0.0  met
-supply      idd_ua           at most 120             54.21 uA       ss vdd=3.6 temp=125 vcm=0.8  met
-trip        hysteresis_mv    at least 5, at most 20  8.73 mV        ff vdd=2.2 temp=-40 vcm=0.0  met
-trip        offset_mv        at least -1, at most 1  -1.177e-08 mV  ff vdd=2.2 temp=125 vcm=0.8  met
-==========  ===============  ======================  =============  ===========================  ============================
-
-Points where a row is not met:
-
-==========  ============  ===========================  ======  ======
-Bench       Figure        Point                        Status  Value
-==========  ============  ===========================  ======  ======
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.0  missed  57.767
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.8  missed  57.528
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.0  missed  57.389
-comparator  delay_5mv_ns  tt vdd=3.6 temp=125 vcm=0.8  missed  57.138
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.0  missed  60.016
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.8  missed  60.04
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.0  missed  59.405
-comparator  delay_5mv_ns  ss vdd=3.6 temp=125 vcm=0.8  missed  59.361
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.0  missed  55.505
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.8  missed  55.512
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.0  missed  55.136
-comparator  delay_5mv_ns  ff vdd=3.6 temp=125 vcm=0.8  missed  55.083
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.0  missed  58.384
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.8  missed  58.435
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.0  missed  57.813
-comparator  delay_5mv_ns  sf vdd=3.6 temp=125 vcm=0.8  missed  58.036
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.0  missed  57.283
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.8  missed  57.098
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.0  missed  56.531
-comparator  delay_5mv_ns  fs vdd=3.6 temp=125 vcm=0.8  missed  56.773
-==========  ============  ===========================  ======  ======
+==========  ======================  ======================  ============  ===========================  =============
+Bench       Figure                  Limit                   Worst         Where                        Status
+==========  ======================  ======================  ============  ===========================  =============
+function    errors                  at most 0               0             tt vdd=2.2 temp=-40 vcm=0.0  met
+comparator  delay_10mv_ns           at most 50              30.57 ns      ss vdd=3.6 temp=125 vcm=0.0  met
+comparator  delay_10mv_ns           at least 0              21.39 ns      ff vdd=2.2 temp=-40 vcm=0.8  met (stretch)
+overload    overload_delay_10mv_ns  at most 50              33.94 ns      ss vdd=2.2 temp=125 vcm=0.0  met
+comparator  delay_5mv_ns            at most 50              40.44 ns      ss vdd=2.2 temp=125 vcm=0.0  met (stretch)
+comparator  hysteresis_mv           at least 5, at most 20  8.97 mV       ff vdd=2.2 temp=-40 vcm=0.0  met
+tail        tail_change_pct         at most 2               0.494 %       ff vdd=2.2 temp=-40 vcm=0.0  met
+noise       vn_in_uvrms             at most 250             153.7 uV      ss vdd=2.2 temp=125 vcm=0.0  met
+supply      idd_ua                  at most 120             58.83 uA      ss vdd=3.6 temp=125 vcm=0.8  met
+trip        hysteresis_mv           at least 5, at most 20  8.97 mV       ff vdd=2.2 temp=-40 vcm=0.0  met
+trip        offset_mv               at least -1, at most 1  -8.83e-07 mV  ff vdd=3.6 temp=-40 vcm=0.8  met
+==========  ======================  ======================  ============  ===========================  =============
 
 Crossings
 ---------
@@ -72,11 +46,11 @@ bcs at -40 C and 2.2 V, ff with wcs at 125 C and 3.6 V), each at both common-mod
 ======  ===============  ======================  =============  ==================================  ======
 Bench   Figure           Limit                   Worst          Where                               Status
 ======  ===============  ======================  =============  ==================================  ======
-tail    tail_change_pct  at most 2               0.4604 %       ff vdd=2.2 temp=125 vcm=0.0         met
-noise   vn_in_uvrms      at most 250             178.5 uV       ff vdd=2.2 temp=125 vcm=0.0         met
-supply  idd_ua           at most 120             53.32 uA       ff_capwcs vdd=3.6 temp=125 vcm=0.8  met
-trip    hysteresis_mv    at least 5, at most 20  9.7 mV         ss vdd=2.2 temp=-40 vcm=0.8         met
-trip    offset_mv        at least -1, at most 1  -1.177e-08 mV  ff vdd=2.2 temp=125 vcm=0.8         met
+tail    tail_change_pct  at most 2               0.4631 %       ff vdd=2.2 temp=125 vcm=0.0         met
+noise   vn_in_uvrms      at most 250             150 uV         ff_capwcs vdd=3.6 temp=125 vcm=0.0  met
+supply  idd_ua           at most 120             57.99 uA       ff_capwcs vdd=3.6 temp=125 vcm=0.8  met
+trip    hysteresis_mv    at least 5, at most 20  9.87 mV        ss vdd=2.2 temp=-40 vcm=0.0         met
+trip    offset_mv        at least -1, at most 1  -1.155e-08 mV  ff vdd=2.2 temp=125 vcm=0.0         met
 ======  ===============  ======================  =============  ==================================  ======
 
 Common-mode guard band
@@ -86,31 +60,14 @@ The comparator testbench runs 50 mV beyond each common-mode end (vcm = -0.05 and
 every process corner, 2.2 V, -40 and 125 C. None of these points is a requirement.
 The table below the summary lists each point where a figure leaves its limit.
 
-==========  =============  ======================  =======  =============================  ============================
-Bench       Figure         Limit                   Worst    Where                          Status
-==========  =============  ======================  =======  =============================  ============================
-comparator  delay_10mv_ns  at most 50              43.5 ns  ss vdd=2.2 temp=125 vcm=-0.05  met
-comparator  delay_10mv_ns  at least 0              28.8 ns  ff vdd=2.2 temp=-40 vcm=0.85   met (stretch)
-comparator  delay_5mv_ns   at most 50              60.1 ns  ss vdd=2.2 temp=125 vcm=-0.05  missed at 10 of 20 (stretch)
-comparator  hysteresis_mv  at least 5, at most 20  8.73 mV  ff vdd=2.2 temp=-40 vcm=-0.05  met
-==========  =============  ======================  =======  =============================  ============================
-
-Points where a row is not met:
-
-==========  ============  =============================  ======  ======
-Bench       Figure        Point                          Status  Value
-==========  ============  =============================  ======  ======
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=-0.05  missed  57.982
-comparator  delay_5mv_ns  tt vdd=2.2 temp=125 vcm=0.85   missed  57.524
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=-0.05  missed  60.096
-comparator  delay_5mv_ns  ss vdd=2.2 temp=125 vcm=0.85   missed  60.063
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=-0.05  missed  55.887
-comparator  delay_5mv_ns  ff vdd=2.2 temp=125 vcm=0.85   missed  55.518
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=-0.05  missed  58.677
-comparator  delay_5mv_ns  sf vdd=2.2 temp=125 vcm=0.85   missed  58.43
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=-0.05  missed  56.967
-comparator  delay_5mv_ns  fs vdd=2.2 temp=125 vcm=0.85   missed  57.093
-==========  ============  =============================  ======  ======
+==========  =============  ======================  ========  =============================  =============
+Bench       Figure         Limit                   Worst     Where                          Status
+==========  =============  ======================  ========  =============================  =============
+comparator  delay_10mv_ns  at most 50              30.49 ns  ss vdd=2.2 temp=125 vcm=-0.05  met
+comparator  delay_10mv_ns  at least 0              21.39 ns  ff vdd=2.2 temp=-40 vcm=0.85   met (stretch)
+comparator  delay_5mv_ns   at most 50              40.28 ns  ss vdd=2.2 temp=125 vcm=-0.05  met (stretch)
+comparator  hysteresis_mv  at least 5, at most 20  8.97 mV   ff vdd=2.2 temp=-40 vcm=-0.05  met
+==========  =============  ======================  ========  =============================  =============
 
 Current source margins
 ----------------------
@@ -150,27 +107,27 @@ balance_bias_sink_vbpc          110.1       ff vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_m7n         121.3       sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbn         123         sf vdd=2.2 temp=-40 vcm=0.0
 balance_bias_source_vbnc        122         sf vdd=2.2 temp=-40 vcm=0.0
-balance_hysteresis_crossn       -119.5      tt vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_crossp       -122.6      ff vdd=3.6 temp=125 vcm=0.8
-balance_hysteresis_decn         328.1       ss vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_decp         399         tt vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_dioden       50.47       tt vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_diodep       44.33       ff vdd=3.6 temp=125 vcm=0.8
+balance_hysteresis_crossn       -114.7      ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_crossp       -114.1      fs vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_decn         423.1       sf vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_decp         501.3       ss vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_dioden       33.04       ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_diodep       34.27       ff vdd=2.2 temp=125 vcm=0.0
 balance_hysteresis_loadn        749.9       ff vdd=2.2 temp=125 vcm=0.0
 balance_hysteresis_loadp        749.9       ff vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_mirror       994.3       ss vdd=2.2 temp=-40 vcm=0.8
-balance_hysteresis_pdiode       -37.99      sf vdd=3.6 temp=125 vcm=0.0
-balance_hysteresis_pulldown     -307.6      ss vdd=2.2 temp=125 vcm=0.8
-balance_hysteresis_pullup       -278.1      tt vdd=2.2 temp=125 vcm=0.0
-balance_hysteresis_tail         398.4       ff vdd=2.2 temp=-40 vcm=0.0
+balance_hysteresis_mirror       1019        ss vdd=2.2 temp=-40 vcm=0.8
+balance_hysteresis_pdiode       -71.31      sf vdd=2.2 temp=125 vcm=0.8
+balance_hysteresis_pulldown     -287.7      ss vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_pullup       -277        ff vdd=3.6 temp=125 vcm=0.0
+balance_hysteresis_tail         374.2       ff vdd=2.2 temp=-40 vcm=0.0
 balance_preamp_casn             272.6       ss vdd=2.2 temp=125 vcm=0.8
 balance_preamp_casp             272.6       ss vdd=2.2 temp=125 vcm=0.8
-balance_preamp_inn              63.52       ff vdd=3.6 temp=125 vcm=0.0
-balance_preamp_inp              63.52       ff vdd=3.6 temp=125 vcm=0.0
+balance_preamp_inn              11.25       ff vdd=3.6 temp=125 vcm=0.0
+balance_preamp_inp              11.25       ff vdd=3.6 temp=125 vcm=0.0
 balance_preamp_sinkn            135.3       ff vdd=2.2 temp=-40 vcm=0.8
 balance_preamp_sinkp            135.3       ff vdd=2.2 temp=-40 vcm=0.8
-balance_preamp_tail             103.9       ff vdd=2.2 temp=-40 vcm=0.8
-balance_preamp_tailc            200.7       ss vdd=2.2 temp=-40 vcm=0.8
+balance_preamp_tail             104.1       ff vdd=2.2 temp=-40 vcm=0.8
+balance_preamp_tailc            253.1       ss vdd=2.2 temp=-40 vcm=0.8
 steer_down_bias_casc_m7p        417.6       ss vdd=2.2 temp=125 vcm=0.0
 steer_down_bias_casc_vbp        976.7       ss vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_casc_vbpc       648.5       ss vdd=2.2 temp=125 vcm=0.0
@@ -200,27 +157,27 @@ steer_down_bias_sink_vbpc       110.1       ff vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_source_m7n      121.3       sf vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_source_vbn      123         sf vdd=2.2 temp=-40 vcm=0.0
 steer_down_bias_source_vbnc     122         sf vdd=2.2 temp=-40 vcm=0.0
-steer_down_hysteresis_crossn    830.7       ff vdd=2.2 temp=-40 vcm=0.0
-steer_down_hysteresis_crossp    -407.4      ss vdd=3.6 temp=125 vcm=0.8
-steer_down_hysteresis_decn      -3.407      ss vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_decp      1119        ss vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_dioden    572         ff vdd=2.2 temp=125 vcm=0.0
-steer_down_hysteresis_diodep    -134.2      ff vdd=2.2 temp=125 vcm=0.8
-steer_down_hysteresis_loadn     837.9       ff vdd=2.2 temp=125 vcm=0.0
-steer_down_hysteresis_loadp     617.8       ff vdd=2.2 temp=125 vcm=0.8
+steer_down_hysteresis_crossn    806.3       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_crossp    -377        ss vdd=3.6 temp=125 vcm=0.8
+steer_down_hysteresis_decn      45.53       ss vdd=2.2 temp=125 vcm=0.8
+steer_down_hysteresis_decp      1154        ss vdd=2.2 temp=125 vcm=0.8
+steer_down_hysteresis_dioden    571.5       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_diodep    -134.2      ff vdd=3.6 temp=125 vcm=0.8
+steer_down_hysteresis_loadn     839.2       ff vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_loadp     613.3       ff vdd=2.2 temp=125 vcm=0.8
 steer_down_hysteresis_mirror    1691        ss vdd=2.2 temp=-40 vcm=0.0
-steer_down_hysteresis_pdiode    -125.6      sf vdd=2.2 temp=125 vcm=0.0
-steer_down_hysteresis_pulldown  -407.5      ss vdd=3.6 temp=125 vcm=0.8
+steer_down_hysteresis_pdiode    -126.8      sf vdd=2.2 temp=125 vcm=0.0
+steer_down_hysteresis_pulldown  -377.1      ss vdd=3.6 temp=125 vcm=0.8
 steer_down_hysteresis_pullup    2066        tt vdd=2.2 temp=125 vcm=0.0
-steer_down_hysteresis_tail      522.1       ff vdd=2.2 temp=-40 vcm=0.0
-steer_down_preamp_casn          78.42       ss vdd=2.2 temp=125 vcm=0.8
-steer_down_preamp_casp          527.8       ss vdd=2.2 temp=125 vcm=0.0
-steer_down_preamp_inn           65.88       ff vdd=3.6 temp=125 vcm=0.0
-steer_down_preamp_inp           -70.8       ff vdd=3.6 temp=125 vcm=0.0
-steer_down_preamp_sinkn         113.5       ff vdd=2.9 temp=27 vcm=0.4
+steer_down_hysteresis_tail      492.6       ff vdd=2.2 temp=-40 vcm=0.0
+steer_down_preamp_casn          73.28       ss vdd=2.2 temp=125 vcm=0.8
+steer_down_preamp_casp          536.6       ss vdd=2.2 temp=125 vcm=0.0
+steer_down_preamp_inn           4.258       ff vdd=3.6 temp=125 vcm=0.0
+steer_down_preamp_inp           -113.1      ff vdd=3.6 temp=125 vcm=0.0
+steer_down_preamp_sinkn         113.4       ff vdd=2.9 temp=27 vcm=0.4
 steer_down_preamp_sinkp         175.5       fs vdd=2.2 temp=-40 vcm=0.8
-steer_down_preamp_tail          104.3       ff vdd=2.2 temp=-40 vcm=0.8
-steer_down_preamp_tailc         294.2       ss vdd=2.2 temp=-40 vcm=0.8
+steer_down_preamp_tail          104.5       ff vdd=2.2 temp=-40 vcm=0.8
+steer_down_preamp_tailc         359.7       ss vdd=2.2 temp=-40 vcm=0.8
 steer_up_bias_casc_m7p          417.6       ss vdd=2.2 temp=125 vcm=0.0
 steer_up_bias_casc_vbp          976.7       ss vdd=2.2 temp=-40 vcm=0.0
 steer_up_bias_casc_vbpc         648.5       ss vdd=2.2 temp=125 vcm=0.0
@@ -250,27 +207,27 @@ steer_up_bias_sink_vbpc         110.1       ff vdd=2.2 temp=-40 vcm=0.0
 steer_up_bias_source_m7n        121.3       sf vdd=2.2 temp=-40 vcm=0.0
 steer_up_bias_source_vbn        123         sf vdd=2.2 temp=-40 vcm=0.0
 steer_up_bias_source_vbnc       122         sf vdd=2.2 temp=-40 vcm=0.0
-steer_up_hysteresis_crossn      -407.4      ss vdd=3.6 temp=125 vcm=0.8
-steer_up_hysteresis_crossp      830.7       ff vdd=2.2 temp=-40 vcm=0.0
-steer_up_hysteresis_decn        1119        ss vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_decp        -3.407      ss vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_dioden      -134.2      ff vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_diodep      572         ff vdd=2.2 temp=125 vcm=0.0
-steer_up_hysteresis_loadn       617.8       ff vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_loadp       837.9       ff vdd=2.2 temp=125 vcm=0.0
-steer_up_hysteresis_mirror      712.2       ss vdd=2.2 temp=125 vcm=0.8
-steer_up_hysteresis_pdiode      575.5       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_hysteresis_crossn      -377        ss vdd=3.6 temp=125 vcm=0.8
+steer_up_hysteresis_crossp      806.3       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_hysteresis_decn        1154        ss vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_decp        45.53       ss vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_dioden      -134.2      ff vdd=3.6 temp=125 vcm=0.8
+steer_up_hysteresis_diodep      571.5       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_hysteresis_loadn       613.3       ff vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_loadp       839.2       ff vdd=2.2 temp=125 vcm=0.0
+steer_up_hysteresis_mirror      767.8       ss vdd=2.2 temp=125 vcm=0.8
+steer_up_hysteresis_pdiode      564.7       ff vdd=2.2 temp=125 vcm=0.0
 steer_up_hysteresis_pulldown    2066        tt vdd=2.2 temp=125 vcm=0.0
-steer_up_hysteresis_pullup      -369.1      ss vdd=3.6 temp=125 vcm=0.8
-steer_up_hysteresis_tail        522.1       ff vdd=2.2 temp=-40 vcm=0.0
-steer_up_preamp_casn            527.8       ss vdd=2.2 temp=125 vcm=0.0
-steer_up_preamp_casp            78.42       ss vdd=2.2 temp=125 vcm=0.8
-steer_up_preamp_inn             -70.8       ff vdd=3.6 temp=125 vcm=0.0
-steer_up_preamp_inp             65.88       ff vdd=3.6 temp=125 vcm=0.0
+steer_up_hysteresis_pullup      -359        ss vdd=3.6 temp=125 vcm=0.8
+steer_up_hysteresis_tail        492.6       ff vdd=2.2 temp=-40 vcm=0.0
+steer_up_preamp_casn            536.6       ss vdd=2.2 temp=125 vcm=0.0
+steer_up_preamp_casp            73.28       ss vdd=2.2 temp=125 vcm=0.8
+steer_up_preamp_inn             -113.1      ff vdd=3.6 temp=125 vcm=0.0
+steer_up_preamp_inp             4.258       ff vdd=3.6 temp=125 vcm=0.0
 steer_up_preamp_sinkn           175.5       fs vdd=2.2 temp=-40 vcm=0.8
-steer_up_preamp_sinkp           113.5       ff vdd=2.9 temp=27 vcm=0.4
-steer_up_preamp_tail            104.3       ff vdd=2.2 temp=-40 vcm=0.8
-steer_up_preamp_tailc           294.2       ss vdd=2.2 temp=-40 vcm=0.8
+steer_up_preamp_sinkp           113.4       ff vdd=2.9 temp=27 vcm=0.4
+steer_up_preamp_tail            104.5       ff vdd=2.2 temp=-40 vcm=0.8
+steer_up_preamp_tailc           359.7       ss vdd=2.2 temp=-40 vcm=0.8
 ==============================  ==========  ===========================
 
 Runs that failed

@@ -342,7 +342,11 @@ gave the same trip points as 1000 steps for 59 of 60 mismatch samples at tt and 
 (the same circuit, extracted with other net names) found no operating point past a trip point:
 Newton needed more than 200 steps there, and every fallback failed. 500 steps passed that run in
 15.2 s against 21.6 s with 1000; 500 had already lost runs once (see "Sweep points that failed
-every fallback"), so the benches went back to 1000 steps.
+every fallback"), so the benches went back to 1000 steps. With the sweeps' nodesets
+(``benches/make_sweep_aid.py``) 200 steps passed that function run, and 120 trip samples at tt,
+-40 C, 0.8 V and the six function points of CI, but one of the 126 runs reached its operating
+point only by the transient fallback, after Newton, gmin and source stepping had failed; the
+benches keep 1000 steps, and CI took 24.1 minutes with them against 19.3 with 200.
 
 An output edge counted at the first instant of power-up
 -------------------------------------------------------

@@ -53,7 +53,8 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below
 transfer curve, delay against overdrive, temperature, mismatch and step plots.
 
 Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
-empty HOME (run on 2026-12-26, 8 cores, 29 minutes in all, 381 unit tests passed, SIGNOFF PASS for bias, preamp, hysteresis and buffer and SIGNOFF OPEN for ninecornercomp). Every row of the
+empty HOME (run on 2026-12-26, 8 cores, 24.1 minutes in all, 396 unit tests passed, SIGNOFF PASS
+for bias, preamp, hysteresis and buffer and SIGNOFF OPEN for ninecornercomp). Every row of the
 comparator simulates all four cells as extracted from their drawn layouts (Magic, wiring
 capacitance), with estimated wire loads between the blocks. Corners tt, ss_cold and ff_hot, each
 at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps them; mismatch
@@ -148,13 +149,43 @@ overload, and the 30-sample offset sigma at tt from 1.46 to 1.48 mV. The overloa
 sizings were run again through the driver after the overload measurement's settle allowance was
 widened from 2 to 10 ns, which those sizings' larger input pairs needed.
 
-Note that `make extract`, `make mc`, `make model` and `make speed` (but for its four repeated overload runs) ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before they went to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a step either way, which moves no delay or row here.
+Note that `make extract`, `make mc`, `make model` and `make speed` (but for its four repeated
+overload runs) ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before they went
+to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a step
+either way, which moves no delay or row here. They also ran on the benches before the CI-time
+changes below, which moved no delay by more than 0.05 ns and no trip point by more than a fine
+step where both were run.
+
+CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and
+24.1 minutes after them, against the project's aim of 15 (listed in `signoff/pending`). The
+comparator bench runs its 5, 10 and 50 mV steps in one transient of 150 ns phases from an
+operating point outside the band, where it ran three transients of 1.4 us (about a quarter of
+the time, delays within 0.03 ns at the slowest point); the overload bench's normal steps take the
+same phases and its overload steps 10 ns of hold from their operating point; the function
+pattern's levels hold 1 us instead of 3 us; the model bench's decision steps hold 150 ns
+instead of 500 ns. Each trip sweep after the first now starts from the last solution of the one
+before, through nodesets on 44 nets (`benches/make_sweep_aid.py`), which spares most runs a
+second solve by gmin stepping. The rest of a trip run is mostly Newton's attempts at each jump
+past a trip point: with 200 steps instead of 1000 (`itl2`) CI took 19.3 minutes, but a function
+run of its faults check found no operating point past a trip point, and with the nodesets as
+well one run in 126 (120 trip samples at tt, -40 C, 0.8 V and the six function points of CI) got
+through only by ngspice's last fallback, so the benches keep 1000 steps (`doc/failures.rst`).
 
 `make margins` (schematic, run on 2026-12-26) records every device's V_DS - V_Dsat at balance and
-full steer (`doc/margins.rst`). `make corners` and `make compare` have not run at the new sizes;
-their records (`doc/corners.rst`, `doc/compare.rst`) are of the first cut. The first cut's
-`make compare` found the plain-diode cascode bias as good as the triode-referenced bias on the
-schematic without mismatch, so the specification's reason for the technique did not show there.
+full steer (`doc/margins.rst`).
+
+`make compare` (schematic, run on 2026-12-26 at the new sizes, `doc/compare.rst`) still finds the
+plain-diode cascode bias as good as the triode-referenced bias on the schematic without mismatch:
+delay and hysteresis within 0.07 ns and 0.2 mV at every CI point, every current source more than
+100 mV above V_Dsat in both, so the specification's reason for the technique does not show there.
+
+`make corners` (schematic, run on 2026-12-26 at the new sizes with the overload bench among its
+benches, `doc/corners.rst`) meets every row at tt, ss, ff, sf and fs over the range ends and a
+point inside them, at the crossings of passives against transistors and in the common-mode guard
+band: 10 mV delay 21.4 to 30.6 ns, 33.9 ns at most after overload, 5 mV delay at most 40.4 ns,
+hysteresis at least 8.97 mV, supply current at most 58.8 uA. Its first run counted an output edge
+at t = 0 in the function bench at 8 points, a fault of the measurement (`doc/failures.rst`); the
+record is the run after the fix.
 
 ## Use
 
