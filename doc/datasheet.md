@@ -54,7 +54,7 @@ Min and max are over the points of `signoff run signoff/ninecornercomp.toml` unl
 | Offset yield against the 3 mV sigma limit | 94.52 |  | 96.44 | % | least at ff_hot | none |  | model, `make model` |
 | Tail current change, 2.2 to 3.6 V |  |  | 0.465 | % | max at ff_hot, vcm 0 V | at most 2 % | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
 | Input-referred noise, 1 kHz to 10 MHz (.noise estimate) | 84.9 |  | 153 | uVrms | max at ss_cold, 125 C, vcm 0 V | at most 250 uV | met | all four cells extracted, `signoff run signoff/ninecornercomp.toml` |
-| Supply current, worse output state |  | 56.2 | 54.2 | uA | typ at tt, 3.3 V, 27 C; max over 53 points of make corners, at ss, 3.6 V, 125 C, vcm 0.8 V | at most 120 uA at typical | met | typ all four cells extracted, `signoff run signoff/ninecornercomp.toml`; max schematic, `make corners` |
+| Supply current, worse output state |  | 56.2 | 58.8 | uA | typ at tt, 3.3 V, 27 C; max over 53 points of make corners, at ss, 3.6 V, 125 C, vcm 0.8 V | at most 120 uA at typical | met | typ all four cells extracted, `signoff run signoff/ninecornercomp.toml`; max schematic, `make corners` |
 | Model against transistors, 10 mV delay |  |  | -2.58 | % | worst at tt; the signoff run's row: met | at most 15 % | met | model against the transistor figure each line of `make model` names |
 
 ### Model against transistors
@@ -127,11 +127,11 @@ Each figure at tt vdd=3.3 temp=27 vcm=0.4 and its range over all 25 points, a fa
 
 | Figure | Unit | Triode-referenced, tt vdd=3.3 temp=27 vcm=0.4 | Diode, tt vdd=3.3 temp=27 vcm=0.4 | Triode-referenced, range | Diode, range |
 |---|---|---|---|---|---|
-| delay_10mv_ns | ns | 34.52 | 34.53 | 28.75 to 43.44 | 28.77 to 43.47 |
-| hysteresis_mv | mV | 11.39 | 11.39 | 8.73 to 15.17 | 8.73 to 15.17 |
-| tail_source_margin_mv | mV | 122.7 | 122.8 | 103.9 to 145.5 | 105.5 to 141.4 |
-| fold_sink_margin_mv | mV | 124.1 | 124.1 | 114.7 to 152.4 | 107.5 to 148.2 |
-| fold_cascode_margin_mv | mV | 1418 | 1418 | 78.42 to 1899 | 82.33 to 1906 |
+| delay_10mv_ns | ns | 25.1 | 25.11 | 21.39 to 30.57 | 21.41 to 30.58 |
+| hysteresis_mv | mV | 11.63 | 11.63 | 8.97 to 15.51 | 8.97 to 15.51 |
+| tail_source_margin_mv | mV | 122.8 | 123 | 104.1 to 145.7 | 105.8 to 141.6 |
+| fold_sink_margin_mv | mV | 124 | 124 | 114.6 to 151.9 | 107.5 to 147.6 |
+| fold_cascode_margin_mv | mV | 1416 | 1417 | 73.28 to 1899 | 77.19 to 1906 |
 
 ## Layout
 
