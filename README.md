@@ -53,8 +53,9 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below
 transfer curve, delay against overdrive, temperature, mismatch and step plots.
 
 Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
-empty HOME (run on 2026-12-26, 8 cores, 24.1 minutes in all, 396 unit tests passed, SIGNOFF PASS
-for bias, preamp, hysteresis and buffer and SIGNOFF OPEN for ninecornercomp). Every row of the
+empty HOME (run twice on 2026-12-26, 8 cores, 24.1 and 26.6 minutes in all with the same
+figures, 396 unit tests passed, SIGNOFF PASS for bias, preamp, hysteresis and buffer and SIGNOFF
+OPEN for ninecornercomp). Every row of the
 comparator simulates all four cells as extracted from their drawn layouts (Magic, wiring
 capacitance), with estimated wire loads between the blocks. Corners tt, ss_cold and ff_hot, each
 at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps them; mismatch
@@ -156,8 +157,9 @@ either way, which moves no delay or row here. They also ran on the benches befor
 changes below, which moved no delay by more than 0.05 ns and no trip point by more than a fine
 step where both were run.
 
-CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and
-24.1 minutes after them, against the project's aim of 15 (listed in `signoff/pending`). The
+CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and 24.1
+and 26.6 minutes in two runs after them, against the project's aim of 15 (listed in
+`signoff/pending`). The
 comparator bench runs its 5, 10 and 50 mV steps in one transient of 150 ns phases from an
 operating point outside the band, where it ran three transients of 1.4 us (about a quarter of
 the time, delays within 0.03 ns at the slowest point); the overload bench's normal steps take the
