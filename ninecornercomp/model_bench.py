@@ -420,16 +420,12 @@ def buffer_block(folder, start, vdd, edge):
 
 def comparator_run(folder, start):
     deck = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
-    # the prefix includes the fixture and the cells; the deck's other includes are benches'
-    title = deck[0]
-    body = [f".include {ROOT}/benches/{line.split()[1]}" if line.lower().startswith(".include") else line
-            for line in deck[1:]
-            if not (line.lower().startswith(".include") and line.split()[1] in ("fixture.spice", "../cells/ninecornercomp.spice"))]
-    text = start.replace(start.splitlines()[0], title, 1) + f".include {ROOT}/cells/ninecornercomp.spice\n"
+    # the prefix includes the fixture; the deck's other includes are resolved from benches/
+    body = [f".include {(ROOT / 'benches' / line.split()[1]).resolve()}" if line.lower().startswith(".include")
+            else line for line in deck[1:] if line.split()[:2] != [".include", "fixture.spice"]]
+    text = start.replace(start.splitlines()[0], deck[0], 1)
     run(folder, "comparator", text + "\n".join(body) + "\n")
-    ups, downs = measure.sweep_legs(folder)
-    upper = max(measure.trip_point(table, +1) for table in ups)
-    lower = min(measure.trip_point(table, -1) for table in downs)
+    upper, lower = measure.trip_points(folder)
     steps = measure.read_table(folder / "steps.txt")
     delays = {}
     for pair, overdrive in enumerate(measure.OVERDRIVES_MV):
