@@ -357,3 +357,15 @@ left ``out`` at 5.8e-21 V above a supply of 0 V, and the next point was below ha
 the edge count had no floor, where the low window check has one of 0.1 V. Edges are now counted
 through half the supply with the same floor, with tests of an output a hair above a zero supply
 and of pulses on both sides of half the supply. ``make corners`` ran again with it.
+
+Nodesets on the top-level nets alone
+------------------------------------
+The trip sweeps' operating-point aid first held only the 13 top-level nets of the comparator and
+the bench reference. It spared mismatch sample 12 at ss, 125 C, 2.2 V its second solve by gmin
+stepping, but not the nominal circuit at the same point, whose fine sweep still took 7810 Newton
+iterations. With every net of the four cells (60) it took 1835, and without the bias cell's own
+nets (36, since the plain-diode bias of ``make compare`` lacks them) 2631; the aid holds those 36
+and the eight bias nets that both biases share. In CI the aid still falls back to gmin stepping
+in about one trip run in five (47 of 210), at no cost over no aid. Changing ``itl2`` from the
+control section with ``option`` had no effect on a sweep; ``.options itl2={param}`` does take a
+parameter, which ``alterparam`` can change.

@@ -159,11 +159,12 @@ step where both were run.
 
 CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and 24.1
 and 26.6 minutes in two runs after them, against the project's aim of 15 (listed in
-`signoff/pending`). The
-comparator bench runs its 5, 10 and 50 mV steps in one transient of 150 ns phases from an
-operating point outside the band, where it ran three transients of 1.4 us (about a quarter of
-the time, delays within 0.03 ns at the slowest point); the overload bench's normal steps take the
-same phases and its overload steps 10 ns of hold from their operating point; the function
+`signoff/pending`). The comparator bench runs its 5, 10 and 50 mV steps in one transient of
+150 ns phases from an operating point outside the band, where it ran three transients of 1.4 us
+(about a quarter of the time; delays within 0.03 ns in one `signoff sim` run of each bench at
+ss_cold, 125 C, 2.2 V, 0 V, all four cells extracted); the overload bench's normal steps take the
+same phases and its overload steps 10 ns of hold from their operating point (the same run: normal
+delays within 0.04 ns, overload delays unchanged); the function
 pattern's levels hold 1 us instead of 3 us; the model bench's decision steps hold 150 ns
 instead of 500 ns. Each trip sweep after the first now starts from the last solution of the one
 before, through nodesets on 44 nets (`benches/make_sweep_aid.py`), which spares most runs a
