@@ -240,6 +240,6 @@ the fast range and the offset trim, which are not built yet.
        of 39.5 s on the extracted core at tt. Then shorter transients (the comparator's steps in
        one run of 150 ns phases, the function pattern in 1 us levels, the model's decision steps
        in 150 ns) and nodesets that start each trip sweep from the last solution of the one
-       before: CI from 29 to 24.1 and 26.6 minutes (two runs), against the aim of 15, since a trip run still spends
+       before: CI from 29 to 24.1 to 27.4 minutes (three runs), against the aim of 15, since a trip run still spends
        up to 1000 Newton steps at each jump (200 steps lost a run)
      - CI time of a clean clone, recorded in the README; open in signoff/pending

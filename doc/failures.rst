@@ -346,7 +346,7 @@ every fallback"), so the benches went back to 1000 steps. With the sweeps' nodes
 (``benches/make_sweep_aid.py``) 200 steps passed that function run, and 120 trip samples at tt,
 -40 C, 0.8 V and the six function points of CI, but one of the 126 runs reached its operating
 point only by the transient fallback, after Newton, gmin and source stepping had failed; the
-benches keep 1000 steps, and CI took 24.1 and 26.6 minutes with them (two runs) against 19.3 with 200.
+benches keep 1000 steps, and CI took 24.1 to 27.4 minutes with them (three runs) against 19.3 with 200.
 
 An output edge counted at the first instant of power-up
 -------------------------------------------------------

@@ -53,7 +53,7 @@ The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below
 transfer curve, delay against overdrive, temperature, mismatch and step plots.
 
 Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
-empty HOME (run twice on 2026-12-26, 8 cores, 24.1 and 26.6 minutes in all with the same
+empty HOME (run three times on 2026-12-26, 8 cores, 24.1, 26.6 and 27.4 minutes in all with the same
 figures, 396 unit tests passed, SIGNOFF PASS for bias, preamp, hysteresis and buffer and SIGNOFF
 OPEN for ninecornercomp). Every row of the
 comparator simulates all four cells as extracted from their drawn layouts (Magic, wiring
@@ -157,8 +157,8 @@ either way, which moves no delay or row here. They also ran on the benches befor
 changes below, which moved no delay by more than 0.05 ns and no trip point by more than a fine
 step where both were run.
 
-CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and 24.1
-and 26.6 minutes in two runs after them, against the project's aim of 15 (listed in
+CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and 24.1,
+26.6 and 27.4 minutes in three runs after them, against the project's aim of 15 (listed in
 `signoff/pending`). The comparator bench runs its 5, 10 and 50 mV steps in one transient of
 150 ns phases from an operating point outside the band, where it ran three transients of 1.4 us
 (about a quarter of the time; delays within 0.03 ns in one `signoff sim` run of each bench at
