@@ -34,13 +34,14 @@ signoff: $(VENV)/ready layout
 		signoff run $$config || exit 1; \
 	done
 
-# bias, preamp, hysteresis and buffer from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
+# the six leaf cells from the kit's PCells, sizes read from cells/*.spice; GDS in build/gds
 layout:
 	layout/draw.sh
 
 # LU.b and the wide-metal spacings of the drawn cells, by our own script
 rules: $(VENV)/ready layout
-	$(PYTHON) layout/rules.py build/gds/bias.gds build/gds/preamp.gds build/gds/hysteresis.gds build/gds/buffer.gds
+	$(PYTHON) layout/rules.py build/gds/enable.gds build/gds/bias.gds build/gds/trim.gds build/gds/preamp.gds \
+		build/gds/hysteresis.gds build/gds/buffer.gds
 
 # delay and hysteresis on the extracted cells and on the schematic at the three corners, both
 # common-mode ends and the rows' supply and temperature ends, with each drawn cell's area and
@@ -139,8 +140,10 @@ datasheet: $(VENV)/ready layout
 		--out build/datasheet/slowest > build/datasheet/slowest.log 2>&1 || [ $$? -eq 1 ]
 	$(PYTHON) -m ninecornercomp.datasheet
 
-# the model against the transistors at each corner's own point, on the extracted bias and preamp,
-# in doc/model.rst, doc/model.csv and doc/model_delay.csv; the noise bench runs at the same points.
+# the model against the transistors at each corner's own point, on the extracted cells where drawn,
+# in doc/model.rst, doc/model.csv and doc/model_delay.csv. The model bench runs the noise bench's
+# deck itself. Its residual offset after trim is held against the residual bench's samples in
+# build/residual or in the last signoff run, and the report says when neither has them.
 # signoff sim exits with 1 when the model_delay row is missed, which is recorded; any other failure stops.
 .PHONY: model
 model: $(VENV)/ready layout
@@ -148,17 +151,18 @@ model: $(VENV)/ready layout
 	mkdir -p build/model
 	signoff sim $(MAIN) model --corner tt,ss_cold,ff_hot -j 3 --out build/model/fit \
 		> build/model/fit.log 2>&1 || [ $$? -eq 1 ]
-	signoff sim $(MAIN) noise --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4 --out build/model/noise_tt \
-		> build/model/noise_tt.log 2>&1
-	signoff sim $(MAIN) noise --corner ss_cold --at vdd=2.2 --at temp=-40 --at vcm=0.4 \
-		--out build/model/noise_ss_cold > build/model/noise_ss_cold.log 2>&1
-	signoff sim $(MAIN) noise --corner ff_hot --at vdd=3.6 --at temp=125 --at vcm=0.4 \
-		--out build/model/noise_ff_hot > build/model/noise_ff_hot.log 2>&1
 	grep -E "^(model|row)" build/model/fit.log
-	$(PYTHON) -m ninecornercomp.model_report build/model
+	$(PYTHON) -m ninecornercomp.model_report build/model --residual build/residual \
+		--residual build/signoff/ninecornercomp
 
 sizing: $(VENV)/ready
 	$(PYTHON) -m ninecornercomp.sizing design/sizing.toml
+
+# CI's wall and CPU time from build/ci_time.txt (written by .ci/run), signoff's time for each check
+# and each bench's simulation time, as one markdown table. It exits with 1 over 9,000 CPU seconds.
+.PHONY: citime
+citime:
+	python3 -m ninecornercomp.citime --build build --time build/ci_time.txt
 
 clean:
 	rm -rf build

@@ -27,5 +27,6 @@ let margin_mv = 1000 * (@n.xsource.nsg13_hv_pmos[vds] - @n.xsource.nsg13_hv_pmos
 print margin_mv
 let margin_mv = 1000 * (@n.xsink.nsg13_hv_nmos[vds] - @n.xsink.nsg13_hv_nmos[vdss])
 print margin_mv
+rusage totalcputime
 .endc
 .end

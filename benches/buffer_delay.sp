@@ -15,7 +15,7 @@ xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 ifoldp ioutp 0 10u
 ifoldn ioutn 0 10u
 idiff ioutp ioutn pwl(0 -4u 30n -4u 31n 4u 90n 4u 91n -4u 150n -4u)
-xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
 xdut vdd 0 hout out buffer
 xload vdd 0 out load
 vhalf half 0 {vdd / 2}
@@ -31,5 +31,6 @@ let delay_ns = 1e9 * (out_rise - hout_rise)
 print delay_ns
 let delay_ns = 1e9 * (out_fall - hout_fall)
 print delay_ns
+rusage totalcputime
 .endc
 .end

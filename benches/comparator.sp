@@ -59,5 +59,6 @@ let out = v(out)
 let vdd = v(vdd)
 let phase = 0 * vdd + $phase
 wrdata steps.txt vid out vdd phase
+rusage totalcputime
 .endc
 .end

@@ -60,12 +60,32 @@ rinn sn inn 1k
 
 * The common testbench around the macro: supply, reference from its own source
 * (so vsup carries the macro alone), drive, macro and load. The deck drives vid.
+* The controls sit at their default (en high, trim code zero) unless a deck sets en_level or
+* trim_code.
+.param en_level=1 trim_code=0
 .subckt harness vdd vss vid inp inn ibias out
 vsup vdd vss {vdd}
 vref_sup vrs vss {vdd}
 vcm cm vss {vcm}
+vcode code vss {trim_code}
 xref vrs vss ibias reference
 xdrive cm vid inp inn vss drive
-xdut vdd vss inp inn ibias out ninecornercomp
+ben en vss v = {en_level} * v(vdd, vss)
+xcode vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign code
+xdut vdd vss inp inn ibias out en trim0 trim1 trim2 trim3 trim4 trim5 trimsign ninecornercomp
 xload vdd vss out load
 .ends harness
+
+* trim code to pin levels
+* The code is a signed integer voltage on node code: its magnitude in binary on trim0 to trim5,
+* its sign on trimsign (high for a negative code), each at the supply.
+.subckt code vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign
+bmag mag vss v = min(63, floor(abs(v(code, vss)) + 0.5))
+b0 trim0 vss v = v(vdd, vss) * (floor(v(mag, vss) / 1) - 2 * floor(v(mag, vss) / 2))
+b1 trim1 vss v = v(vdd, vss) * (floor(v(mag, vss) / 2) - 2 * floor(v(mag, vss) / 4))
+b2 trim2 vss v = v(vdd, vss) * (floor(v(mag, vss) / 4) - 2 * floor(v(mag, vss) / 8))
+b3 trim3 vss v = v(vdd, vss) * (floor(v(mag, vss) / 8) - 2 * floor(v(mag, vss) / 16))
+b4 trim4 vss v = v(vdd, vss) * (floor(v(mag, vss) / 16) - 2 * floor(v(mag, vss) / 32))
+b5 trim5 vss v = v(vdd, vss) * (floor(v(mag, vss) / 32) - 2 * floor(v(mag, vss) / 64))
+bsign trimsign vss v = v(vdd, vss) * (v(code, vss) < -0.5 ? 1 : 0)
+.ends code

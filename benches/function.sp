@@ -1,4 +1,4 @@
-function: power-up with the reference on time, late and absent, then crossings at 50, 10 and 5 mV overdrive
+function: power-up with the reference on time, late and absent and with en low, then crossings at 50, 10 and 5 mV overdrive
 .include fixture.spice
 .include ../cells/ninecornercomp.spice
 
@@ -19,7 +19,13 @@ vref_sup vrs 0 dc {vdd} pwl(0 {sup_start} {ref_on+1n} {sup_start} {ref_on+ramp} 
 vcm cm 0 {vcm}
 xref vrs 0 ibias reference
 xdrive cm vid inp inn 0 drive
-xdut vdd 0 inp inn ibias out ninecornercomp
+vcode code 0 {trim_code}
+xcode vdd 0 code trim0 trim1 trim2 trim3 trim4 trim5 trimsign code
+* en starts at en_start, goes high at en_on and low at en_off, with 10 ns edges
+.param en_start=1 en_on=1n en_off=1
+ben en 0 v = v(vdd) * v(enable)
+venable enable 0 dc {en_start} pwl(0 {en_start} {en_on} {en_start} {en_on + 10n} 1 {en_off} 1 {en_off + 10n} 0)
+xdut vdd 0 inp inn ibias out en trim0 trim1 trim2 trim3 trim4 trim5 trimsign ninecornercomp
 xload vdd 0 out load
 
 * DC sweeps move vsweep through the sweep subcircuit; the pattern is in vstep, which starts
@@ -62,9 +68,9 @@ alterparam step_upper = $upper
 alterparam step_lower = $lower
 alterparam band_mid = $mid
 
-* normal, late and absent reference, fast supply ramp, each from 0 V
+* normal, late and absent reference, fast supply ramp and en low at power-up, each from 0 V
 alterparam sup_start = 0
-foreach index 0 1 2 3
+foreach index 0 1 2 3 4
   let index = $index
   if index = 0
     set case = normal
@@ -86,8 +92,18 @@ foreach index 0 1 2 3
     alterparam ref_on = 0
     alterparam ramp = 100n
   end
+  * en low through power-up and high at 12 us, the pattern 5 us later, and en low again half way
+  * through the second 10 mV step above the band, with out high
+  if index = 4
+    set case = enable
+    alterparam ramp = 10u
+    alterparam shift = 5u
+    alterparam en_start = 0
+    alterparam en_on = 12u
+    alterparam en_off = 27.5u
+  end
   reset
-  let stop = 24e-6 + 20e-6 * (index = 1)
+  let stop = 24e-6 + 20e-6 * (index = 1) + 5e-6 * (index = 4)
   * In the fast ramp the step is held to 5 ns, half the default: at 10 ns it ended on a too small
   * timestep at node inp just after the ramp at tt, ff and sf, -40 C, 2.2 V and ff, 27 C, 2.9 V.
   let tmax = 10e-9 - 5e-9 * (index = 3)
@@ -96,5 +112,6 @@ foreach index 0 1 2 3
   let vdd = v(vdd)
   wrdata function_{$case}.txt out vdd
 end
+rusage totalcputime
 .endc
 .end

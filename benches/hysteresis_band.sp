@@ -17,7 +17,8 @@ xbias vdd 0 ibias vbp vbpc vbn vbnc bias
 ifoldp ioutp 0 10u
 ifoldn ioutn 0 10u
 idiff ioutp ioutn 0
-xdut vdd 0 ioutp ioutn vbp vbn hout hysteresis
+* hold at 0 V: the bias-valid clamp released
+xdut vdd 0 ioutp ioutn vbp 0 hout hysteresis
 evd vd 0 ioutn ioutp 1
 vhalf half 0 {vdd / 2}
 
@@ -29,5 +30,6 @@ meas dc down_v find v(vd) when v(hout)=v(half) cross=1
 let band_mv = 1000 * abs(dc1.up_v - down_v)
 let centre_mv = 500 * (dc1.up_v + down_v)
 print band_mv centre_mv
+rusage totalcputime
 .endc
 .end

@@ -27,12 +27,11 @@ BENCHES = Path(__file__).resolve().parent
 CELL_NETS = {
     "xbias": ["cgp", "nfeed_vbp", "nfeed_vbpc", "pfeed_vbn", "pfeed_vbnc", "rep_nsink", "rep_psrc", "vcn0"],
     "xpreamp": ["foldn", "foldp", "tail", "tsrc"],
-    "xhysteresis": ["decn", "decp", "hold", "hold_1", "hold_2", "hold_3", "hold_4", "hold_5", "hold_6",
-                    "hold_7", "hold_8", "hold_9", "hold_10", "hold_11", "hold_ok", "pgate", "supply_ok",
-                    "tail"],
+    "xhysteresis": ["decn", "decp", "hold_1", "hold_2", "hold_3", "hold_4", "hold_5", "hold_6",
+                    "hold_7", "hold_8", "hold_9", "hold_10", "hold_11", "pgate", "tail"],
     "xbuffer": ["mid"],
 }
-TOP_NETS = ["hout", "ioutn", "ioutp", "vbn", "vbnc", "vbp", "vbpc"]
+TOP_NETS = ["hold", "hout", "ioutn", "ioutp", "iref", "trimn", "trimp", "vbn", "vbnc", "vbp", "vbpc"]
 REFERENCE_NETS = ["ga", "gb", "mid", "mida"]
 
 # where the comparator and the reference sit in each kind of deck

@@ -14,5 +14,6 @@ noise v(xbench.xdut.ioutp, xbench.xdut.ioutn) vstep dec 20 1k 10meg
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise.txt inoise
+rusage totalcputime
 .endc
 .end

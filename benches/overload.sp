@@ -82,5 +82,6 @@ foreach side 1 2
   let vdd = v(vdd)
   wrdata overload_{$edge}.txt vid out vdd
 end
+rusage totalcputime
 .endc
 .end

@@ -20,5 +20,6 @@ let out = v(out)
 let vdd = v(vdd)
 let vbias = v(ibias)
 wrdata supply.txt idd out vdd vbias
+rusage totalcputime
 .endc
 .end

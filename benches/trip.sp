@@ -23,5 +23,6 @@ set wr_singlescale
 set wr_vecnames
 source $ROOT/benches/sweep_aid_harness.ngspice
 source $ROOT/benches/trip_sweeps.ngspice
+rusage totalcputime
 .endc
 .end

@@ -1,5 +1,5 @@
 * hysteresis: diode loads, cross-coupled decision stage and push-pull driver of hout
-.subckt hysteresis vdd vss ioutp ioutn vbp vbn hout
+.subckt hysteresis vdd vss ioutp ioutn vbp hold hout
 
 * diode loads
 * W/L 1.3 at the fold's 10 uA gives a gain Gm / g_diode of 2.4 at ss, 125 C (DC sweep,
@@ -41,12 +41,11 @@ xpulldown hout decn vss vss sg13_hv_nmos w=0.8u l=1.2u ng=2
 
 * bias-valid clamp
 * Without bias the push-pull floats and out can settle either way, which a buck converter
-* reads as a false trip. Until the bias is up, an always-on PMOS string pulls hold high, the
-* clamp pulls hout low and the decision stage is preset low. The string is twelve 0.5/10 units,
-* at most 0.62 uA (ff, -40 C, 3.6 V), where one sink unit on vbn still takes 0.92 uA.
-* hold is released by the sink unit in series with a switch on supply_ok. The clamp has two
-* fingers of 1/0.6 to hold hout against the two-finger push-pull; the switch (1/1) passes the
-* sink unit's current with little drop once supply_ok is above V_TN.
+* reads as a false trip. An always-on PMOS string pulls hold high, the clamp pulls hout low and
+* the decision stage is preset low, until the enable cell pulls hold down once the bias is
+* valid (or pulls it high at once when en falls). The string is twelve 0.5/10 units, at most
+* 0.62 uA (ff, -40 C, 3.6 V). The clamp has two fingers of 1/0.6 to hold hout against the
+* two-finger push-pull.
 xhold_pull1 hold vss hold_1 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull2 hold_1 vss hold_2 vdd sg13_hv_pmos w=0.5u l=10u ng=1
 xhold_pull3 hold_2 vss hold_3 vdd sg13_hv_pmos w=0.5u l=10u ng=1
@@ -63,20 +62,10 @@ xhold_pull12 hold_11 vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
 * supply ramps, and leakage of the pull-up then lifts hout to vdd/2. A 54 fF MIM capacitor
 * to vdd, against about 15 fF on hold, makes hold follow the supply from 0 V.
 xhold_couple vdd hold cap_cmim w=6u l=6u
-xhold_sense hold vbn hold_ok vss sg13_hv_nmos w=7.2u l=6u ng=1
-xhold_switch hold_ok supply_ok vss vss sg13_hv_nmos w=1u l=1u ng=1
 xhold_clamp hout hold vss vss sg13_hv_nmos w=2u l=0.6u ng=2
 * hold also presets the decision stage to its low state (decp low, decn high), so a release
 * while the preamp has no room yet leaves out low inside the hysteresis band. The matching
 * device on decn is held off and only balances the two nodes' capacitance.
 xhold_preset decp hold vss vss sg13_hv_nmos w=0.4u l=1.2u ng=1
 xhold_match decn vss vss vss sg13_hv_nmos w=0.4u l=1.2u ng=1
-
-* supply valid
-* vbn settles near 1.2 V of supply, before the diode loads leave the preamp room, and the
-* decision stage can then pick either state. supply_ok sits a PMOS diode's V_SG at 1.25 uA
-* below vdd, so the switch closes only above V_SG + V_TN: 1.7 V at ss, -40 C (function
-* bench, 10 us ramp), with the preamp already in control of the decision stage.
-xok_diode supply_ok supply_ok vdd vdd sg13_hv_pmos w=1u l=0.8u ng=1
-xok_sink supply_ok vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 .ends hysteresis

@@ -1,5 +1,5 @@
 * preamp: PMOS-input folded-cascode transconductor
-.subckt preamp vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc
+.subckt preamp vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc trimp trimn
 
 * tail, 8 PMOS source units under 8 cascode units
 xtail tsrc vbp vdd vdd sg13_hv_pmos w=40u l=1u ng=8
@@ -25,5 +25,15 @@ xsinkn foldn vbn vss vss sg13_hv_nmos w=86.4u l=6u ng=12
 * 10 uA at balance, 15 uA at full steer
 xcasp ioutp vbnc foldp vss sg13_hv_nmos w=40u l=1u ng=10
 xcasn ioutn vbnc foldn vss sg13_hv_nmos w=40u l=1u ng=10
+
+* trim pair, wells on its own common source, on a cascoded 2.5 uA tail
+* It adds the trim cell's voltage to the input, scaled by its gm over the input pair's. The pair
+* runs at three times the input pair's current density, so that ratio grows from -40 to 125 C by
+* about as much as the offset itself does less the rppd ladder's 3 %. At W/L 5/3 (six times the
+* density) the step grew by 1.21 over that range, against 1.12 to 1.16 for the offset.
+xtrimtail trimsrc vbp vdd vdd sg13_hv_pmos w=10u l=1u ng=2
+xtrimtailc trimtail vbpc trimsrc vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xtrimp foldp trimp trimtail trimtail sg13_hv_pmos w=10u l=3u ng=2
+xtrimn foldn trimn trimtail trimtail sg13_hv_pmos w=10u l=3u ng=2
 
 .ends preamp

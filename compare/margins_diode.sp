@@ -8,7 +8,10 @@ vref_sup vrs 0 {vdd}
 vcm cm 0 {vcm}
 xref vrs 0 ibias reference
 xdrive cm vid inp inn 0 drive
-xdut vdd 0 inp inn ibias out ninecornercomp
+vcode code 0 {trim_code}
+xcode vdd 0 code trim0 trim1 trim2 trim3 trim4 trim5 trimsign code
+ben en 0 v = {en_level} * v(vdd)
+xdut vdd 0 inp inn ibias out en trim0 trim1 trim2 trim3 trim4 trim5 trimsign ninecornercomp
 xload vdd 0 out load
 vstep vid 0 0
 * At ff, -40 C and 3.6 V the operating point does not converge at reltol=1e-4; 1e-3 is
@@ -56,5 +59,6 @@ foreach level 0 -0.3 0.3
     echo "{$state}_hysteresis_{$device} = $&margin"
   end
 end
+rusage totalcputime
 .endc
 .end

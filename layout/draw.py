@@ -1,4 +1,5 @@
-# Draws the bias, preamp, hysteresis and buffer cells from the kit's PCells, with sizes read from cells/*.spice.
+# Draws the enable, bias, trim, preamp, hysteresis and buffer cells from the kit's PCells, with sizes read
+# from cells/*.spice.
 #   layout/draw.sh [cells=bias], which runs KLayout in a temporary folder of its own
 
 import collections
@@ -10,6 +11,8 @@ import pya
 
 GATPOLY = (5, 0)
 PSD = (14, 0)
+SALICIDE_BLOCK = (28, 0)
+EXTRACTION_BLOCK = (111, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 METAL1 = (8, 0)
@@ -24,10 +27,10 @@ METAL2_TEXT = (10, 25)
 UNIT_GAP = 0.5
 TAP_GAP = 1.0
 # The bias lines are quiet, so the preamp spreads its tracks against coupling, and the buffer too,
-# whose small first inverter drives mid beside in.
-TRACK_PITCH = {"bias": 0.6, "preamp": 1.0, "buffer": 1.0}
+# whose small first inverter drives mid beside in. The enable and trim cells' nets move only with their pins.
+TRACK_PITCH = {"enable": 0.6, "bias": 0.6, "trim": 0.6, "preamp": 1.0, "buffer": 1.0}
 TRACK_WIDTH = 0.3
-TRUNK_PITCH = {"bias": 0.7, "preamp": 1.0, "buffer": 1.0}
+TRUNK_PITCH = {"enable": 0.7, "bias": 0.7, "trim": 0.7, "preamp": 1.0, "buffer": 1.0}
 # Compact cells: their rows end at the trunks, so that a narrow row's tracks stay short; a unit's
 # terminals on the row's rail join the tie strip below it, which is joined at its right end, so that
 # the rail takes no track along the row; and matched nets' tracks are mirrored about the others.
@@ -48,6 +51,11 @@ FINGER_GAP = 0.38
 # plate's TopMetal1 tab reaches this far above the bottom plate.
 PLATE_MARGIN = 0.6
 CAP_RISE = 2.02
+# Resistor units stand this far apart. The kit's rppd draws each head's Metal1 from 0.13 to 0.43 um
+# beyond the body, and its pSD and EXTBlock 0.61 um beyond.
+RESISTOR_GAP = 0.5
+HEAD_METAL = (0.13, 0.43)
+HEAD_IMPLANT = 0.61
 
 
 # The hysteresis cell is placed by hand about its decision core.
@@ -79,7 +87,7 @@ Row = collections.namedtuple("Row", "columns gates bottom top")
 
 
 def micron(text):
-    found = re.fullmatch(r"([0-9.]+)u", text)
+    found = re.fullmatch(r"([0-9.]+)(u|e-6)", text)
     if not found:
         raise ValueError(f"can't read the size '{text}'")
     return float(found.group(1))
@@ -97,6 +105,12 @@ def read_cell(cell):
             name, plus, minus, model = words[:4]
             values = dict(word.split("=") for word in words[4:])
             devices[name] = dict(model=model, nets=(plus, minus), body=None,
+                                 w=micron(values["w"]), l=micron(values["l"]), units=1, fingers=1)
+            continue
+        if len(words) == 7 and words[4] == "rppd":
+            name, plus, minus, body, model = words[:5]
+            values = dict(word.split("=") for word in words[5:])
+            devices[name] = dict(model=model, nets=(plus, minus), body=body,
                                  w=micron(values["w"]), l=micron(values["l"]), units=1, fingers=1)
             continue
         values = dict(word.split("=") for word in words[6:] if "=" in word)
@@ -148,8 +162,21 @@ def centroid(devices, first, second, flip):
 
 
 # A row is (kind, rail, order) or (kind, rail, order, "plain") for a row of unmatched units without
-# dummies.
+# dummies. A row of kind rppd is a resistor chain in the order given.
 ROWS = {
+    "enable": [
+        ("nmos", "vss", lambda d: line(d, "xwait_sink", "xhold_sense", "xok_sink")),
+        ("nmos", "vss", lambda d: line(d, "xpin", "xoff_iref", "xoff_vbn", "xoff_vbnc", "xhold_switch",
+                                       "xinv_n", "xwaitinv_n"), "plain"),
+        ("pmos", "vdd", lambda d: line(d, "xwait_source", "xok_diode", "xoff_vbp", "xoff_vbpc", "xwait_off",
+                                       "xhold_off", "xhold_wait", "xinv_p", "xwaitinv_p")),
+    ],
+    "trim": [
+        ("rppd", "vss", lambda d: line(d, "xr*")),
+        ("nmos", "vss", lambda d: line(d, "xsw*", "xzero", "xbase_*")),
+        ("nmos", "vss", lambda d: line(d, "xinv*_n", "xsign_*"), "plain"),
+        ("pmos", "vdd", lambda d: line(d, "xladder_*", "xzero_*", "xinv*_p")),
+    ],
     "bias": [
         ("nmos", "vss", lambda d: spread(d, "xmn0", "xcg_sink", "xsink_*")),
         ("nmos", "vss", lambda d: line(d, "xcg_ref", "xcasc_*", "xm5n", "xrep_ncasc", "xrep_sink")),
@@ -165,7 +192,9 @@ ROWS = {
         ("nmos", "vss", lambda d: spread(d, "xcasp", "xcasn")),
         ("pmos", "tail", lambda d: centroid(d, "xinp", "xinn", False)),
         ("pmos", "tail", lambda d: centroid(d, "xinp", "xinn", True)),
-        ("pmos", "vdd", lambda d: spread(d, "xtail", "xtailc")),
+        ("pmos", "trimtail", lambda d: centroid(d, "xtrimp", "xtrimn", False)
+                                       + centroid(d, "xtrimp", "xtrimn", True)),
+        ("pmos", "vdd", lambda d: spread(d, "xtail", "xtailc", "xtrimtail", "xtrimtailc")),
     ],
     "buffer": [
         ("nmos", "vss", lambda d: line(d, "xinvn2", "xinvn1"), "plain"),
@@ -294,6 +323,50 @@ class Drawing:
         self.stubs += stubs
         return x + GATE_START + l + 0.34 + (fingers - 1) * pitch
 
+    def ladder(self, row, units, taps, x, y):
+        """A resistor chain as one row of equal units, all the same way up, each joined to the next at its
+        bottom and its top in turn, with a dummy at each end. Nets in taps go up to their tracks from the
+        top heads. Each dummy joins the chain's end beside it and is shorted by a strap round its outer
+        side, so the end node can leave from the dummy's top. Returns the row's right edge."""
+        sizes = {(model, w, l) for model, _, w, l, _ in units}
+        assert len(sizes) == 1, "the resistor units differ in size"
+        (model, w, l), = sizes
+        chain = [nets for _, nets, _, _, _ in units]
+        first = chain[0][0] if chain[0][0] not in chain[1] else chain[0][1]
+        nodes = [first]
+        for nets in chain:
+            assert nodes[-1] in nets, f"the resistor chain breaks at {nodes[-1]}"
+            nodes.append(nets[1] if nets[0] == nodes[-1] else nets[0])
+
+        pitch = w + RESISTOR_GAP
+        lefts = [x + pitch * index for index in range(len(units) + 2)]
+        for left in lefts:
+            self.place(model, {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0", "ps": "0.18u"}, left, y)
+        heads = {"top": (y + l + HEAD_METAL[0], y + l + HEAD_METAL[1]),
+                 "bottom": (y - HEAD_METAL[1], y - HEAD_METAL[0])}
+        # The units' implant and blocking layers would leave gaps under their spacing rules between
+        # units (pSD.b, Sal.b, EXTB.b), so one box of each covers the row.
+        ends = (y - HEAD_IMPLANT, y + l + HEAD_IMPLANT)
+        for layer, (low, high) in ((PSD, ends), (EXTRACTION_BLOCK, ends), (SALICIDE_BLOCK, (y, y + l))):
+            self.box(layer, lefts[0] - 0.2, low, lefts[-1] + w + 0.2, high)
+
+        # node k joins units k - 1 and k (the dummies' places at both ends), on the top for an even k
+        for index, net in enumerate(nodes):
+            side = "top" if index % 2 == 0 else "bottom"
+            low, high = heads[side]
+            self.box(METAL1, lefts[index] + 0.02, low, lefts[index + 1] + w - 0.02, high)
+            if net in taps:
+                column = lefts[index + 1 if index == len(units) else index] + w / 2
+                assert side == "top" or index == len(units), f"tap {net} falls on the bottom of the chain"
+                self.stubs.append((row, net, column, heads["top"][1]))
+
+        # dummies' straps
+        for dummy, outer in ((lefts[0], lefts[0] - 0.5), (lefts[-1], lefts[-1] + w + 0.2)):
+            self.box(METAL1, outer, heads["bottom"][0], outer + 0.3, heads["top"][1])
+            for low, high in heads.values():
+                self.box(METAL1, min(outer, dummy + 0.02), low, max(outer + 0.3, dummy + w - 0.02), high)
+        return lefts[-1] + w + 0.5
+
 
 def symmetric(nets):
     """Tracks of matched nets (NAMEp, NAMEn) mirrored about the others, so that both halves see the
@@ -306,6 +379,9 @@ def symmetric(nets):
 def width(kind, units):
     """Width of a row from its left edge to the end of its tie strip."""
     x = UNIT_GAP + 0.5
+    if kind == "rppd":
+        w = units[0][2]
+        return x + (w + RESISTOR_GAP) * (len(units) + 1) + w + 0.5 + UNIT_GAP
     for _, _, _, l, fingers in units:
         x = x + GATE_START + l + 0.34 + (fingers - 1) * (l + FINGER_GAP) + UNIT_GAP
     return x
@@ -335,13 +411,14 @@ def draw_rows(drawing, cell, ports, devices):
         units = []
         for name in order(devices):
             device = devices[name]
-            assert device["model"] == f"sg13_hv_{kind}" and device["body"] == rail, f"{name} is out of row {row}"
+            assert device["model"].endswith(kind) and device["body"] == rail, f"{name} is out of row {row}"
             placed[name] += 1
             units.append((device["model"], device["nets"], device["w"], device["l"], device["fingers"]))
-        # dummies at both ends, shorted to the rail so that LVS drops them
-        dummy = (f"sg13_hv_{kind}", (rail,) * 3)
-        units = [dummy + units[0][2:]] + units + [dummy + units[-1][2:]]
-        rows.append((kind, rail, units[1:-1] if plain else units))
+        # dummies at both ends, shorted to the rail so that LVS drops them; a resistor row draws its own
+        if kind != "rppd" and not plain:
+            dummy = (f"sg13_hv_{kind}", (rail,) * 3)
+            units = [dummy + units[0][2:]] + units + [dummy + units[-1][2:]]
+        rows.append((kind, rail, units))
 
     missing = [name for name in devices if placed[name] != devices[name]["units"]]
     assert not missing, f"units placed and netlist differ for {missing}"
@@ -350,25 +427,35 @@ def draw_rows(drawing, cell, ports, devices):
     right = max(width(kind, units) for kind, _, units in rows)
     for row, (kind, rail, units) in enumerate(rows):
         left = right - width(kind, units) if cell in COMPACT else 0.0
-        # tie strip under the row, joined at its left end (a compact cell's at its right end)
-        # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
-        tap_height = 1.0 if kind == "pmos" else 0.6
-        base = y + tap_height + TAP_GAP
-        x = left + UNIT_GAP + 0.5
-        tie = (y + 0.1, rail) if cell in COMPACT else None
-        for model, nets, w, l, fingers in units:
-            x = drawing.unit(row, model, nets, w, l, fingers, x, base, tie) + UNIT_GAP
-        drawing.place("ntap1" if kind == "pmos" else "ptap1", {"w": f"{x - left:.2f}u", "l": f"{tap_height}u"},
-                      left, y)
-        end = x - 0.42 if cell in COMPACT else left
-        drawing.box(METAL1, end + 0.08, y + 0.1, end + 0.34, base)
-        drawing.stubs.append((row, rail, end + 0.21, base))
+        if kind == "rppd":
+            # A resistor chain has no diffusion to tie and takes no thick oxide. Its nets that meet
+            # other devices or a pin leave it for their tracks.
+            taps = set(ports) | {net for device in devices.values() if device["model"] != "rppd"
+                                 for net in device["nets"]}
+            base = y + 1.0
+            drawing.ladder(row, units, taps, left + UNIT_GAP + 0.5, base)
+            tallest = units[0][3]
+        else:
+            # tie strip under the row, joined at its left end (a compact cell's at its right end)
+            # An ntap1 narrower than 1 um draws an nBuLay under NBL.a's width.
+            tap_height = 1.0 if kind == "pmos" else 0.6
+            base = y + tap_height + TAP_GAP
+            x = left + UNIT_GAP + 0.5
+            tie = (y + 0.1, rail) if cell in COMPACT else None
+            for model, nets, w, l, fingers in units:
+                x = drawing.unit(row, model, nets, w, l, fingers, x, base, tie) + UNIT_GAP
+            drawing.place("ntap1" if kind == "pmos" else "ptap1",
+                          {"w": f"{x - left:.2f}u", "l": f"{tap_height}u"}, left, y)
+            end = x - 0.42 if cell in COMPACT else left
+            drawing.box(METAL1, end + 0.08, y + 0.1, end + 0.34, base)
+            drawing.stubs.append((row, rail, end + 0.21, base))
 
-        tallest = max(w for _, _, w, _, _ in units)
-        if kind == "pmos":
-            drawing.box(PSD, left + 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2, base + tallest + 0.4)
-            drawing.box(NWELL, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
-        drawing.box(THICK_OXIDE, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+            tallest = max(w for _, _, w, _, _ in units)
+            if kind == "pmos":
+                drawing.box(PSD, left + 0.5 + UNIT_GAP - 0.2, base - 0.4, x - UNIT_GAP + 0.2,
+                            base + tallest + 0.4)
+                drawing.box(NWELL, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
+            drawing.box(THICK_OXIDE, left - 1.0, y - 1.0, x + 1.0, base + tallest + 1.0)
 
         # one M2 track a net above the row
         channel = base + tallest + 1.0
@@ -755,70 +842,21 @@ def draw_hysteresis(drawing, devices):
     column(string[0].columns[0][0], string[0].top, hold_y)
     assert string[0].columns[0][1] == "hold" and string[-1].columns[0][1] == "vdd"
     string_tap = string[-1].bottom - 0.4 - 0.3 - 1.0
-    tap_width = string_width - 2.6
-    drawing.place("ntap1", {"w": f"{tap_width:.2f}u", "l": "1u"}, -string_width / 2, string_tap)
+    drawing.place("ntap1", {"w": f"{string_width:.2f}u", "l": "1u"}, -string_width / 2, string_tap)
     column(string[-1].columns[0][0], string[-1].bottom, string_tap + 0.5)
-
-    # supply-valid diode beside the string's tie
-    ok = drawing.fingers(devices, ["xok_diode"], "vdd", -string_width / 2 + tap_width + 0.6, string_tap,
-                         flip=True)
-    (ok_supply, _), (ok_x, _) = ok.columns
-    drawing.box(METAL1, -string_width / 2 + tap_width - 0.3, string_tap + 0.35, ok_supply + half,
-                string_tap + 0.65)
-    ok_gate = (ok.gates[0][0], ok.bottom - CONTACT_RISE)
-    drawing.contact(*ok_gate)
-    drawing.wire(METAL1, COLUMN_WIDTH, ok_gate, (ok_x, ok_gate[1]), (ok_x, ok.bottom))
-    drawing.via(ok_supply - 0.6, string_tap + 0.5)
-    drawing.wire(METAL2, 0.2, (trunk[0], string_tap + 0.5), (ok_supply - 0.6, string_tap + 0.5))
+    drawing.via(string_width / 2 - 0.4, string_tap + 0.5)
+    drawing.wire(METAL2, 0.2, (trunk[0], string_tap + 0.5), (string_width / 2 - 0.4, string_tap + 0.5))
     string_well = (-string_width / 2 - WELL_MARGIN, string_tap - WELL_MARGIN,
                    string_width / 2 + WELL_MARGIN, string_top + WELL_MARGIN)
     drawing.box(NWELL, *string_well)
 
-    # sense, switch and supply sink below the string
-    sense, switch = devices["xhold_sense"], devices["xhold_switch"]
-    group_top = string_well[1] - WELL_MARGIN
-    x = hold_x - COLUMN - half
-    sensor = drawing.fingers(devices, ["xhold_sense"], "vss", x, group_top - sense["w"])
-    x += span(1, sense["l"]) + 0.5
-    switcher = drawing.fingers(devices, ["xhold_switch"], "vss", x, group_top - switch["w"])
-    x += span(1, switch["l"]) + 0.5
-    sink = drawing.fingers(devices, ["xok_sink"], "vss", x, group_top - devices["xok_sink"]["w"], flip=True)
-    link_y = switcher.bottom - CONTACT_RISE
-    drawing.wire(METAL1, COLUMN_WIDTH, (sensor.columns[1][0], link_y), (switcher.columns[0][0], link_y),
-                 (switcher.columns[0][0], switcher.bottom))
-    drawing.wire(METAL1, COLUMN_WIDTH, (switcher.columns[1][0], switcher.bottom), (switcher.columns[1][0], link_y),
-                 (sink.columns[0][0], link_y))
-    switch_gate = (switcher.gates[0][0], drawing.gate_via(switcher.gates[0][0], link_y, -1))
-    (sink_vss, _), (sink_supply, _) = sink.columns
-    drawing.via(sink_supply, switch_gate[1])
-    drawing.wire(METAL2, 0.2, switch_gate, (ok_x + 0.6, switch_gate[1]), (ok_x + 0.6, ok_gate[1]))
-    drawing.via(ok_x + 0.6, ok_gate[1])
-    drawing.box(METAL1, ok_x, ok_gate[1] - 0.08, ok_x + 0.745, ok_gate[1] + 0.08)
-    bias_n = []
-    for row in (sensor, sink):
-        gate = row.gates[0][0] + (sense["l"] / 2 - 0.3) * (1 if row is sensor else -1)
-        drawing.contact(gate, row.top + CONTACT_RISE)
-        bias_n.append(gate)
-    drawing.box(METAL1, min(bias_n) - 0.13, group_top + CONTACT_RISE - 0.08, max(bias_n) + 0.13,
-                group_top + CONTACT_RISE + 0.08)
-    drawing.via(bias_n[0], group_top + CONTACT_RISE)
-    drawing.pin("vbn", bias_n[0] - 0.2, group_top + CONTACT_RISE - 0.2, bias_n[0] + 0.2,
-                group_top + CONTACT_RISE + 0.2)
-
-    # the group's substrate tie, joined to the one beside the push-pull's NMOS; the hold line passes it
-    # on the left (pSD.j1: a tie stays 0.4 um from an NFET gate)
-    group_bottom = sensor.bottom
-    vss_x = string_width / 2 + 0.6
-    group_tap = group_bottom - 0.65 - 0.6
-    drawing.place("ptap1", {"w": f"{vss_x + 0.5 - sensor.columns[1][0]:.2f}u", "l": "0.6u"},
-                  sensor.columns[1][0] - 0.2, group_tap)
-    column(sink_vss, sink.bottom, group_tap + 0.3)
-    drawing.wire(METAL1, 0.3, (vss_x, group_tap + 0.3), (vss_x, (tie_bottom + tie_top) / 2),
-                 (strip_right - 0.3, (tie_bottom + tie_top) / 2))
+    # hold's pin on the line beside the string
+    drawing.via(hold_x, hold_y)
+    drawing.pin("hold", hold_x - 0.2, hold_y - 0.2, hold_x + 0.2, hold_y + 0.2)
 
     # MIM capacitor from vdd to hold at the bottom
     couple = devices["xhold_couple"]
-    plate_top = group_tap - 3.0
+    plate_top = string_well[1] - 2.0
     plus, minus = drawing.capacitor(couple["w"], couple["l"], -couple["w"] / 2 - PLATE_MARGIN,
                                     plate_top - couple["l"] - PLATE_MARGIN)
     drawing.placed["xhold_couple"] += 1
@@ -835,7 +873,7 @@ def draw_hysteresis(drawing, devices):
     drawing.box(THICK_OXIDE, box.left - 0.5, box.bottom - 0.5, box.right + 0.5, box.top + 0.5)
     missing = [name for name, device in devices.items() if drawing.placed[name] != device["units"]]
     assert not missing, f"fingers placed and netlist differ for {missing}"
-    return {"vdd", "vss", "ioutp", "ioutn", "vbp", "vbn", "hout"}
+    return {"vdd", "vss", "ioutp", "ioutn", "vbp", "hold", "hout"}
 
 
 def picture(gds, png):
@@ -847,6 +885,6 @@ def picture(gds, png):
     view.save_image(png, 480, 480)
 
 
-for cell in globals().get("cells", "bias,preamp,hysteresis,buffer").split(","):
+for cell in globals().get("cells", "enable,bias,trim,preamp,hysteresis,buffer").split(","):
     picture(draw(cell), f"doc/layout_{cell}.png")
     print(f"wrote build/gds/{cell}.gds and doc/layout_{cell}.png")

@@ -190,6 +190,25 @@ hysteresis at least 8.97 mV, supply current at most 58.8 uA. Its first run count
 at t = 0 in the function bench at 8 points, a fault of the measurement (`doc/failures.rst`); the
 record is the run after the fix.
 
+## CI time
+
+`.ci/run` runs `make test` under `/usr/bin/time -v`, which writes `build/ci_time.txt`, and ends by
+printing one table with `python3 -m ninecornercomp.citime` (`make citime` prints it again from the
+same `build/`). The table gives the wall time of `make test` and its user, system and total CPU
+seconds against a limit of 9,000 s. Below them stand signoff's own seconds for each check that ran
+in each configuration, and each bench's number of runs and summed simulation time, with the spec
+check's runs apart from the faults check's. A run's simulation time is the last
+`Total elapsed time` (or `Total CPU time`) line of each ngspice log in its run folder, which a deck
+prints with `rusage totalcputime`. With this ngspice it is the run's wall time, so it grows when
+more runs than cores share the machine.
+
+The limit holds CPU time rather than wall time because the wall time follows the machine's cores,
+and a machine with 2 cores must still finish inside CI's hard limit of 120 minutes. The table's
+command exits with 1 when the CPU total is over the limit and with 2 when a report, its checks
+section or a time line is missing or cannot be read, and CI then fails. The CI-time figures quoted
+in this README are copied from the table at the end of the named run's `.ci/run` output. They
+describe that run on that machine, not the design.
+
 ## Use
 
 Two commands do all the set-up and the main work on a fresh machine:
