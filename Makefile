@@ -57,17 +57,17 @@ extract: $(VENV)/ready layout
 			> $$log 2>&1 || [ $$? -eq 1 ]; \
 		grep -E "^(comparator|row)" $$log | sed "s/^/$$netlist /"; \
 	done; \
-	for cell in bias preamp hysteresis buffer; do \
+	for cell in enable bias trim preamp hysteresis buffer; do \
 		status=0; \
 		signoff run signoff/$$cell.toml --out build/extract/$$cell > build/extract-$$cell.log 2>&1 || status=$$?; \
 		echo "$$cell: $$(tail -n 1 build/extract-$$cell.log) (exit status $$status)"; \
 		python3 -c "import json, sys; print(sys.argv[2] + ': area', json.load(open(sys.argv[1]))['figures'][sys.argv[2] + '.area_um2'], 'um2')" \
 			build/extract/$$cell/report.json $$cell; \
 	done; \
-	signoff extract $(MAIN) bias preamp hysteresis buffer --to build/extract/netlists > /dev/null; \
+	signoff extract $(MAIN) enable bias trim preamp hysteresis buffer --to build/extract/netlists > /dev/null; \
 	$(PYTHON) -m ninecornercomp.wiring --nets decp,decn,pgate,tail,foldp,foldn \
-		build/extract/netlists/bias.spice build/extract/netlists/preamp.spice \
-		build/extract/netlists/hysteresis.spice build/extract/netlists/buffer.spice; \
+		build/extract/netlists/enable.spice build/extract/netlists/bias.spice build/extract/netlists/trim.spice \
+		build/extract/netlists/preamp.spice build/extract/netlists/hysteresis.spice build/extract/netlists/buffer.spice; \
 	} > doc/extract.txt
 	@cat doc/extract.txt
 
@@ -118,6 +118,18 @@ corners: $(VENV)/ready
 mc: $(VENV)/ready
 	$(PYTHON) corners/mc.py --samples 300 -j $(JOBS)
 	$(PYTHON) corners/mc_samples.py build/mc
+
+# the offset left after one trim at 27 C and 3.3 V, at the temperature and supply ends, over 300
+# fixed-seed mismatch samples at tt, schematic, recorded in doc/residual.txt, every sample in
+# doc/residual.csv and the plot doc/datasheet_residual.png; signoff sim exits with 1 on a missed
+# row, which is recorded
+.PHONY: residual
+RESIDUAL_RUN := signoff sim $(MAIN) residual --corner tt --samples 300 --schematic
+residual: $(VENV)/ready
+	rm -rf build/residual
+	$(RESIDUAL_RUN) -j $(JOBS) --out build/residual > build/residual.log 2>&1 || [ $$? -eq 1 ]
+	$(PYTHON) -m ninecornercomp.residual_record build/residual/spec/residual --command "$(RESIDUAL_RUN)" \
+		--text doc/residual.txt --csv doc/residual.csv --plot doc/datasheet_residual.png
 
 # 10 mV delay against offset sigma for each sizing of design/speed.toml, schematic, in doc/speed.rst, .csv and .png
 .PHONY: speed

@@ -8,8 +8,9 @@ reading of the revised plan. DR17 to DR21 came from a review of the first cut, w
 schematic at full steer, under mismatch at both common-mode ends and through power-up; the
 figures in their fixes are from the runs named there. DR22 to DR26 came from a review of the plan
 for speed margin and modes, and DR27 to DR30 from a review of the drawn core, the model and the
-datasheet, which ran overload steps, mismatch on the delay and the CI time. DR24 and DR25 concern
-the fast range and the offset trim, which are not built yet.
+datasheet, which ran overload steps, mismatch on the delay and the CI time. DR31 to DR35 came from
+a review of the speed revision, and DR36 to DR40 from a review of the mode plan at its edges. DR24,
+DR35 and DR37 concern the fast range and the hysteresis select, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +174,9 @@ the fast range and the offset trim, which are not built yet.
        delay from 42.6 to 51.4 ns
      - serious
      - Speed from Gm / C at the same gain and current. The input pair went to 60/1.5 um (W/L 40,
-       from 60/3), the decision pair to 13.2/0.5 um (from 20/0.5) and the decision loads to
-       L = 1.2 um with alpha 7/5 (from L = 1.8 um, 4/3). The 10 mV delay at ss, 125 C, 2.2 V, 0 V
+       from 60/3), the decision pair stayed at 20/0.5 um on a tail raised to 15 uA, and the
+       decision loads went to L = 1.2 um with alpha 7/5 (from L = 1.8 um, 4/3). A 13.2/0.5 um
+       decision pair was tried and dropped (doc/speed.rst). The 10 mV delay at ss, 125 C, 2.2 V, 0 V
        fell from 43.6 to 32.5 ns on the schematic and from 48.4 to 37.7 ns with bias and preamp
        extracted; doc/speed.rst keeps each sizing tried
      - delay_10mv and delay_spread_10mv rows; doc/speed.rst
@@ -194,8 +196,11 @@ the fast range and the offset trim, which are not built yet.
      - A trim current copied from the reference gives a step I / Gm that moves by -13 to +21 %
        over process and temperature, unlike the offset it cancels
      - serious
-     - Open: the offset trim is not built yet
-     - listed in signoff/pending
+     - The trim acts as a voltage. A PMOS trim pair (10/3 um, 2.5 uA tail) on the fold nodes takes
+       its gates from a 63-unit rppd ladder, so the step is a ladder voltage times the trim pair's
+       gm over the input pair's, and both gms follow temperature alike
+     - trim bench, rows trim_range_up, trim_range_down, trim_step, trim_monotonic and
+       trim_step_drift at every CI corner
    * - DR26
      - A fine trip sweep that starts inside the hysteresis band can start on either branch and
        return the window's start, which nothing flags
@@ -243,3 +248,72 @@ the fast range and the offset trim, which are not built yet.
        before: CI from 29 to 24.1 to 27.4 minutes (three runs), against the aim of 15, since a trip run still spends
        up to 1000 Newton steps at each jump (200 steps lost a run)
      - CI time of a clean clone, recorded in the README; open in signoff/pending
+   * - DR31
+     - The fault clamp_sense_on_vbp patched the hysteresis netlist, but the drawing tied the sense
+       gate to vbn by hand, so the slip was never drawn and the macro's configuration ended
+       SIGNOFF OPEN
+     - serious
+     - The clamp's release moved into the enable cell, which the layout script draws from its
+       netlist, so a patch of cells/enable.spice changes the drawing too; the fault now builds the
+       enable cell. The trim cell is drawn the same way, so its sign fault reaches the drawing
+     - faults clamp_sense_on_vbp (function_all) and hold_capacitor_small in the macro's
+       configuration, trim_sign_swapped (ladder_unit) in the trim configuration
+   * - DR32
+     - The model's noise was the integral of the noise bench's own .noise spectrum, so the model's
+       error on noise compared a figure with itself
+     - moderate
+     - The model's noise comes from an equation: the thermal noise of the input pair, the fold
+       sinks, the diode loads and the trim pair, each referred to the input through its gm over
+       the pair's, and the flicker noise of each pair from its gate area with one coefficient
+       fitted at tt (doc/model.rst)
+     - model bench, which prints the equation's error against the noise bench at each corner
+   * - DR33
+     - DR22's fix named a 13.2 um decision pair, which the cell no longer had
+     - minor
+     - DR22's fix names the 20/0.5 um decision pair that the cell has, and the 13.2 um trial as a
+       trial
+     - this table
+   * - DR34
+     - CI's time was quoted as one machine's wall time
+     - minor
+     - CI runs its test command under /usr/bin/time and prints user plus system CPU time against
+       9,000 s, signoff's own time for each check and each bench's simulation time summed over its
+       runs (python3 -m ninecornercomp.citime)
+     - the CI time table at the end of .ci/run, copied into the README with its run
+   * - DR36
+     - en edges with the input inside the band give a false edge if vbn is cut before the tail,
+       or if the clamp lets go when one sink unit outdraws the always-on string
+     - serious
+     - en drives the clamp directly (hold pulled high by a PMOS on en), the PMOS lines go to vdd
+       through short switches and vbn to vss through a long one, so the tail stops first, and a
+       settled detector (a quarter sink unit on vbn against half a quarter source unit on vbp)
+       holds the clamp until the sinks carry well over half their current. At 0.9 of a quarter
+       source unit the two currents met at tt, -40 C and the clamp never let go
+       (doc/failures.rst)
+     - enable bench, rows enable_edges at every CI corner, enable_edges_slow_hot (ss, 125 C,
+       2.2 V) and enable_edges_fast_cold (ff, -40 C, 3.6 V), enable_out_low; function bench case
+       enable
+   * - DR38
+     - An off-current row on vdd alone passes while the reference still sinks 10 uA into ibias
+     - serious
+     - An NMOS switch on en opens the pin from the bias cell, and iref and every bias line are
+       driven to their off rails; the shared reference's mirror then saturates and passes no
+       current into the pin
+     - enable bench, row enable_off_current (current from vdd plus current into ibias); enable
+       configuration's row lines_off
+   * - DR39
+     - A ladder fed from a copy of the flat reference drifts with its resistor and eats the
+       residual budget
+     - moderate
+     - rppd units (+170 ppm/K) fed by a copy of the bias unit at L = 1.5 um, whose current grows
+       about 9 % from -40 to 125 C; with the two pairs' gm ratio the step grows 1.14 times over
+       that range, as the offset does (1.12 to 1.16)
+     - rows trim_step_drift (1.044 to 1.236) and residual_cold_low, residual_cold_high,
+       residual_hot_low, residual_hot_high (sigma at most 0.5 mV over 30 samples)
+   * - DR40
+     - A range of 4 sigma is spent on a 4 sigma part's own offset, leaving no deliberate offset
+     - moderate
+     - The range covers 4 sigma of the worst make mc point (1.72 mV) plus 3 mV, 9.88 mV each way;
+       the ladder gives about 12 mV. The trim pair's gates sit on a replica of the fold node, so
+       it keeps the input pair's room at 0 V common mode when hot
+     - rows trim_range_up and trim_range_down at every CI corner

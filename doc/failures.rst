@@ -369,3 +369,31 @@ and the eight bias nets that both biases share. In CI the aid still falls back t
 in about one trip run in five (47 of 210), at no cost over no aid. Changing ``itl2`` from the
 control section with ``option`` had no effect on a sweep; ``.options itl2={param}`` does take a
 parameter, which ``alterparam`` can change.
+
+Settled detector that never let the clamp go when cold
+------------------------------------------------------
+The first settled detector of the enable cell put 0.9 of a quarter source unit on vbp (2.25/2 um)
+against a quarter sink unit on vbn (1.8/6 um), so that the clamp would let go once the fold sinks
+carried 90 % of their current. The two units do not copy their bias units equally at every
+temperature, and at tt, -40 C (trim bench, schematic) their currents met: wait sat at 1.68 V, hold
+stayed high and out never rose, even 30 mV past the upper trip point. The source is now half a
+quarter unit (1.25/2 um), which leaves the sink about 1.8 times the source's current cold, and the
+clamp lets go once the sinks carry well over half their current.
+
+Trim step that drifted with its ladder current
+----------------------------------------------
+The first trim ladder took 0.31 uA from a 2.5/2 um copy of the 5/1 um bias unit. It drew 0.26 uA
+at tt, and its current grew 10 % from -40 to 125 C, so the step grew 1.20 times over that range
+(trim bench, schematic, tt, ss_cold and ff_hot), against 1.12 to 1.16 for the offset. An exact
+quarter unit (1.25/1 um) made the step grow only 1.05 to 1.07 times, since the reference is flat
+and only the rppd units (+170 ppm/K) and the two pairs' gm ratio were left to move it. A copy at
+L = 1.5 um (1.88/1.5 um) puts the step's growth at 1.14, on the offset's own, and the ladder units
+went from 10 to 8 um to keep the range near 12 mV.
+
+Triangle that stopped on a too small timestep
+---------------------------------------------
+The trim bench's triangle at code zero, tt, stopped on a too small timestep at the reference's
+node ga as out began to rise, in two runs out of two, while the triangles at codes -63 and 63 ran.
+A 10 ns largest step, the trapezoidal method or chgtol = 1e-16 each ran it; chgtol = 1e-16 was the
+cheapest (8.8 s against 11.2 s for the 10 ns step) and is set in the trim, enable, residual and
+triangle-check benches.

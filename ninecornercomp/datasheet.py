@@ -10,11 +10,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from ninecornercomp import measure
+from ninecornercomp import measure, modes
 
 GENERATOR = "python -m ninecornercomp.datasheet"
 CONFIG = "signoff/ninecornercomp.toml"
-CELLS = ("bias", "preamp", "hysteresis", "buffer")
+CELLS = ("enable", "bias", "trim", "preamp", "hysteresis", "buffer")
 SIGNOFF_RUN = "signoff run signoff/ninecornercomp.toml"
 TYPICAL_RUN = "signoff sim signoff/ninecornercomp.toml comparator --corner tt --at vdd=3.3 --at temp=27 --at vcm=0.4"
 SLOWEST_RUN = ("signoff sim signoff/ninecornercomp.toml comparator --corner ss_cold "
@@ -238,6 +238,24 @@ def read_values(path):
 
 # recorded runs in doc/
 
+def read_residual(path):
+    """Sample count and each figure's sigma from make residual's record."""
+    lines = read_text(path).splitlines()
+    found = re.match(r"# Written by .*: (\d+) samples", lines[0]) if lines else None
+    if not found:
+        raise DatasheetError(f"{path}: no header line with the sample count")
+    sigma = {}
+    for line, text in enumerate(lines[2:], 3):
+        fields = text.split()
+        if fields and fields[0].endswith("_mv"):
+            if len(fields) != 5:
+                raise DatasheetError(f"{path} line {line}: not a figure and four numbers")
+            sigma[fields[0]] = number(fields[2], path, line)
+    if not any(name.startswith("residual_") for name in sigma):
+        raise DatasheetError(f"{path}: no residual figures")
+    return {"samples": int(found.group(1)), "sigma": sigma}
+
+
 def read_corners(path):
     """Bench lines of make corners' record: (group, bench, point, figures), figures None for a failed run."""
     entries, group = [], None
@@ -403,12 +421,15 @@ class Inputs:
     model_delay: list
     compare: list
     paths: dict
+    trim_folder: Path
+    residual: dict
 
 
 def read_inputs(options):
     spec = Path(options.spec)
     config = read_config(options.config)
-    paths = {"compare_plot": Path(options.compare_plot)}
+    paths = {"compare_plot": Path(options.compare_plot),
+             "residual_plot": Path(options.doc) / "datasheet_residual.png"}
     paths.update({f"layout_{cell}": Path(options.doc) / f"layout_{cell}.png" for cell in config["drawn"]})
     for path in paths.values():
         if not path.is_file():
@@ -430,7 +451,9 @@ def read_inputs(options):
         model=read_model(options.model),
         model_delay=read_model_delay(options.model_delay),
         compare=read_compare(options.compare),
-        paths=paths)
+        paths=paths,
+        trim_folder=spec / "trim" / "tt",
+        residual=read_residual(Path(options.doc) / "residual.txt"))
 
 
 # figures from the inputs
@@ -494,7 +517,7 @@ def netlists_sentence(inputs):
     drawn = inputs.config["drawn"]
     netlist = [cell for cell in CELLS if cell not in drawn]
     if not netlist:
-        return "That run simulates all four cells as extracted from their layouts (wiring capacitance)."
+        return f"That run simulates all {len(CELLS)} cells as extracted from their layouts (wiring capacitance)."
     return (f"That run simulates {' and '.join(drawn)} as extracted from their layouts (wiring capacitance) "
             f"and {' and '.join(netlist)} from their netlists, which is why its own table says \"on the schematic\".")
 
@@ -502,7 +525,7 @@ def netlists_sentence(inputs):
 def extracted_label(inputs):
     drawn = inputs.config["drawn"]
     if set(drawn) == set(CELLS):
-        return "all four cells extracted"
+        return f"all {len(CELLS)} cells extracted"
     return f"extracted {' and '.join(drawn)}" if drawn else "schematic"
 
 
@@ -633,6 +656,44 @@ def characteristics(inputs):
                       limit_text(inputs, "supply_current") + " at typical", status_text(inputs, "supply_current"),
                       f"typ {signoff_from}; max schematic, `make corners`"))
 
+    # enable
+    for row, figure, unit in (("enable_off_current", "Current with en low, from vdd and into ibias", "nA"),
+                              ("enable_out_low", "en falling to out low", "ns"),
+                              ("enable_wake", "en rising to a valid output", "us")):
+        entries = row_values(inputs, row)
+        high, low = greatest(entries), least(entries)
+        lines.append(Line(figure, low[0], None, high[0], unit, f"max at {describe(high[1])}", limit_text(inputs, row),
+                          status_text(inputs, row), signoff_from))
+    edges = [row_values(inputs, row) for row in ("enable_edges", "enable_edges_slow_hot", "enable_edges_fast_cold")]
+    worst = greatest([entry for entries in edges for entry in entries])
+    lines.append(Line("Wrong edges of out across en steps", maximum=worst[0],
+                      conditions="input 2 mV either side of the band's centre in both output states and 10 mV past "
+                                 "each trip point; CI corners, ss at 125 C and ff at -40 C",
+                      limit=limit_text(inputs, "enable_edges"), status=status_text(inputs, "enable_edges_slow_hot"),
+                      source=signoff_from, digits=2))
+
+    # trim
+    for row, figure, unit in (("trim_range_up", "Trim range, code 0 to +63", "mV"),
+                              ("trim_range_down", "Trim range, code 0 to -63", "mV"),
+                              ("trim_step", "Trim step, largest between neighbouring codes", "mV"),
+                              ("trim_monotonic", "Trim step, least between neighbouring codes", "mV"),
+                              ("trim_step_drift", "Trim step at 125 C over the step at -40 C", "")):
+        entries = row_values(inputs, row)
+        high, low = greatest(entries), least(entries)
+        lines.append(Line(figure, low[0], None, high[0], unit, "tt, ss_cold and ff_hot at their own supply",
+                          limit_text(inputs, row), status_text(inputs, row), signoff_from))
+    residuals = [(greatest(row_values(inputs, row))[0], row) for row in
+                 ("residual_cold_low", "residual_cold_high", "residual_hot_low", "residual_hot_high")]
+    worst = greatest(residuals)
+    lines.append(Line("Offset sigma after one trim at 27 C, 3.3 V, 30 samples", least(residuals)[0], None, worst[0],
+                      "mV", "tt, at -40 and 125 C and 2.2 and 3.6 V; max at the row " + worst[1],
+                      limit_text(inputs, worst[1]), status_text(inputs, worst[1]), signoff_from))
+    if inputs.residual:
+        sigmas = [value for name, value in inputs.residual["sigma"].items() if name.startswith("residual_")]
+        lines.append(Line(f"Offset sigma after one trim, {inputs.residual['samples']} samples", min(sigmas), None,
+                          max(sigmas), "mV", "tt, at -40 and 125 C and 2.2 and 3.6 V", limit_text(inputs, worst[1]),
+                          judged(max(sigmas), high=inputs.config["rows"][worst[1]]["max"]), "schematic, `make residual`"))
+
     # model against transistors
     errors = model_errors(inputs.model, "delay_10mv_ns")
     worst = greatest([(abs(error), corner) for error, corner in errors])
@@ -740,8 +801,17 @@ def document(inputs, plots, out):
                   "driven through 1 kOhm in the testbenches"],
                  ["ibias", "current input", f"10 uA into the pin, at {inputs.supply['ibias_pin_v']:.3g} V typical "
                   f"({min(pins):.3g} to {max(pins):.3g} V over make corners)", "a cascoded PMOS mirror in the testbenches"],
-                 ["out", "output", "0 V to vdd, high for inp > inn",
-                  "sg13_hv inverter (NMOS 1.0/0.6 um, PMOS 2.0/0.5 um) and 50 fF"]]), "",
+                 ["out", "output", "0 V to vdd, high for inp > inn, low while en is low",
+                  "sg13_hv inverter (NMOS 1.0/0.6 um, PMOS 2.0/0.5 um) and 50 fF"],
+                 ["en", "input", "CMOS level, high to run", "one inverter's gate and four small switches"],
+                 ["trim0 to trim5", "input", "CMOS levels, code magnitude, trim0 the least bit", "one inverter's gate each"],
+                 ["trimsign", "input", "CMOS level, high for a negative code", "one inverter's gate"]]), "",
+             "With every trim bit low and `en` high the macro is the comparator that every row of the specification "
+             "judges. With `en` low every branch is off, `out` is low, and `ibias` is opened from the bias cell, so the "
+             "reference's mirror saturates and passes no current into the pin; the pin then sits near the "
+             "reference's own supply. A positive code moves both trip points up by about 0.19 mV a code and a "
+             "negative code moves them down, 63 codes each way. The step is a copy of the reference current "
+             "through the ladder, so it scales with the reference.", "",
              f"The pin voltage of `ibias` comes from the supply testbench: {inputs.supply['ibias_pin_v']:.3g} V at "
              f"tt, {typical['vdd']:g} V, {typical['temp']:g} C in `{SIGNOFF_RUN}` ({extracted}), and "
              f"{min(pins):.3g} to {max(pins):.3g} V over every point of `make corners` (schematic).", ""]
@@ -826,6 +896,16 @@ def plots_section(inputs, plots, out):
             f"({extracted}). The rising output follows {step['rise']:.1f} ns after the input "
             f"crosses the upper trip point and the falling output {step['fall']:.1f} ns after it crosses the lower one.",
             "", f"![10 mV step]({link(step['path'], out)})", "",
+            "### Trip points against the trim code", "",
+            f"The trip points at tt, 3.3 V, 27 C from the trim bench of `{SIGNOFF_RUN}` ({extracted}): triangles "
+            f"at codes -63, 0 and +63 (points) and the ladder's voltage at every code, scaled by the gain that the "
+            f"two end codes measure (lines). The step is {plots['trim']['step']:.3f} mV on average.", "",
+            f"![Trip points against the trim code]({link(plots['trim']['path'], out)})", "",
+            "### Offset after trim against temperature", "",
+            f"{inputs.residual['samples']} fixed-seed mismatch samples at tt (schematic, `make residual`), each "
+            "trimmed once at 27 C and 3.3 V from one offset measurement and its own measured step, then measured at "
+            "both temperature and supply ends.", "",
+            f"![Offset after trim]({link(inputs.paths['residual_plot'], out)})", "",
             "### Against a plain diode bias", "",
             "`make compare` runs the comparator and margins testbenches on the schematic twice, once with the "
             "triode-referenced bias and once with every cascode gate biased from a plain diode.", "",
@@ -864,13 +944,45 @@ def compare_summary(entries):
 
 # plots
 
+def plot_trim(folder, path):
+    """Trip points against the trim code from one trim bench run."""
+    import matplotlib.pyplot as plt
+
+    try:
+        code, steps = modes.ladder_steps(measure.read_table(folder / "trim_ladder.txt"))
+        trips = {end: modes.triangle_trip_points(measure.read_table(folder / f"trim_code_{end}.txt"))
+                 for end in (-63, 0, 63)}
+    except measure.MeasureError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
+    ladder = [0.0]
+    for step in steps:
+        ladder.append(ladder[-1] + step)
+    offsets = {end: sum(pair) / 2 for end, pair in trips.items()}
+    gain = (offsets[63] - offsets[-63]) / (ladder[-1] - ladder[0])
+    zero = ladder[63]
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for index, label in ((0, "upper trip point"), (1, "lower trip point")):
+        line = [1e3 * (trips[0][index] + gain * (value - zero)) for value in ladder]
+        axes.plot(code, line, label=label)
+        axes.plot(list(trips), [1e3 * pair[index] for pair in trips.values()], "ko", markersize=4)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("trip point (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return {"path": path, "step": 1e3 * (offsets[63] - offsets[-63]) / 126}
+
+
 def plot_symbol(path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4.2, 2.8))
     axes.plot([1, 1, 3, 1], [0, 2, 1, 0], color="black", linewidth=1.5)
     wires = {"inp": ((0.2, 1.5), (1, 1.5)), "inn": ((0.2, 0.5), (1, 0.5)), "out": ((3, 1), (3.8, 1)),
-             "vdd": ((2, 1.5), (2, 2.3)), "vss": ((2, 0.5), (2, -0.3)), "ibias": ((1.5, -0.3), (1.5, 0.25))}
+             "vdd": ((2, 1.5), (2, 2.3)), "vss": ((2, 0.5), (2, -0.3)), "ibias": ((1.5, -0.3), (1.5, 0.25)),
+             "en": ((2.5, -0.3), (2.5, 0.75)), "trim": ((1.5, 2.3), (1.5, 1.75))}
     for name, (start, end) in wires.items():
         axes.plot([start[0], end[0]], [start[1], end[1]], color="black", linewidth=1)
     axes.text(0.15, 1.5, "inp", ha="right", va="center")
@@ -879,6 +991,9 @@ def plot_symbol(path):
     axes.text(2, 2.35, "vdd", ha="center", va="bottom")
     axes.text(2, -0.35, "vss", ha="center", va="top")
     axes.text(1.5, -0.35, "ibias", ha="center", va="top")
+    axes.text(2.5, -0.35, "en", ha="center", va="top")
+    axes.text(1.5, 2.35, "trim0..5, trimsign", ha="right", va="bottom")
+    axes.plot([1.42, 1.58], [2.0, 2.12], color="black", linewidth=1)
     axes.text(1.15, 1.5, "+", ha="left", va="center", fontsize=12)
     axes.text(1.15, 0.5, "\u2212", ha="left", va="center", fontsize=12)
     # hysteresis glyph
@@ -1100,7 +1215,8 @@ def main(argv=None):
                  "delay": plot_delay(inputs.model, inputs.model_delay, out / "datasheet_delay.png"),
                  "temperature": plot_temperature(inputs.values, out / "datasheet_temperature.png"),
                  "mc": plot_mc(inputs.mc_samples, inputs.config["rows"], out / "datasheet_mismatch.png"),
-                 "step": plot_step(inputs.slowest_folder, out / "datasheet_step.png")}
+                 "step": plot_step(inputs.slowest_folder, out / "datasheet_step.png"),
+                 "trim": plot_trim(inputs.trim_folder, out / "datasheet_trim.png")}
         text = document(inputs, plots, out)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)

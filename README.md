@@ -18,7 +18,9 @@ hysteresis steady slow, cold and on 2.2 V.
 ## Block diagram
 
 ```
- ibias ──► bias ──vbp,vbpc,vbn,vbnc──► preamp, hysteresis
+ en ──► enable ──iref──► bias ──vbp,vbpc,vbn,vbnc──► trim, preamp, hysteresis
+ ibias ─┘      └──hold──────────────────────────────► hysteresis (output clamp)
+ trim0..trim5, trimsign ──► trim ──trimp,trimn──► preamp (trim pair)
  inp,inn ──► preamp ──ioutp,ioutn──► hysteresis ──hout──► buffer ──► out
             (PMOS folded-cascode Gm)  (diode loads, decision pair,   (2 inverters)
                                        cross-coupled loads, push-pull)
@@ -26,10 +28,12 @@ hysteresis steady slow, cold and on 2.2 V.
 
 | Cell | File | Ports, in order |
 |---|---|---|
-| ninecornercomp | `cells/ninecornercomp.spice` | vdd vss inp inn ibias out |
+| ninecornercomp | `cells/ninecornercomp.spice` | vdd vss inp inn ibias out en trim0 trim1 trim2 trim3 trim4 trim5 trimsign |
+| enable | `cells/enable.spice` | vdd vss en ibias iref vbp vbpc vbn vbnc hold |
 | bias | `cells/bias.spice` | vdd vss ibias vbp vbpc vbn vbnc |
-| preamp | `cells/preamp.spice` | vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc |
-| hysteresis | `cells/hysteresis.spice` | vdd vss ioutp ioutn vbp vbn hout |
+| trim | `cells/trim.spice` | vdd vss vbp vbpc vbn vbnc trim0 trim1 trim2 trim3 trim4 trim5 trimsign trimp trimn |
+| preamp | `cells/preamp.spice` | vdd vss inp inn ioutp ioutn vbp vbpc vbn vbnc trimp trimn |
+| hysteresis | `cells/hysteresis.spice` | vdd vss ioutp ioutn vbp hold hout |
 | buffer | `cells/buffer.spice` | vdd vss in out |
 
 The bias block takes the reference into a single NMOS diode and copies it through cascoded feeds
@@ -40,7 +44,29 @@ loads turns into a push-pull swing on `hout`. Two inverters drive `out`.
 
 `out` is low whenever the bias is absent or still settling, and while the supply is below about
 1.7 V on a ramp, so a missing reference never reads as a trip. A clamp in the hysteresis cell
-holds `hout` low until a sink unit on `vbn` and a supply-valid switch both conduct.
+holds `hout` low while `hold` is high. The enable cell releases `hold` only once a sink unit on
+`vbn` and a supply-valid switch both conduct and a settled detector sees the fold sinks carry well
+over half their current.
+
+### Controls
+
+`en` and the trim bits are static CMOS levels referred to `vdd` and `vss`, decoded by transistors
+inside the cells. Their default state (`en` high, every trim bit low) is the comparator that every
+row of the specification judges.
+
+| Pin | Function |
+|---|---|
+| `en` | High: the comparator runs. Low: an NMOS switch opens `ibias` from the bias cell, every bias line goes to its off rail (PMOS lines to `vdd` through short switches, NMOS lines to `vss` through long ones, so the tail stops before the fold sinks), and `hold` goes high at once, which takes `out` low within a few ns. The shared reference stays connected, and its mirror saturates and passes no current into the pin. |
+| `trim0` to `trim5`, `trimsign` | A signed offset added at the input, sign and magnitude: the trip points move by about 0.19 mV a code, up for a positive code (`trimsign` low) and down for a negative one, 63 codes each way. |
+
+The trim acts as a voltage. A 63-unit rppd ladder, fed by a copy of the bias unit, sets the gates
+of a PMOS trim pair (10/3 um on a 2.5 uA tail) whose drains join the input pair's on the fold
+nodes, so the step is a ladder voltage times the trim pair's gm over the input pair's. Both gms
+follow temperature alike, and the ladder current's growth with temperature makes the step grow
+1.14 times from -40 to 125 C, as the offset itself does. The step follows the reference current,
+since the ladder current is a copy of it. A part is trimmed once, at 27 C and 3.3 V, from one
+offset measurement and the step measured on the same part, and the same code sets a deliberate
+offset, so that a zero-crossing detector can trip early by its own delay.
 
 No block is self-biased: every current is a copy of the reference at `ibias`, and no branch
 feeds an earlier one, so there is no second operating point to start up from. No block has a

@@ -14,3 +14,18 @@
 | untrimmed input offset sigma at both common-mode and temperature ends | at most 3 | 2.2209 | mV | tt temp=125 vcm=0.0, sigma of 30 samples | 1.8804 | 2.2209 | met on the schematic |
 | hysteresis of each mismatch sample at both common-mode and temperature ends | at least 5, at most 20 | 6.445 | mV | tt temp=-40 vcm=0.8 sample 7 | 6.445 | 16.3 | met on the schematic |
 | mean input offset of the mismatch samples, typical corner | at least -1, at most 1 | -0.52933 | mV | tt, mean of 30 samples | -0.52933 | -0.52933 | met on the schematic |
+| current from vdd and into ibias with en low, the reference connected | at most 1000 | 7.3 | nA | ff_hot | 7.3 | 7.3 | met |
+| time from en falling to out below a tenth of vdd | at most 100 | 6.7 | ns | ss_cold | 6.7 | 6.7 | met |
+| time from en rising, out of the off state with the reference connected, to a valid high out 10 mV past the upper trip point | at most 5 | 2.1 | us | ff_hot | 2.1 | 2.1 | met |
+| edges of out that the input does not call for, en stepped both ways with the input 2 mV either side of the band's centre in both output states and 10 mV past each trip point | at most 0 | 0.0 |  | tt | 0.0 | 0.0 | met |
+| wrong edges of out across en steps, ss, 125 C, 2.2 V | at most 0 | 0.0 |  | ss_cold temp=125 | 0.0 | 0.0 | met |
+| wrong edges of out across en steps, ff, -40 C, 3.6 V | at most 0 | 0.0 |  | ff_hot temp=-40 | 0.0 | 0.0 | met |
+| trip points' shift from code 0 to code +63 | at least 9.88 | 11.3 | mV | ff_hot | 11.3 | 11.3 | met |
+| trip points' shift from code 0 to code -63 | at least 9.88 | 11.3 | mV | ff_hot | 11.3 | 11.3 | met |
+| largest step of the trip points between neighbouring codes | at most 0.344 | 0.23 | mV | ss_cold | 0.23 | 0.23 | met |
+| least step of the trip points between neighbouring codes, so the trip point rises with the code | at least 0 | 0.16 | mV | ff_hot | 0.16 | 0.16 | met |
+| step at 125 C over the step at -40 C, the corner's own supply | at least 1.044, at most 1.236 | 1.144 |  | ff_hot | 1.144 | 1.144 | met |
+| sigma of the trimmed offset at -40 C and 2.2 V | at most 0.5 | 0.15 | mV | tt, sigma of 30 samples | 0.15 | 0.15 | met |
+| sigma of the trimmed offset at -40 C and 3.6 V | at most 0.5 | 0.13 | mV | tt, sigma of 30 samples | 0.13 | 0.13 | met |
+| sigma of the trimmed offset at 125 C and 2.2 V | at most 0.5 | 0.12 | mV | tt, sigma of 30 samples | 0.12 | 0.12 | met |
+| sigma of the trimmed offset at 125 C and 3.6 V | at most 0.5 | 0.11 | mV | tt, sigma of 30 samples | 0.11 | 0.11 | met |
