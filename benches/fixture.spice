@@ -63,11 +63,14 @@ rinn sn inn 1k
 * The controls sit at their default (en high, trim code zero) unless a deck sets en_level or
 * trim_code.
 .param en_level=1 trim_code=0
+* A deck can step the code to trim_code_step at code_step_at and back at code_back_at, 2 ns each.
+.param trim_code_step=0 code_step_at=1 code_back_at=2
 .subckt harness vdd vss vid inp inn ibias out
 vsup vdd vss {vdd}
 vref_sup vrs vss {vdd}
 vcm cm vss {vcm}
-vcode code vss {trim_code}
+vcode code vss dc {trim_code} pwl(0 {trim_code} {code_step_at} {trim_code} {code_step_at + 2n} {trim_code_step}
++ {code_back_at} {trim_code_step} {code_back_at + 2n} {trim_code})
 xref vrs vss ibias reference
 xdrive cm vid inp inn vss drive
 ben en vss v = {en_level} * v(vdd, vss)
@@ -78,14 +81,30 @@ xload vdd vss out load
 
 * trim code to pin levels
 * The code is a signed integer voltage on node code: its magnitude in binary on trim0 to trim5,
-* its sign on trimsign (high for a negative code), each at the supply.
+* its sign on trimsign (high for a negative code), each at the supply. Each level reaches its pin
+* through 1 kOhm and 1 pF, edges of about 2 ns, since a step straight from the decoder stopped a
+* code-step transient on a too small timestep.
 .subckt code vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign
 bmag mag vss v = min(63, floor(abs(v(code, vss)) + 0.5))
-b0 trim0 vss v = v(vdd, vss) * (floor(v(mag, vss) / 1) - 2 * floor(v(mag, vss) / 2))
-b1 trim1 vss v = v(vdd, vss) * (floor(v(mag, vss) / 2) - 2 * floor(v(mag, vss) / 4))
-b2 trim2 vss v = v(vdd, vss) * (floor(v(mag, vss) / 4) - 2 * floor(v(mag, vss) / 8))
-b3 trim3 vss v = v(vdd, vss) * (floor(v(mag, vss) / 8) - 2 * floor(v(mag, vss) / 16))
-b4 trim4 vss v = v(vdd, vss) * (floor(v(mag, vss) / 16) - 2 * floor(v(mag, vss) / 32))
-b5 trim5 vss v = v(vdd, vss) * (floor(v(mag, vss) / 32) - 2 * floor(v(mag, vss) / 64))
-bsign trimsign vss v = v(vdd, vss) * (v(code, vss) < -0.5 ? 1 : 0)
+b0 level0 vss v = v(vdd, vss) * (floor(v(mag, vss) / 1) - 2 * floor(v(mag, vss) / 2))
+b1 level1 vss v = v(vdd, vss) * (floor(v(mag, vss) / 2) - 2 * floor(v(mag, vss) / 4))
+b2 level2 vss v = v(vdd, vss) * (floor(v(mag, vss) / 4) - 2 * floor(v(mag, vss) / 8))
+b3 level3 vss v = v(vdd, vss) * (floor(v(mag, vss) / 8) - 2 * floor(v(mag, vss) / 16))
+b4 level4 vss v = v(vdd, vss) * (floor(v(mag, vss) / 16) - 2 * floor(v(mag, vss) / 32))
+b5 level5 vss v = v(vdd, vss) * (floor(v(mag, vss) / 32) - 2 * floor(v(mag, vss) / 64))
+bsign levelsign vss v = v(vdd, vss) * (v(code, vss) < -0.5 ? 1 : 0)
+r0 level0 trim0 1k
+r1 level1 trim1 1k
+r2 level2 trim2 1k
+r3 level3 trim3 1k
+r4 level4 trim4 1k
+r5 level5 trim5 1k
+rsign levelsign trimsign 1k
+c0 trim0 vss 1p
+c1 trim1 vss 1p
+c2 trim2 vss 1p
+c3 trim3 vss 1p
+c4 trim4 vss 1p
+c5 trim5 vss 1p
+csign trimsign vss 1p
 .ends code

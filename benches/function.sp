@@ -49,7 +49,7 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.1 {shift+15u} -0.1
 .options method=gear reltol=1e-4 itl1=1000 itl2=1000
 * the trip sweeps' operating-point aid (see benches/make_sweep_aid.py)
 .include sweep_aid_top.spice
-.save v(inp) v(inn) v(out) v(vdd) v(index)
+.save v(inp) v(inn) v(out) v(vdd) v(index) v(xdut.hold)
 
 .control
 set wr_singlescale
@@ -110,7 +110,8 @@ foreach index 0 1 2 3 4
   tran 10n $&stop 0 $&tmax
   let out = v(out)
   let vdd = v(vdd)
-  wrdata function_{$case}.txt out vdd
+  let hold = v(xdut.hold)
+  wrdata function_{$case}.txt out vdd hold
 end
 rusage totalcputime
 .endc

@@ -397,3 +397,15 @@ node ga as out began to rise, in two runs out of two, while the triangles at cod
 A 10 ns largest step, the trapezoidal method or chgtol = 1e-16 each ran it; chgtol = 1e-16 was the
 cheapest (8.8 s against 11.2 s for the 10 ns step) and is set in the trim, enable, residual and
 triangle-check benches.
+
+Clamp faults that the output alone no longer showed
+---------------------------------------------------
+With the clamp's release moved into the enable cell, the two planted clamp faults (sense device on
+vbp, coupling capacitor a ninth of its size) left out low in every case of the function bench at
+every CI corner (faults check of the macro's configuration, drawn cells extracted): the settled
+detector holds hold high while the bias settles, and without a reference the floating push-pull
+happened to settle low. Out was low, but not held low. The function bench now also checks hold,
+the clamp's gate, which is a net of the top level: above half the supply through the first 3 us of
+the supply ramp and while the reference is absent or en is low. At tt the sound macro keeps hold
+at 0.69 to 0.75 of the supply there, the small capacitor at 0.35 to 0.48 and the sense on vbp
+lets hold fall to 0 V once the supply passes about 1.2 V, so both faults count errors.

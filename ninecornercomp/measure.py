@@ -358,11 +358,12 @@ def supply(folder, options):
 class Case:
     def __init__(self, name):
         self.name = name
-        self.checkpoints, self.windows, self.edges = [], [], []
+        self.checkpoints, self.windows, self.edges, self.holds = [], [], [], []
 
 
 def read_checks(path):
-    """Sections 'case NAME', each with lines 'TIME LEVEL', 'low FROM TO' and one 'edges AFTER COUNT'."""
+    """Sections 'case NAME', each with lines 'TIME LEVEL', 'low FROM TO', 'hold FROM TO' and one
+    'edges AFTER COUNT'."""
     try:
         lines = Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
@@ -382,28 +383,32 @@ def read_checks(path):
             case.edges.append((float(fields[1]), int(fields[2])))
         elif len(fields) == 3 and fields[0] == "low" and is_number(fields[1]) and is_number(fields[2]):
             case.windows.append((float(fields[1]), float(fields[2])))
+        elif len(fields) == 3 and fields[0] == "hold" and is_number(fields[1]) and is_number(fields[2]):
+            case.holds.append((float(fields[1]), float(fields[2])))
         elif len(fields) == 2 and is_number(fields[0]) and fields[1] in ("0", "1"):
             case.checkpoints.append((float(fields[0]), int(fields[1])))
         else:
             raise MeasureError(f"checks file {path} line {number}: not 'case NAME', 'TIME LEVEL', "
-                               "'low FROM TO' or 'edges AFTER COUNT'")
+                               "'low FROM TO', 'hold FROM TO' or 'edges AFTER COUNT'")
     if not cases:
         raise MeasureError(f"checks file {path}: no 'case NAME' line")
     for case in cases:
         if len(case.edges) != 1:
             raise MeasureError(f"checks file {path}: case {case.name} needs exactly one "
                                f"'edges AFTER COUNT' line, has {len(case.edges)}")
-        times = [time for time, _ in case.checkpoints + case.edges] + [t for window in case.windows for t in window]
+        times = [time for time, _ in case.checkpoints + case.edges]
+        times += [t for window in case.windows + case.holds for t in window]
         if not all(math.isfinite(time) for time in times):
             raise MeasureError(f"checks file {path}: a time in case {case.name} is not finite")
-        if any(start >= stop for start, stop in case.windows):
-            raise MeasureError(f"checks file {path}: a low window of case {case.name} does not run forward")
+        if any(start >= stop for start, stop in case.windows + case.holds):
+            raise MeasureError(f"checks file {path}: a window of case {case.name} does not run forward")
     return cases
 
 
 def case_errors(folder, case):
     """Errors of one run: checkpoints at the wrong level (below 10 % or above 90 % of vdd), low windows
-    where out ever rises past vdd/2 (and 0.1 V), and the difference from the expected count of output edges."""
+    where out ever rises past vdd/2 (and 0.1 V), hold windows where the output clamp's hold falls under
+    vdd/2, and the difference from the expected count of output edges."""
     table = read_table(folder / f"function_{case.name}.txt")
     time = increasing(table, "time")
     out, vdd = table["out"], table["vdd"]
@@ -430,6 +435,21 @@ def case_errors(folder, case):
             errors += 1
             print(f"function {case.name}: out rises past vdd/2 at {points[np.argmax(over > 0)]:g} s "
                   f"inside the low window {start:g}:{stop:g} s", file=sys.stderr)
+
+    # the output clamp engaged: hold at least half the supply over each hold window, once the supply
+    # is above 0.2 V
+    if case.holds:
+        hold = table["hold"]
+    for start, stop in case.holds:
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"{table.name}: hold window {start:g}:{stop:g} s is outside the run")
+        points = window(time, start, stop)
+        supply_now = np.interp(points, time, vdd)
+        under = np.where(supply_now > 0.2, supply_now / 2 - np.interp(points, time, hold), -1.0)
+        if under.max() > 0:
+            errors += 1
+            print(f"function {case.name}: the clamp lets go (hold under vdd/2) at {points[np.argmax(under > 0)]:g} s "
+                  f"inside the hold window {start:g}:{stop:g} s", file=sys.stderr)
 
     # edges through vdd/2 with the low window's floor of 0.1 V: at t = 0 both are zero, and out
     # at 1e-20 V above a supply of 0 V is no edge

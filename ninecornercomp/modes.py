@@ -76,6 +76,28 @@ def trim_figures(offsets, ladder, drift_offsets=None):
     return figures
 
 
+# code-step cases: the state that out starts in, and whether the input sits inside the band
+TRIM_EDGE_CASES = {"high_above": "high", "high_below": "high", "low_above": "low", "low_below": "low",
+                   "steer_high": "high", "steer_low": "low"}
+# the input has moved to its level by CODE_SETTLED; the code steps at 1.5 us and back at 3 us
+CODE_SETTLED, CODE_STEP = 1.2e-6, 1.5e-6
+
+
+def code_step_edges(table, state):
+    """Edges of out once the input has settled, in a run where only the code moves, and whether out
+    ends at a rail. A case whose out is not in its starting state before the code steps is no case."""
+    time = increasing(table, "time")
+    out, vdd, code = table["out"], table["vdd"], table["code"]
+    before = float(np.interp(CODE_STEP - 0.1e-6, time, out / vdd))
+    if (before > 0.9) != (state == "high") or 0.1 < before < 0.9:
+        raise MeasureError(f"{table.name}: out is at {before:.2f} of vdd before the code steps, the case starts {state}")
+    if np.ptp(code[time > CODE_STEP]) < 0.5:
+        raise MeasureError(f"{table.name}: the code does not step")
+    edge_time, _ = edge_times(time, out, vdd / 2)
+    final = out[-1] / vdd[-1]
+    return int(np.sum(edge_time > CODE_SETTLED)), not 0.1 < final < 0.9
+
+
 def trim(folder, options):
     _, ladder = ladder_steps(read_table(folder / "trim_ladder.txt"))
     offsets = {code: triangle_offset(read_table(folder / f"trim_code_{code}.txt"))
@@ -85,6 +107,15 @@ def trim(folder, options):
              for temperature in (-40, 125)}
     for name, value in trim_figures(offsets, ladder, drift).items():
         figure(name, value)
+    # Inside the band either state is right, so out may make one edge and settle; past the band it
+    # makes none.
+    wrong = 0
+    for case, state in TRIM_EDGE_CASES.items():
+        edges, settled = code_step_edges(read_table(folder / f"trim_edges_{case}.txt"), state)
+        allowed = 0 if case.startswith("steer") else 1
+        figure(f"edges_{case}", edges)
+        wrong += max(0, edges - allowed) + (0 if settled else 1)
+    figure("wrong_edges", wrong)
 
 
 # enable bench

@@ -752,3 +752,24 @@ def test_command_line_without_a_folder_fails():
     result = subprocess.run([sys.executable, "-m", "ninecornercomp.measure", "tail"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def write_clamp(folder, hold_drop):
+    """A supply ramp to VDD at 10 us, out low throughout, hold following the supply and falling to 0 V
+    at hold_drop."""
+    time = np.linspace(0, 20e-6, 2001)
+    vdd = np.interp(time, [0, 10e-6], [0, VDD])
+    hold = np.where(time < hold_drop, vdd, 0.0)
+    write(folder / "function_none.txt", {"time": time, "out": 0.0 * time, "vdd": vdd, "hold": hold})
+
+
+@pytest.mark.parametrize("drop, errors", [(30e-6, 0), (12e-6, 1), (2e-6, 1)])
+def test_hold_window_catches_a_released_clamp(tmp_path, run, drop, errors):
+    write_clamp(tmp_path, drop)
+    result = run("function", tmp_path, "--checks", checks(tmp_path, "case none\nhold 0 20e-6\nedges 0 0\n"))
+    assert result.code == 0 and result.figures["errors"] == errors
+
+
+def test_hold_window_needs_the_hold_column(tmp_path, run):
+    write_quiet(tmp_path, "none")
+    assert failed(run("function", tmp_path, "--checks", checks(tmp_path, "case none\nhold 0 20e-6\nedges 0 0\n")))

@@ -150,3 +150,25 @@ def test_enable_case_missing_wake_counts():
 def test_enable_case_wrong_level_fails():
     with pytest.raises(MeasureError):
         modes.enable_case(enable_run("high", "high"), "high", "upper", 0.0, (0.01, -0.004))
+
+
+def code_run(state, pulses=0, vdd=3.3):
+    time = np.linspace(0, 4.5e-6, 4501)
+    code = np.where((time > 1.5e-6) & (time < 3e-6), 32.0, 31.0)
+    out = np.full_like(time, vdd if state == "high" else 0.0)
+    for number in range(pulses):
+        start = 2e-6 + number * 0.4e-6
+        out[(time > start) & (time < start + 0.1e-6)] = 0.0 if state == "high" else vdd
+    columns = ["time", "vd", "out", "vdd", "code"]
+    return Table("code", columns, np.column_stack([time, np.zeros_like(time), out, np.full_like(time, vdd), code]))
+
+
+def test_code_step_edges():
+    assert modes.code_step_edges(code_run("low"), "low") == (0, True)
+    assert modes.code_step_edges(code_run("low", pulses=2), "low") == (4, True)
+    with pytest.raises(MeasureError):
+        modes.code_step_edges(code_run("low"), "high")
+    table = code_run("high")
+    table.data[:, 4] = 31.0
+    with pytest.raises(MeasureError):
+        modes.code_step_edges(table, "high")
