@@ -20,15 +20,15 @@ xinvsign_p trimsignb trimsign vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 * ladder base, a replica of the fold node
 * A sink unit under a cascode as in the fold holds base near the fold nodes' own voltage, so the
 * trim pair, whose gates sit on the ladder, keeps at least the input pair's room at 0 V common
-* mode when hot. The sink takes both ladder currents, and the cascode the other 0.6 uA at the
-* fold cascodes' density.
+* mode when hot. The sink takes both ladder currents, and the cascode the rest, about 0.5 uA, at
+* the fold cascodes' density.
 xbase_sink s0 vbn vss vss sg13_hv_nmos w=7.2u l=6u ng=1
 xbase_casc vdd vbnc s0 vss sg13_hv_nmos w=2.5u l=1u ng=1
 
-* ladder and zero currents, 0.3 of a source unit each under a quarter cascode unit
+* ladder and zero currents, about 0.27 uA each under a quarter cascode unit
 * The reference is flat in temperature, so the step's drift is set here. A copy of the bias unit
-* (5/1) at L = 1.5 um (1.88/1.5) grows its current about 9 % from -40 to 125 C, which with the rppd units'
-* +170 ppm/K and the trim pair's gm ratio makes the step grow 1.14 times over that range, as the
+* (5/1) at L = 1.5 um (1.88/1.5) grows its current about 9 % from -40 to 125 C, which with the
+* rppd units' +170 ppm/K and the trim pair's gm ratio makes the step grow 1.14 times over that range, as the
 * offset does (1.12 to 1.16). An exact quarter unit (1.25/1) made it 1.05 to 1.07, and a 2.5/2
 * copy 1.19 to 1.21. The zero branch runs the same current through one device as long as the six
 * bypass switches in series, so code 0 gives trimp = trimn whatever their on-resistance.

@@ -1,4 +1,4 @@
-"""Python model of ninecornercomp: offset, hysteresis, delay against overdrive and input noise."""
+"""Python model of ninecornercomp: offset, hysteresis, delay against overdrive, input noise and trim."""
 
 import math
 from dataclasses import dataclass, field
@@ -105,6 +105,82 @@ def yield_within(limit, sigma):
 
 # noise
 
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+NOISE_BAND = (1e3, 1e7)
+
+# K_F of the gate-referred flicker density K_F / (W L f), in V^2 um^2, one value for both device
+# types. Fitted once to the noise bench at tt (3.3 V, 27 C, 0.4 V, schematic): its density at
+# 1 kHz less the thermal part of the equation below. Held at every other corner.
+FLICKER = 4.0e-10
+
+
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+@dataclass(frozen=True)
+class NoisePair:
+    """One matched pair at its balanced operating point: each device's gate and source
+    transconductance (g_ms = g_m + g_mb) in S, drain current in A, and W and L in um."""
+    gm: float
+    gms: float
+    current: float
+    width: float
+    length: float
+
+    def __post_init__(self):
+        values = (self.gm, self.gms, self.current, self.width, self.length)
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ModelError(f"a noise pair needs positive finite gm, gms, current and size, not {values}")
+
+
+def thermal_gamma(current, gms, temperature):
+    """Excess noise factor of a saturated long-channel device from the charge-sheet model,
+    gamma = (1/2 + 2 q / 3) / (1 + q), with q = I_D / (g_ms U_T) - 1 the inversion charge at the
+    source: 1/2 in weak inversion, 2/3 in strong inversion. The drain current noise is
+    4 k T gamma g_ms."""
+    thermal_voltage = BOLTZMANN * kelvin(temperature) / ELECTRON
+    charge = current / (gms * thermal_voltage) - 1
+    if not math.isfinite(charge) or charge < 0:
+        raise ModelError(f"g_ms {gms:.4g} S at {current:.4g} A is beyond the weak-inversion limit")
+    return (0.5 + 2 * charge / 3) / (1 + charge)
+
+
+def pair_noise(pair, gm_input, temperature, flicker=FLICKER):
+    """Input-referred density of a pair, white (V^2/Hz) and flicker at 1 Hz (V^2): both devices'
+    drain noise through the pair's gm over the input pair's."""
+    if not (math.isfinite(gm_input) and gm_input > 0):
+        raise ModelError(f"input pair gm {gm_input:.4g} S is not positive")
+    drain = 4 * BOLTZMANN * kelvin(temperature) * thermal_gamma(pair.current, pair.gms, temperature) * pair.gms
+    white = 2 * drain / gm_input**2
+    one_over_f = 2 * flicker / (pair.width * pair.length) * (pair.gm / gm_input) ** 2
+    return white, one_over_f
+
+
+def resistor_noise(resistance, temperature):
+    return 4 * BOLTZMANN * kelvin(temperature) * resistance
+
+
+def band_rms(white, one_over_f, low=NOISE_BAND[0], high=NOISE_BAND[1]):
+    """RMS of white + one_over_f / f over low to high."""
+    if not 0 < low < high:
+        raise ModelError(f"noise band {low:.4g} to {high:.4g} Hz")
+    return math.sqrt(white * (high - low) + one_over_f * math.log(high / low))
+
+
+def input_noise(pairs, gm_input, temperature, resistance=0.0, flicker=FLICKER, band=NOISE_BAND):
+    """Input-referred RMS over the band of each pair, of the source resistance (as "source") and
+    of all of them together."""
+    densities = {name: pair_noise(pair, gm_input, temperature, flicker) for name, pair in pairs.items()}
+    if resistance:
+        densities["source"] = (resistor_noise(resistance, temperature), 0.0)
+    white = sum(density[0] for density in densities.values())
+    one_over_f = sum(density[1] for density in densities.values())
+    terms = {name: band_rms(*density, *band) for name, density in densities.items()}
+    return terms, band_rms(white, one_over_f, *band)
+
+
 def integrated_noise(frequency, density, low=1e3, high=1e7):
     """RMS of a noise density (V/sqrt(Hz)) over low to high, trapezoids on the power."""
     frequency, density = np.asarray(frequency, float), np.asarray(density, float)
@@ -115,6 +191,82 @@ def integrated_noise(frequency, density, low=1e3, high=1e7):
     band = np.unique(np.concatenate(([low, high], frequency[(frequency > low) & (frequency < high)])))
     power = np.interp(band, frequency, density**2)
     return math.sqrt(float(np.sum((power[1:] + power[:-1]) * np.diff(band)) / 2))
+
+
+# trim
+
+TRIM_CODES = 63
+TRIM_TEMPERATURE = 27.0
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+
+def trim_shifts(code_currents, input_voltage, input_current):
+    """Trip-point shift of each code: the input at which code zero's differential output current
+    equals the code's at zero input, with its sign turned, since a code that adds v at the input
+    moves the trip points by -v."""
+    input_voltage, input_current = np.asarray(input_voltage, float), np.asarray(input_current, float)
+    code_currents = np.asarray(code_currents, float)
+    rising = np.all(np.diff(input_current) > 0)
+    if len(input_voltage) < 3 or not (rising or np.all(np.diff(input_current) < 0)):
+        raise ModelError("code zero's output current is not monotonic in the input")
+    order = np.argsort(input_current)
+    low, high = input_current[order[0]], input_current[order[-1]]
+    if np.any(code_currents < low) or np.any(code_currents > high):
+        raise ModelError("a code's output current lies beyond code zero's input sweep")
+    return -np.interp(code_currents, input_current[order], input_voltage[order])
+
+
+def offset_drift(cold, hot):
+    """Each sample's offset at the hot end against the cold end: the ratio of a fit through the
+    origin, the spread of the samples about it, their correlation and each end's sigma."""
+    cold, hot = np.asarray(cold, float), np.asarray(hot, float)
+    if len(cold) < 10 or len(cold) != len(hot) or not (np.all(np.isfinite(cold)) and np.all(np.isfinite(hot))):
+        raise ModelError("the offset drift needs ten or more samples with finite offsets at both ends")
+    ratio = float(np.sum(cold * hot) / np.sum(cold**2))
+    spread = float(np.sqrt(np.sum((hot - ratio * cold) ** 2) / (len(cold) - 1)))
+    correlation = float(np.corrcoef(cold, hot)[0, 1])
+    return ratio, spread, correlation, float(np.std(cold, ddof=1)), float(np.std(hot, ddof=1))
+
+
+def proportional_drift(ratio, ends=TEMPERATURE_ENDS, reference=TRIM_TEMPERATURE):
+    """Offset at each end over the offset at the reference temperature, for an offset linear in
+    temperature whose hot-to-cold ratio is ratio."""
+    cold, hot = ends
+    slope = (ratio - 1) / ((hot - reference) + ratio * (reference - cold))
+    return 1 + slope * (cold - reference), 1 + slope * (hot - reference)
+
+
+def residual_sigma(sigma, offset_ratio, step_ratio, spread, step):
+    """Offset sigma at one temperature after a trim at the reference: the code cancels the
+    proportional part there but its step drifts by step_ratio while the offset drifts by
+    offset_ratio; add the spread beyond the proportional part, and the code's rounding, uniform
+    over one step at the reference and scaled with it."""
+    values = (sigma, offset_ratio, step_ratio, spread, step)
+    if not all(math.isfinite(value) and value >= 0 for value in values) or step <= 0:
+        raise ModelError(f"residual offset from {values}")
+    return math.sqrt((sigma * (offset_ratio - step_ratio)) ** 2 + spread**2 + (step_ratio * step) ** 2 / 12)
+
+
+def trimmed_residuals(cold_offsets, hot_offsets, steps, ends=TEMPERATURE_ENDS, reference=TRIM_TEMPERATURE):
+    """Residual offset sigma at both temperature ends after one trim at the reference, from each
+    sample's offset at both ends and the trim step at the cold end, the reference and the hot end,
+    all in one unit. The offset beyond its proportional part is taken as linear in temperature, so
+    it grows from the reference to each end with the distance."""
+    step_cold, step, step_hot = steps
+    if not all(math.isfinite(value) and value > 0 for value in steps):
+        raise ModelError(f"trim steps {steps} are not all positive")
+    ratio, spread, _, sigma_cold, sigma_hot = offset_drift(cold_offsets, hot_offsets)
+    cold, hot = ends
+    ratio_cold, ratio_hot = proportional_drift(ratio, ends, reference)
+    per_degree = spread / ((hot - reference) + ratio * (reference - cold))
+    spread_cold, spread_hot = per_degree * (reference - cold), per_degree * (hot - reference)
+    variance = ((sigma_cold**2 - spread_cold**2) / ratio_cold**2 + (sigma_hot**2 - spread_hot**2) / ratio_hot**2) / 2
+    if variance <= 0:
+        raise ModelError("the offset spread about its drift exceeds the offset itself")
+    sigma = math.sqrt(variance)
+    return {"cold": residual_sigma(sigma, ratio_cold, step_cold / step, spread_cold, step),
+            "hot": residual_sigma(sigma, ratio_hot, step_hot / step, spread_hot, step),
+            "ratio": ratio, "spread": spread, "sigma": sigma}
 
 
 # the whole comparator
@@ -139,7 +291,6 @@ class Comparator:
     buffer_rise: float
     buffer_fall: float
     offset_terms: dict = field(default_factory=dict)
-    noise_uvrms: float = float("nan")
 
     def diode_nodes(self, x):
         return self.saturation * math.tanh(self.gain * x / self.saturation)

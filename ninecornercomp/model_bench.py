@@ -1,7 +1,9 @@
 """model bench: fits the model to block simulations at one corner, then runs the whole comparator."""
 
+import csv
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -11,8 +13,9 @@ import numpy as np
 
 from ninecornercomp import measure
 from ninecornercomp.lengths import SizeError
-from ninecornercomp.model import Comparator, ModelError, integrated_noise, pair_term, power_fit, step_fit, tanh_fit
-from ninecornercomp.model import yield_within
+from ninecornercomp.model import Comparator, ModelError, NoisePair, input_noise, integrated_noise, pair_term, power_fit
+from ninecornercomp.model import step_fit, tanh_fit, trim_shifts, trimmed_residuals
+from ninecornercomp.model import TEMPERATURE_ENDS, TRIM_CODES, TRIM_TEMPERATURE, yield_within
 from ninecornercomp.netlist import read as read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,18 +53,19 @@ xcw_hout hout 0 cparasitic c=3f
 """
 
 PREAMP = """\
-* preamp with the hysteresis stage as load, its output currents through vip and vin,
-* and vsink in its sink gate line for the sinks' gm
+* preamp with the trim cell at code zero and the hysteresis stage as load, clamp released, its
+* output currents through vip and vin, and vsink in its sink gate line for the sinks' gm
 vcm cm 0 {vcm}
 xdrive cm vid inp inn 0 drive
 * vid carries the sweeps and the AC source, vstep the step from 0 at t = 0, as in the benches
 vid vid vpattern dc 0 ac 1
 vstep vpattern 0 dc 0 pwl(0 0 1n -0.15 200n -0.15 201n 0.02 400n 0.02)
 vsink vbn vbn_preamp dc 0
-xpreamp vdd 0 inp inn foldp foldn vbp vbpc vbn_preamp vbnc preamp
+xtrim vdd 0 vbp vbpc vbn vbnc 0 0 0 0 0 0 0 trimp trimn trim
+xpreamp vdd 0 inp inn foldp foldn vbp vbpc vbn_preamp vbnc trimp trimn preamp
 vip ioutp foldp dc 0
 vin ioutn foldn dc 0
-xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
 xbuffer vdd 0 hout out buffer
 xload vdd 0 out load
 
@@ -71,11 +75,6 @@ set wr_vecnames
 op
 let common = (v(ioutp) + v(ioutn)) / 2
 echo "balance_common = $&common"
-
-noise v(ioutp, ioutn) vid dec 20 1k 10meg
-setplot noise1
-let density = inoise_spectrum
-wrdata preamp_noise.txt density
 
 dc vid -0.3 0.3 0.004
 let x = v(vid)
@@ -108,7 +107,7 @@ DECISION = """\
 vsweep vd 0 dc 0
 bp ioutp 0 v = {common} - 0.5 * v(vd)
 bn ioutn 0 v = {common} + 0.5 * v(vd)
-xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
 xbuffer vdd 0 hout out buffer
 xload vdd 0 out load
 
@@ -158,7 +157,7 @@ rpole target vd 1k
 cpole vd 0 {capacitance}
 bp ioutp 0 v = {common} - 0.5 * v(vd)
 bn ioutn 0 v = {common} + 0.5 * v(vd)
-xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
 xbuffer vdd 0 hout out buffer
 xload vdd 0 out load
 .options method=gear
@@ -202,6 +201,96 @@ let hout = v(hout)
 let out = v(out)
 let vdd = v(vdd)
 wrdata buffer.txt hout out vdd
+.endc
+.end
+"""
+
+
+# The pairs that make the preamp's noise, each as (cell, device, its partner, device type), at
+# balance, with the trim cell at code zero. The operating point comes from the schematics, whose
+# device names the probes need; the layout's wiring capacitance does not move it.
+NOISE_PAIRS = {
+    "input_pair": ("preamp", "xinp", "xinn", "pmos"),
+    "fold_sinks": ("preamp", "xsinkp", "xsinkn", "nmos"),
+    "diode_loads": ("hysteresis", "xloadp", "xloadn", "pmos"),
+    "trim_pair": ("preamp", "xtrimp", "xtrimn", "pmos"),
+}
+
+# the drive subcircuit of the benches' fixture puts 1 kOhm in series with each input
+SOURCE_RESISTANCE = 2e3
+
+NOISE_PROBE = """\
+vcm cm 0 {vcm}
+xdrive cm vid inp inn 0 drive
+vid vid 0 dc 0
+xtrim vdd 0 vbp vbpc vbn vbnc 0 0 0 0 0 0 0 trimp trimn trim
+xpreamp vdd 0 inp inn ioutp ioutn vbp vbpc vbn vbnc trimp trimn preamp
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
+xbuffer vdd 0 hout out buffer
+xload vdd 0 out load
+
+.control
+op
+"""
+
+PROBE = """\
+let value = @n.x{cell}.{device}.nsg13_hv_{kind}[{quantity}]
+echo "{device}_{quantity} = $&value"
+"""
+
+# The trim cell on the preamp, the hysteresis stage as load: the differential output current
+# against the input at code zero, and against the code at zero input. The fixture's code
+# subcircuit floors v(mag), which can settle a hair below its integer (32 - 3e-11 at code -32,
+# ss_cold, 27 C) and then gives the bits of the code below. This decoder floors half a count
+# above, and the bits are written out and checked against the code.
+TRIM = """\
+.subckt model_code vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign
+bmag mag vss v = min(63, floor(abs(v(code, vss)) + 0.5)) + 0.5
+b0 trim0 vss v = v(vdd, vss) * (floor(v(mag, vss) / 1) - 2 * floor(v(mag, vss) / 2))
+b1 trim1 vss v = v(vdd, vss) * (floor(v(mag, vss) / 2) - 2 * floor(v(mag, vss) / 4))
+b2 trim2 vss v = v(vdd, vss) * (floor(v(mag, vss) / 4) - 2 * floor(v(mag, vss) / 8))
+b3 trim3 vss v = v(vdd, vss) * (floor(v(mag, vss) / 8) - 2 * floor(v(mag, vss) / 16))
+b4 trim4 vss v = v(vdd, vss) * (floor(v(mag, vss) / 16) - 2 * floor(v(mag, vss) / 32))
+b5 trim5 vss v = v(vdd, vss) * (floor(v(mag, vss) / 32) - 2 * floor(v(mag, vss) / 64))
+bsign trimsign vss v = v(vdd, vss) * (v(code, vss) < -0.5 ? 1 : 0)
+.ends model_code
+
+vcm cm 0 {vcm}
+xdrive cm vid inp inn 0 drive
+vid vid 0 dc 0
+vcode code 0 dc 0
+xcode vdd 0 code trim0 trim1 trim2 trim3 trim4 trim5 trimsign model_code
+xtrim vdd 0 vbp vbpc vbn vbnc trim0 trim1 trim2 trim3 trim4 trim5 trimsign trimp trimn trim
+xpreamp vdd 0 inp inn foldp foldn vbp vbpc vbn vbnc trimp trimn preamp
+vip ioutp foldp dc 0
+vin ioutn foldn dc 0
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
+xbuffer vdd 0 hout out buffer
+xload vdd 0 out load
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach temperature {temperatures}
+  option temp = $temperature
+  dc vid -0.03 0.03 0.0001
+  let x = v(vid)
+  let di = i(vip) - i(vin)
+  wrdata trim_input_{$temperature}.txt x di
+  dc vcode -63 63 1
+  let code = v(code)
+  let di = i(vip) - i(vin)
+  let ladder = v(trimn) - v(trimp)
+  let b0 = v(trim0)
+  let b1 = v(trim1)
+  let b2 = v(trim2)
+  let b3 = v(trim3)
+  let b4 = v(trim4)
+  let b5 = v(trim5)
+  let bsign = v(trimsign)
+  let vdd = v(vdd)
+  wrdata trim_code_{$temperature}.txt code di ladder b0 b1 b2 b3 b4 b5 bsign vdd
+end
 .endc
 .end
 """
@@ -291,11 +380,110 @@ def preamp_block(folder, start, vdd):
     after = time > 201e-9
     lag, tau_step = step_fit(time[after] - 201e-9, normal[after])
 
-    spectrum = table(folder, "preamp_noise.txt")
-    noise = integrated_noise(measure.increasing(spectrum, "frequency"), spectrum["density"])
     return {"common": common, "gain": gain, "saturation": saturation, "tau": tau_step, "lag": lag,
             "ac_tau": tau, "low_gain": low,
-            "gm_pair": transconductance, "gm_sink": sink_gm, "gm_load": load, "noise": noise}
+            "gm_pair": transconductance, "gm_sink": sink_gm, "gm_load": load}
+
+
+def noise_pairs(folder, start, netlist):
+    """Each noise pair's operating point, the mean of its two devices."""
+    text = start + SUPPLY_AND_BIAS + NOISE_PROBE
+    for cell in ("trim", "preamp", "hysteresis"):
+        text = schematic_copy(folder, cell, text)
+    for cell, first, second, kind in NOISE_PAIRS.values():
+        for device in (first, second):
+            for quantity in ("gm", "gmb", "ids"):
+                text += PROBE.format(cell=cell, device=device, kind=kind, quantity=quantity)
+    output = run(folder, "noise_probe", text + ".endc\n.end\n")
+    pairs = {}
+    for name, (cell, first, second, kind) in NOISE_PAIRS.items():
+        width, length = device_sizes(netlist, cell, (first,))[first]
+        values = {quantity: [echoed(output, f"{device}_{quantity}") for device in (first, second)]
+                  for quantity in ("gm", "gmb", "ids")}
+        gm = float(np.mean(values["gm"]))
+        pairs[name] = NoisePair(gm, gm + float(np.mean(values["gmb"])), float(np.mean(np.abs(values["ids"]))),
+                                width, length)
+    return pairs
+
+
+# trim
+
+def decoded_codes(sweep):
+    """The code that each point's bits stand for, sign and magnitude."""
+    high = sweep["vdd"] / 2
+    magnitude = sum((sweep[f"b{bit}"] > high) * 2**bit for bit in range(6))
+    return np.where(sweep["bsign"] > high, -magnitude, magnitude)
+
+
+def code_currents(folder, temperature):
+    """Output current and ladder voltage of every code from -63 to 63; each point's bits must
+    stand for its code."""
+    sweep = table(folder, f"trim_code_{temperature:g}.txt")
+    codes = np.rint(sweep["code"]).astype(int)
+    if list(codes) != list(range(-TRIM_CODES, TRIM_CODES + 1)):
+        raise BenchError(f"{sweep.name}: the sweep does not run through -63 to 63")
+    wrong = codes[decoded_codes(sweep) != codes]
+    if len(wrong):
+        raise BenchError(f"{sweep.name}: the bits stand for another code at {', '.join(map(str, wrong[:5]))}")
+    return codes, sweep["di"], sweep["ladder"]
+
+
+def trim_block(folder, start, corner_temperature):
+    """Trip-point shift against code at each temperature: the step, the smallest and largest
+    single step, and the ladder's unit voltage at the trim pair's gates."""
+    temperatures = sorted({TEMPERATURE_ENDS[0], TRIM_TEMPERATURE, TEMPERATURE_ENDS[1], corner_temperature})
+    deck = TRIM.replace("{temperatures}", " ".join(f"{value:g}" for value in temperatures))
+    run(folder, "trim", start + SUPPLY_AND_BIAS + deck)
+    results = {}
+    for temperature in temperatures:
+        transfer = table(folder, f"trim_input_{temperature:g}.txt")
+        codes, currents, ladders = code_currents(folder, temperature)
+        shifts = trim_shifts(currents, transfer["x"], transfer["di"])
+        step = (shifts[-1] - shifts[0]) / (2 * TRIM_CODES)
+        if step <= 0:
+            raise BenchError(f"trim at {temperature:g} C: positive codes lower the trip points")
+        results[temperature] = {"step": step, "smallest": float(np.min(np.diff(shifts))),
+                                "largest": float(np.max(np.diff(shifts))),
+                                "unit": (ladders[-1] - ladders[0]) / (2 * TRIM_CODES)}
+    return results
+
+
+def recorded_offsets(path, corner):
+    """Each mismatch sample's offset (mV) at both temperature ends, by common mode, from the
+    record of make mc; a sample missing at either end is left out."""
+    offsets = {}
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    rows = csv.DictReader(lines)
+    if rows.fieldnames is None or not {"corner", "temp", "vcm", "sample", "offset_mv"} <= set(rows.fieldnames):
+        raise BenchError(f"{path}: no header with corner, temp, vcm, sample and offset_mv")
+    for number, row in enumerate(rows, 2):
+        if row["corner"] != corner:
+            continue
+        try:
+            temperature, vcm, sample, offset = (float(row[key]) for key in ("temp", "vcm", "sample", "offset_mv"))
+        except (TypeError, ValueError):
+            raise BenchError(f"{path}: cannot read row {number} ({row})") from None
+        if temperature in TEMPERATURE_ENDS:
+            offsets.setdefault(vcm, {}).setdefault(sample, {})[temperature] = offset
+    if not offsets:
+        raise BenchError(f"{path}: no samples of {corner} at {TEMPERATURE_ENDS[0]:g} and {TEMPERATURE_ENDS[1]:g} C")
+    pairs = {}
+    for vcm, samples in offsets.items():
+        both = [values for values in samples.values() if len(values) == 2]
+        pairs[vcm] = (np.array([values[TEMPERATURE_ENDS[0]] for values in both]),
+                      np.array([values[TEMPERATURE_ENDS[1]] for values in both]))
+    return pairs
+
+
+def residuals(record, corner, trim):
+    """Predicted residual sigma at both ends for each common mode of the record; the worst."""
+    steps = tuple(1000 * trim[temperature]["step"]
+                  for temperature in (TEMPERATURE_ENDS[0], TRIM_TEMPERATURE, TEMPERATURE_ENDS[1]))
+    points = {vcm: trimmed_residuals(cold, hot, steps) for vcm, (cold, hot) in recorded_offsets(record, corner).items()}
+    return max(points.values(), key=lambda point: max(point["cold"], point["hot"]))
 
 
 def decision_trip(folder, name, direction):
@@ -309,20 +497,21 @@ def decision_trip(folder, name, direction):
     return measure.at(wanted[-1], vd)
 
 
-def schematic_hysteresis(folder, text):
-    """The deck with the hysteresis cell from its schematic, under a name of its own, since an
-    extracted cell numbers its devices afresh and device probes need the schematic's names. The
-    probes read operating-point gm, which the layout's wiring does not change."""
-    source = (ROOT / "cells" / "hysteresis.spice").read_text()
-    if source.count(".subckt hysteresis ") != 1 or source.count(".ends hysteresis") != 1:
-        raise BenchError("cells/hysteresis.spice: expected one subcircuit hysteresis")
-    renamed = source.replace(".subckt hysteresis ", ".subckt hysteresis_schematic ")
-    (folder / "hysteresis_schematic.spice").write_text(renamed.replace(".ends hysteresis", ".ends hysteresis_schematic"))
-    instance = "xhysteresis vdd 0 ioutp ioutn vbp vbn hout hysteresis\n"
-    if text.count(instance) != 1:
-        raise BenchError("the decision deck has no single hysteresis instance")
-    include = f".include {folder / 'hysteresis_schematic.spice'}\n"
-    return text.replace(instance, include + instance.replace(" hysteresis\n", " hysteresis_schematic\n"))
+def schematic_copy(folder, cell, text):
+    """The deck with one cell from its schematic, under a name of its own, since an extracted cell
+    numbers its devices afresh and device probes need the schematic's names. The probes read
+    operating-point values, which the layout's wiring does not change."""
+    source = (ROOT / "cells" / f"{cell}.spice").read_text()
+    if source.count(f".subckt {cell} ") != 1 or len(re.findall(rf"^\.ends {cell}$", source, re.M)) != 1:
+        raise BenchError(f"cells/{cell}.spice: expected one subcircuit {cell}")
+    renamed = source.replace(f".subckt {cell} ", f".subckt {cell}_schematic ")
+    renamed = re.sub(rf"^\.ends {cell}$", f".ends {cell}_schematic", renamed, flags=re.M)
+    (folder / f"{cell}_schematic.spice").write_text(renamed)
+    instances = re.findall(rf"^x\S+ .* {cell}\n", text, re.M)
+    if len(instances) != 1:
+        raise BenchError(f"the deck has no single {cell} instance")
+    include = f".include {folder / f'{cell}_schematic.spice'}\n"
+    return text.replace(instances[0], include + instances[0][:-len(cell) - 1] + f"{cell}_schematic\n")
 
 
 def decision_block(folder, start, preamp):
@@ -332,7 +521,7 @@ def decision_block(folder, start, preamp):
     trip_up = decision_trip(folder, "decision_up.txt", +1)
     trip_down = decision_trip(folder, "decision_down.txt", -1)
     probe = math.floor((trip_up - 0.002) / 0.0005) * 0.0005
-    output = run(folder, "decision_probe", schematic_hysteresis(folder, text)
+    output = run(folder, "decision_probe", schematic_copy(folder, "hysteresis", text)
                  + DECISION_PROBE.replace("{probe}", f"{probe:.6g}"))
     gm = {device: echoed(output, f"gm_{device}") for device in
           ("decp", "decn", "diodep", "dioden", "crossp", "crossn")}
@@ -418,13 +607,24 @@ def buffer_block(folder, start, vdd, edge):
 
 # the whole comparator, as the comparator bench defines overdrive and delay
 
-def comparator_run(folder, start):
-    deck = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
+def bench_deck(start, name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     # the prefix includes the fixture; the deck's other includes are resolved from benches/
     body = [f".include {(ROOT / 'benches' / line.split()[1]).resolve()}" if line.lower().startswith(".include")
             else line for line in deck[1:] if line.split()[:2] != [".include", "fixture.spice"]]
     text = start.replace(start.splitlines()[0], deck[0], 1)
-    run(folder, "comparator", text + "\n".join(body) + "\n")
+    return text + "\n".join(body) + "\n"
+
+
+def noise_run(folder, start):
+    """The noise bench's deck and its integral over the same band."""
+    run(folder, "noise", bench_deck(start, "noise"))
+    spectrum = table(folder, "noise.txt")
+    return integrated_noise(measure.increasing(spectrum, "frequency"), spectrum["inoise"])
+
+
+def comparator_run(folder, start):
+    run(folder, "comparator", bench_deck(start, "comparator"))
     upper, lower = measure.trip_points(folder)
     steps = measure.read_table(folder / "steps.txt")
     delays = {}
@@ -473,9 +673,9 @@ def mismatch_constants():
     return kit["avt_n_mv_um"], kit["avt_p_mv_um"]
 
 
-def offset_terms(netlist, preamp, gm):
+def offset_terms(netlist, preamp, gm, pairs):
     avt_n, avt_p = mismatch_constants()
-    pre = device_sizes(netlist, "preamp", ("xinp", "xsinkp"))
+    pre = device_sizes(netlist, "preamp", ("xinp", "xsinkp", "xtrimp"))
     hys = device_sizes(netlist, "hysteresis", ("xloadp", "xdecp", "xdiodep", "xcrossp"))
     g_pair, gain = preamp["gm_pair"], preamp["gain"]
     g_dec = (gm["decp"] + gm["decn"]) / 2
@@ -485,6 +685,7 @@ def offset_terms(netlist, preamp, gm):
         "input_pair": pair_term(avt_p, *pre["xinp"], g_pair, g_pair),
         "fold_sinks": pair_term(avt_n, *pre["xsinkp"], preamp["gm_sink"], g_pair),
         "diode_loads": pair_term(avt_p, *hys["xloadp"], preamp["gm_load"], g_pair),
+        "trim_pair": pair_term(avt_p, *pre["xtrimp"], pairs["trim_pair"].gm, pairs["input_pair"].gm),
         "decision_pair": pair_term(avt_p, *hys["xdecp"], g_dec, g_dec) / gain,
         "decision_loads": loads / gain,
     }
@@ -500,14 +701,15 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd, temperature = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
-        print(f"model bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD ({error})",
-              file=sys.stderr)
+        print("model bench: needs SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_VDD and "
+              f"SIGNOFF_TEMP ({error})", file=sys.stderr)
         return 2
     try:
         cells = Path(netlist).read_text()
-        for cell in ("bias", "preamp", "hysteresis", "buffer"):
+        for cell in ("enable", "bias", "trim", "preamp", "hysteresis", "buffer"):
             if f".subckt {cell} " not in cells:
                 raise BenchError(f"{netlist}: no subcircuit {cell}")
         start = prefix("model block", header, netlist)
@@ -516,11 +718,16 @@ def main():
         trip_up, trip_down, gm = decision_block(folder, start, preamp)
         rise, fall, slew, measured = regeneration(folder, start, preamp, trip_up, trip_down)
         buffer_rise, buffer_fall = buffer_block(folder, start, vdd, slew)
-        terms = offset_terms(netlist, preamp, gm)
+        pairs = noise_pairs(folder, start, netlist)
+        terms = offset_terms(netlist, preamp, gm, pairs)
         model = Comparator(preamp["gain"], preamp["saturation"], preamp["lag"], preamp["tau"], trip_up, trip_down,
-                           rise, fall, buffer_rise, buffer_fall, terms, preamp["noise"])
+                           rise, fall, buffer_rise, buffer_fall, terms)
+        noise_terms, noise = input_noise(pairs, pairs["input_pair"].gm, temperature, SOURCE_RESISTANCE)
+        trim = trim_block(folder, start, temperature)
+        residual = residuals(ROOT / "doc" / "mc_samples.csv", corner, trim)
 
         hysteresis, delays = comparator_run(folder, start)
+        bench_noise = noise_run(folder, start)
     except (BenchError, ModelError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -545,6 +752,18 @@ def main():
     figure("buffer_fall_ns", 1e9 * buffer_fall)
     for name, value in terms.items():
         figure(f"offset_{name}_mv", value)
+    figure("trim_gm_us", 1e6 * pairs["trim_pair"].gm)
+    for name, value in noise_terms.items():
+        figure(f"noise_{name}_uvrms", 1e6 * value)
+    for name, end in zip(("cold", "hot"), TEMPERATURE_ENDS):
+        figure(f"trim_step_{name}_mv", 1000 * trim[end]["step"])
+    figure("trim_smallest_step_mv", 1000 * min(point["smallest"] for point in trim.values()))
+    figure("trim_largest_step_mv", 1000 * max(point["largest"] for point in trim.values()))
+    figure("trim_ladder_unit_mv", 1000 * trim[temperature]["unit"])
+    figure("trim_step_from_gm_mv", 1000 * trim[temperature]["unit"] * pairs["trim_pair"].gm / pairs["input_pair"].gm)
+    figure("offset_drift_ratio", residual["ratio"])
+    figure("offset_drift_spread_mv", residual["spread"])
+    figure("offset_sigma_at_trim_mv", residual["sigma"])
 
     # the model's figures
     for overdrive in (5, 10, 50):
@@ -553,7 +772,13 @@ def main():
     sigma = model.offset_sigma()
     figure("model_offset_sigma_mv", sigma)
     figure("model_offset_yield_pct", 100 * yield_within(OFFSET_LIMIT_MV, sigma))
-    figure("model_noise_uvrms", 1e6 * model.noise_uvrms)
+    figure("model_noise_uvrms", 1e6 * noise)
+    step = trim[TRIM_TEMPERATURE]["step"]
+    figure("model_trim_step_mv", 1000 * step)
+    figure("model_trim_range_mv", 1000 * TRIM_CODES * step)
+    figure("model_residual_cold_mv", residual["cold"])
+    figure("model_residual_hot_mv", residual["hot"])
+    figure("model_residual_sigma_mv", max(residual["cold"], residual["hot"]))
 
     # the transistors
     for overdrive, value in delays.items():
@@ -561,6 +786,8 @@ def main():
     figure("transistor_hysteresis_mv", hysteresis)
     error = 100 * abs(1e9 * model.delay(0.01) - delays[10]) / delays[10]
     figure("delay_error_pct", error)
+    figure("transistor_noise_uvrms", 1e6 * bench_noise)
+    figure("noise_error_pct", 100 * (noise - bench_noise) / bench_noise)
 
     with (folder / "model_curve.csv").open("w") as stream:
         stream.write("overdrive_mv,model_ns\n")
