@@ -81,17 +81,19 @@ xload vdd vss out load
 
 * trim code to pin levels
 * The code is a signed integer voltage on node code: its magnitude in binary on trim0 to trim5,
-* its sign on trimsign (high for a negative code), each at the supply. Each level reaches its pin
+* its sign on trimsign (high for a negative code), each at the supply. The bits take the magnitude
+* plus a half, since mag can settle a hair under its integer and floor would then give the code
+* below. Each level reaches its pin
 * through 1 kOhm and 1 pF, edges of about 2 ns, since a step straight from the decoder stopped a
 * code-step transient on a too small timestep.
 .subckt code vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign
 bmag mag vss v = min(63, floor(abs(v(code, vss)) + 0.5))
-b0 level0 vss v = v(vdd, vss) * (floor(v(mag, vss) / 1) - 2 * floor(v(mag, vss) / 2))
-b1 level1 vss v = v(vdd, vss) * (floor(v(mag, vss) / 2) - 2 * floor(v(mag, vss) / 4))
-b2 level2 vss v = v(vdd, vss) * (floor(v(mag, vss) / 4) - 2 * floor(v(mag, vss) / 8))
-b3 level3 vss v = v(vdd, vss) * (floor(v(mag, vss) / 8) - 2 * floor(v(mag, vss) / 16))
-b4 level4 vss v = v(vdd, vss) * (floor(v(mag, vss) / 16) - 2 * floor(v(mag, vss) / 32))
-b5 level5 vss v = v(vdd, vss) * (floor(v(mag, vss) / 32) - 2 * floor(v(mag, vss) / 64))
+b0 level0 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 1) - 2 * floor((v(mag, vss) + 0.5) / 2))
+b1 level1 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 2) - 2 * floor((v(mag, vss) + 0.5) / 4))
+b2 level2 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 4) - 2 * floor((v(mag, vss) + 0.5) / 8))
+b3 level3 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 8) - 2 * floor((v(mag, vss) + 0.5) / 16))
+b4 level4 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 16) - 2 * floor((v(mag, vss) + 0.5) / 32))
+b5 level5 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 32) - 2 * floor((v(mag, vss) + 0.5) / 64))
 bsign levelsign vss v = v(vdd, vss) * (v(code, vss) < -0.5 ? 1 : 0)
 r0 level0 trim0 1k
 r1 level1 trim1 1k
