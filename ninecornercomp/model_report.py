@@ -342,10 +342,10 @@ Trim
 
 For each code the model bench finds the input at which code zero's differential output current
 equals the code's at zero input, so the trip points move by the opposite of that input. The step
-is the shift from -63 to +63 over 126 codes and the range is 63 steps each way. The fixture's code
-subcircuit floors a node voltage that can settle a hair below its integer, and then sets the bits
-of the next code down (code -32 at ss_cold and 27 C). The model bench decodes from half a count
-above the integer instead, and checks every point's bits against its code.
+is the shift from -63 to +63 over 126 codes and the range is 63 steps each way. The code's
+magnitude can settle a hair below its integer, so both the model bench and the fixture's code
+subcircuit take the bits from half a count above it, and the model bench checks every point's bits
+against its code.
 
 The residual offset after one trim at 27 C comes from the make mc record: each sample's offset at
 125 C against its offset at -40 C, at the corner's supply and both common-mode ends, fitted as a
