@@ -9,10 +9,10 @@ xbench vdd 0 vid inp inn ibias out harness
 .param tri_centre=0 tri_half=15m tri_leg=3.75u
 vtri vid 0 dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
-* Gear stopped on a too small timestep at node xbench.xref.ga as out moved in one triangle of
-* several (code zero at tt; two residual samples in 85 at -40 C, 3.6 V); the trapezoidal method
-* ran each of them.
-.options method=trap reltol=1e-4 itl1=1000 itl2=1000
+* With the default gmin of 1e-12 S, a triangle now and then stopped on a too small timestep as
+* out moved (code zero at tt; 2 residual samples in 85 at -40 C, 3.6 V, and 6 in 34 with the
+* trapezoidal method). A gmin of 1e-14 S ran each of them, with either method.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-14
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control

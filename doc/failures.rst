@@ -392,11 +392,13 @@ went from 10 to 8 um to keep the range near 12 mV.
 
 Triangle that stopped on a too small timestep
 ---------------------------------------------
-The trim bench's triangle at code zero, tt, stopped on a too small timestep at the reference's
-node ga as out began to rise, in two runs out of two, while the triangles at codes -63 and 63 ran.
-A 10 ns largest step, the trapezoidal method or chgtol = 1e-16 each ran it; chgtol = 1e-16 was the
-cheapest (8.8 s against 11.2 s for the 10 ns step) and is set in the trim, enable, residual and
-triangle-check benches.
+The trim bench's triangle at code zero, tt, stopped on a too small timestep as out began to rise,
+in two runs out of two; ngspice named the reference's node ga, which did not move. A 10 ns largest
+step, the trapezoidal method or chgtol = 1e-16 each ran it, and chgtol = 1e-16 went into the
+triangle benches. The first 85 samples of ``make residual`` then lost 2 (gear, -40 C, 3.6 V, as out
+fell), and the trapezoidal method lost 6 of 34. Each of those runs, and the first one, went
+through with gmin at 1e-14 S instead of the default 1e-12 S, with either method, so the triangle
+benches (trim, residual, enable and the triangle check) run gear with that gmin.
 
 Clamp faults that the output alone no longer showed
 ---------------------------------------------------
