@@ -39,7 +39,7 @@ set wr_vecnames
 * trip points from a triangle
 alterparam triangle = 1
 reset
-tran 10n 10.5u 0 20n
+tran 10n 10.5u 0 50n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -99,7 +99,7 @@ foreach index 0 1 2 3 4 5
     alterparam level = $lower_past
   end
   reset
-  tran 10n 12u 0 20n
+  tran 10n 12u 0 50n
   let vd = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)

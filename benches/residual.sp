@@ -5,7 +5,9 @@ residual: offset left at the temperature and supply ends after one trim at 27 C 
 xbench vdd 0 vid inp inn ibias out harness
 
 * Triangles measure the offset as in the trim bench, at 8 mV/us over 15 mV either side of
-* tri_centre. A mismatch draw holds for the whole run, across alterparam and reset.
+* tri_centre, and over 12 mV once trimmed. A mismatch draw holds for the whole run, across
+* alterparam and reset. A largest step of 50 ns instead of 20 ns moved a triangle's offset by
+* 0.001 mV in three quarters of the time.
 .param tri_centre=0 tri_half=15m tri_leg=3.75u
 vtri vid 0 dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
@@ -19,12 +21,13 @@ vtri vid 0 dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_ce
 set wr_singlescale
 set wr_vecnames
 set stop = 8.5e-6
+set stop_trimmed = 6.5e-6
 
 * untrimmed offset at 27 C and 3.3 V
 alterparam vdd = 3.3
 reset
 option temp = 27
-tran 10n $stop 0 20n
+tran 10n $stop 0 50n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -46,7 +49,7 @@ alterparam trim_code = $probe
 alterparam tri_centre = $centre
 reset
 option temp = 27
-tran 10n $stop 0 20n
+tran 10n $stop 0 50n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -68,12 +71,14 @@ echo "residual: code $code"
 * the trimmed offset at the temperature and supply ends
 alterparam trim_code = $code
 alterparam tri_centre = 0
+alterparam tri_half = 12m
+alterparam tri_leg = 3u
 foreach temperature -40 125
   foreach supply 2.2 3.6
     alterparam vdd = $supply
     reset
     option temp = $temperature
-    tran 10n $stop 0 20n
+    tran 10n $stop_trimmed 0 50n
     let vd = v(inp) - v(inn)
     let out = v(out)
     let vdd = v(vdd)

@@ -40,7 +40,7 @@ foreach code -63 0 63
   alterparam trim_code = $code
   alterparam tri_centre = $centre
   reset
-  tran 10n $stop 0 20n
+  tran 10n $stop 0 50n
   let vd = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)
@@ -131,7 +131,7 @@ foreach temperature -40 125
     alterparam tri_centre = $centre
     reset
     option temp = $temperature
-    tran 10n $stop 0 20n
+    tran 10n $stop 0 50n
     let vd = v(inp) - v(inn)
     let out = v(out)
     let vdd = v(vdd)

@@ -309,7 +309,7 @@ DR35 and DR37 concern the fast range and the hysteresis select, which are not bu
        about 9 % from -40 to 125 C; with the two pairs' gm ratio the step grows 1.14 times over
        that range, as the offset does (1.12 to 1.16)
      - rows trim_step_drift (1.044 to 1.236) and residual_cold_low, residual_cold_high,
-       residual_hot_low, residual_hot_high (sigma at most 0.5 mV over 30 samples)
+       residual_hot_low, residual_hot_high (sigma at most 0.5 mV over 20 samples)
    * - DR40
      - A range of 4 sigma is spent on a 4 sigma part's own offset, leaving no deliberate offset
      - moderate

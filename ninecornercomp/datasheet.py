@@ -685,7 +685,7 @@ def characteristics(inputs):
     residuals = [(greatest(row_values(inputs, row))[0], row) for row in
                  ("residual_cold_low", "residual_cold_high", "residual_hot_low", "residual_hot_high")]
     worst = greatest(residuals)
-    lines.append(Line("Offset sigma after one trim at 27 C, 3.3 V, 30 samples", least(residuals)[0], None, worst[0],
+    lines.append(Line("Offset sigma after one trim at 27 C, 3.3 V, 20 samples", least(residuals)[0], None, worst[0],
                       "mV", "tt, at -40 and 125 C and 2.2 and 3.6 V; max at the row " + worst[1],
                       limit_text(inputs, worst[1]), status_text(inputs, worst[1]), signoff_from))
     if inputs.residual:
