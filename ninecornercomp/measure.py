@@ -516,18 +516,23 @@ def parser():
     return top
 
 
-def main(argv=None):
-    options = parser().parse_args(argv)
+def run_post(program, benches, options):
+    """Runs one bench's post script on the run folder of --dir or $SIGNOFF_DIR: 0, 1 on a measurement
+    error and 2 without a folder."""
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"measure {options.bench}: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
+        print(f"{program} {options.bench}: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
         return 2
     try:
-        BENCHES[options.bench](Path(folder), options)
+        benches[options.bench](Path(folder), options)
     except MeasureError as error:
-        print(f"measure {options.bench}: {error}", file=sys.stderr)
+        print(f"{program} {options.bench}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return run_post("measure", BENCHES, parser().parse_args(argv))
 
 
 if __name__ == "__main__":

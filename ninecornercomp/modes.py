@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from ninecornercomp.measure import MeasureError, at, crossings, figure, increasing, read_table, trip_points
+from ninecornercomp.measure import (MeasureError, at, crossings, figure, increasing, read_table, run_post,
+                                    trip_points)
 
 # the trim's code range, sign and magnitude
 LARGEST_CODE = 63
@@ -307,17 +307,7 @@ def parser():
 
 
 def main(argv=None):
-    options = parser().parse_args(argv)
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print(f"modes {options.bench}: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[options.bench](Path(folder), options)
-    except MeasureError as error:
-        print(f"modes {options.bench}: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("modes", BENCHES, parser().parse_args(argv))
 
 
 if __name__ == "__main__":
