@@ -26,10 +26,9 @@ vtri mid 0 dc {-triangle * tri_half} pwl(0 {-triangle * tri_half} 0.5u {-triangl
 ben en 0 v = v(vdd) * v(enable)
 venable enable 0 dc 1 pwl(0 1 1.5u 1 1.51u {1 - toggle} 5.5u {1 - toggle} 5.51u 1)
 
-* With the default gmin of 1e-12 S, a triangle now and then stopped on a too small timestep as
-* out moved (code zero at tt; 2 residual samples in 85 at -40 C, 3.6 V, and 6 in 34 with the
-* trapezoidal method). A gmin of 1e-14 S ran each of them, with either method.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-14
+* The triangle runs with a gmin of 1e-10 S, as in the trim bench, and the en steps with the
+* default 1e-12 S, which adds less to the off current.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
 .save v(inp) v(inn) v(out) v(vdd) v(en) i(vsup) i(vpin)
 
 .control
@@ -39,6 +38,7 @@ set wr_vecnames
 * trip points from a triangle
 alterparam triangle = 1
 reset
+option gmin = 1e-10
 tran 10n 10.5u 0 50n
 let vd = v(inp) - v(inn)
 let out = v(out)
@@ -99,6 +99,7 @@ foreach index 0 1 2 3 4 5
     alterparam level = $lower_past
   end
   reset
+  option gmin = 1e-12
   tran 10n 12u 0 50n
   let vd = v(inp) - v(inn)
   let out = v(out)

@@ -11,10 +11,10 @@ xbench vdd 0 vid inp inn ibias out harness
 .param tri_centre=0 tri_half=15m tri_leg=3.75u
 vtri vid 0 dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
-* With the default gmin of 1e-12 S, a triangle now and then stopped on a too small timestep as
-* out moved (code zero at tt; 2 residual samples in 85 at -40 C, 3.6 V, and 6 in 34 with the
-* trapezoidal method). A gmin of 1e-14 S ran each of them, with either method.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-14
+* A triangle now and then stopped on a too small timestep as out moved, more often the smaller
+* gmin was (1 residual sample in 40 at 1e-12 S, 1 in 2 at 1e-14 S), and ran with ideal resistors
+* in place of the rppd ladder (doc/failures.rst). A gmin of 1e-10 S ran every one of them.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-10
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control

@@ -11,7 +11,7 @@ xsweep index swept 0 sweep
 vtri vid swept dc 0 pwl(0 {-tri_half} 0.5u {-tri_half} {0.5u + tri_leg} {tri_half} {0.5u + 2 * tri_leg} {-tri_half})
 
 * As in the trip and residual benches
-.options method=gear itl1=1000 itl2=1000 gmin=1e-14
+.options method=gear itl1=1000 itl2=1000 gmin=1e-10
 .include sweep_aid_harness.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 

@@ -12,10 +12,10 @@ xbench vdd 0 vid inp inn ibias out harness
 vtri vid moved dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
 vmove moved 0 dc 0 pwl(0 0 1u 0 1.001u {move})
-* With the default gmin of 1e-12 S, a triangle now and then stopped on a too small timestep as
-* out moved (code zero at tt; 2 residual samples in 85 at -40 C, 3.6 V, and 6 in 34 with the
-* trapezoidal method). A gmin of 1e-14 S ran each of them, with either method.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-14
+* A triangle now and then stopped on a too small timestep as out moved, more often the smaller
+* gmin was (1 residual sample in 40 at 1e-12 S, 1 in 2 at 1e-14 S), and ran with ideal resistors
+* in place of the rppd ladder (doc/failures.rst). A gmin of 1e-10 S ran every one of them.
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-10
 .save v(inp) v(inn) v(out) v(vdd) v(xbench.code) v(xbench.xdut.trimp) v(xbench.xdut.trimn)
 
 .control

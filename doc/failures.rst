@@ -394,11 +394,17 @@ Triangle that stopped on a too small timestep
 ---------------------------------------------
 The trim bench's triangle at code zero, tt, stopped on a too small timestep as out began to rise,
 in two runs out of two; ngspice named the reference's node ga, which did not move. A 10 ns largest
-step, the trapezoidal method or chgtol = 1e-16 each ran it, and chgtol = 1e-16 went into the
-triangle benches. The first 85 samples of ``make residual`` then lost 2 (gear, -40 C, 3.6 V, as out
-fell), and the trapezoidal method lost 6 of 34. Each of those runs, and the first one, went
-through with gmin at 1e-14 S instead of the default 1e-12 S, with either method, so the triangle
-benches (trim, residual, enable and the triangle check) run gear with that gmin.
+step, the trapezoidal method or chgtol = 1e-16 each ran it. ``make residual`` then lost 2 samples
+of its first 85 with chgtol = 1e-16 (gear, -40 C, 3.6 V, as out fell), 6 of 34 with the trapezoidal
+method, and 15 of 30 with gmin at 1e-14 S instead of the default 1e-12 S: the smaller gmin was, the
+more runs stopped. With ideal resistors in place of the rppd ladder, each of four failing runs went
+through, and with the rppd units' thermal node tied to ground three of them did, so the kit
+resistor's model is the likely source. A gmin of 1e-10 S ran all four with their own other
+settings, and the triangle benches (trim, residual and the triangle check, and the enable bench's
+triangle) run with it. The enable bench's en steps keep the default gmin, since gmin adds to the
+off current that they measure. A static trip sweep at each temperature end was tried first, but
+``option temp`` does not take a variable inside a script that a deck sources, and the trip sweeps
+reset the circuit before each sweep.
 
 Clamp faults that the output alone no longer showed
 ---------------------------------------------------
