@@ -26,9 +26,10 @@ vtri mid 0 dc {-triangle * tri_half} pwl(0 {-triangle * tri_half} 0.5u {-triangl
 ben en 0 v = v(vdd) * v(enable)
 venable enable 0 dc 1 pwl(0 1 1.5u 1 1.51u {1 - toggle} 5.5u {1 - toggle} 5.51u 1)
 
-* The triangle runs with a gmin of 1e-10 S, as in the trim bench, and the en steps with the
-* default 1e-12 S, which adds less to the off current.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000
+* Runs stopped now and then on a too small timestep as out moved, and ran with ideal resistors in
+* place of the rppd ladder. Of the settings tried on 20 mismatch samples of the residual bench,
+* chgtol = 1e-16 with a 10 ns largest step was the one that lost none (doc/failures.rst).
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 chgtol=1e-16
 .save v(inp) v(inn) v(out) v(vdd) v(en) i(vsup) i(vpin)
 
 .control
@@ -38,8 +39,7 @@ set wr_vecnames
 * trip points from a triangle
 alterparam triangle = 1
 reset
-option gmin = 1e-10
-tran 10n 10.5u 0 50n
+tran 10n 10.5u 0 10n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -99,8 +99,7 @@ foreach index 0 1 2 3 4 5
     alterparam level = $lower_past
   end
   reset
-  option gmin = 1e-12
-  tran 10n 12u 0 50n
+  tran 10n 12u 0 10n
   let vd = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)

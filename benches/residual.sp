@@ -6,15 +6,14 @@ xbench vdd 0 vid inp inn ibias out harness
 
 * Triangles measure the offset as in the trim bench, at 8 mV/us over 15 mV either side of
 * tri_centre, and over 12 mV once trimmed. A mismatch draw holds for the whole run, across
-* alterparam and reset. A largest step of 50 ns instead of 20 ns moved a triangle's offset by
-* 0.001 mV in three quarters of the time.
+* alterparam and reset.
 .param tri_centre=0 tri_half=15m tri_leg=3.75u
 vtri vid 0 dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
-* A triangle now and then stopped on a too small timestep as out moved, more often the smaller
-* gmin was (1 residual sample in 40 at 1e-12 S, 1 in 2 at 1e-14 S), and ran with ideal resistors
-* in place of the rppd ladder (doc/failures.rst). A gmin of 1e-10 S ran every one of them.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-10
+* Runs stopped now and then on a too small timestep as out moved, and ran with ideal resistors in
+* place of the rppd ladder. Of the settings tried on 20 mismatch samples of the residual bench,
+* chgtol = 1e-16 with a 10 ns largest step was the one that lost none (doc/failures.rst).
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 chgtol=1e-16
 .save v(inp) v(inn) v(out) v(vdd)
 
 .control
@@ -27,7 +26,7 @@ set stop_trimmed = 6.5e-6
 alterparam vdd = 3.3
 reset
 option temp = 27
-tran 10n $stop 0 50n
+tran 10n $stop 0 10n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -49,7 +48,7 @@ alterparam trim_code = $probe
 alterparam tri_centre = $centre
 reset
 option temp = 27
-tran 10n $stop 0 50n
+tran 10n $stop 0 10n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)
@@ -78,7 +77,7 @@ foreach temperature -40 125
     alterparam vdd = $supply
     reset
     option temp = $temperature
-    tran 10n $stop_trimmed 0 50n
+    tran 10n $stop_trimmed 0 10n
     let vd = v(inp) - v(inn)
     let out = v(out)
     let vdd = v(vdd)

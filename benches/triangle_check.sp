@@ -10,8 +10,8 @@ xsweep index swept 0 sweep
 .param tri_half=15m tri_leg=3.75u
 vtri vid swept dc 0 pwl(0 {-tri_half} 0.5u {-tri_half} {0.5u + tri_leg} {tri_half} {0.5u + 2 * tri_leg} {-tri_half})
 
-* As in the trip and residual benches
-.options method=gear itl1=1000 itl2=1000 gmin=1e-10
+* the trip bench's Newton limits and the residual bench's step control
+.options method=gear itl1=1000 itl2=1000 chgtol=1e-16
 .include sweep_aid_harness.spice
 .save v(inp) v(inn) v(out) v(vdd) v(index)
 
@@ -26,7 +26,7 @@ foreach point 0 1 2 3 4 5 6 7 8 9 10 11 12
   alterparam sweep_y{$point} = 0
 end
 reset
-tran 10n 8.5u 0 20n
+tran 10n 8.5u 0 10n
 let vd = v(inp) - v(inn)
 let out = v(out)
 let vdd = v(vdd)

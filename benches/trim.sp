@@ -12,10 +12,10 @@ xbench vdd 0 vid inp inn ibias out harness
 vtri vid moved dc {tri_centre - tri_half} pwl(0 {tri_centre - tri_half} 0.5u {tri_centre - tri_half}
 + {0.5u + tri_leg} {tri_centre + tri_half} {0.5u + 2 * tri_leg} {tri_centre - tri_half})
 vmove moved 0 dc 0 pwl(0 0 1u 0 1.001u {move})
-* A triangle now and then stopped on a too small timestep as out moved, more often the smaller
-* gmin was (1 residual sample in 40 at 1e-12 S, 1 in 2 at 1e-14 S), and ran with ideal resistors
-* in place of the rppd ladder (doc/failures.rst). A gmin of 1e-10 S ran every one of them.
-.options method=gear reltol=1e-4 itl1=1000 itl2=1000 gmin=1e-10
+* Runs stopped now and then on a too small timestep as out moved, and ran with ideal resistors in
+* place of the rppd ladder. Of the settings tried on 20 mismatch samples of the residual bench,
+* chgtol = 1e-16 with a 10 ns largest step was the one that lost none (doc/failures.rst).
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000 chgtol=1e-16
 .save v(inp) v(inn) v(out) v(vdd) v(xbench.code) v(xbench.xdut.trimp) v(xbench.xdut.trimn)
 
 .control
@@ -40,7 +40,7 @@ foreach code -63 0 63
   alterparam trim_code = $code
   alterparam tri_centre = $centre
   reset
-  tran 10n $stop 0 50n
+  tran 10n $stop 0 10n
   let vd = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)
@@ -109,7 +109,7 @@ foreach index 0 1 2 3 4 5
   alterparam tri_centre = $prepare
   alterparam move = $move
   reset
-  tran 10n 4.5u 0 20n
+  tran 10n 4.5u 0 10n
   let vd = v(inp) - v(inn)
   let out = v(out)
   let vdd = v(vdd)
@@ -131,7 +131,7 @@ foreach temperature -40 125
     alterparam tri_centre = $centre
     reset
     option temp = $temperature
-    tran 10n $stop 0 50n
+    tran 10n $stop 0 10n
     let vd = v(inp) - v(inn)
     let out = v(out)
     let vdd = v(vdd)

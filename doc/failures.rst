@@ -390,21 +390,22 @@ and only the rppd units (+170 ppm/K) and the two pairs' gm ratio were left to mo
 L = 1.5 um (1.88/1.5 um) puts the step's growth at 1.14, on the offset's own, and the ladder units
 went from 10 to 8 um to keep the range near 12 mV.
 
-Triangle that stopped on a too small timestep
----------------------------------------------
+Runs that stopped on a too small timestep
+-----------------------------------------
 The trim bench's triangle at code zero, tt, stopped on a too small timestep as out began to rise,
 in two runs out of two; ngspice named the reference's node ga, which did not move. A 10 ns largest
 step, the trapezoidal method or chgtol = 1e-16 each ran it. ``make residual`` then lost 2 samples
-of its first 85 with chgtol = 1e-16 (gear, -40 C, 3.6 V, as out fell), 6 of 34 with the trapezoidal
-method, and 15 of 30 with gmin at 1e-14 S instead of the default 1e-12 S: the smaller gmin was, the
-more runs stopped. With ideal resistors in place of the rppd ladder, each of four failing runs went
-through, and with the rppd units' thermal node tied to ground three of them did, so the kit
-resistor's model is the likely source. A gmin of 1e-10 S ran all four with their own other
-settings, and the triangle benches (trim, residual and the triangle check, and the enable bench's
-triangle) run with it. The enable bench's en steps keep the default gmin, since gmin adds to the
-off current that they measure. A static trip sweep at each temperature end was tried first, but
-``option temp`` does not take a variable inside a script that a deck sources, and the trip sweeps
-reset the circuit before each sweep.
+of its first 85 with chgtol = 1e-16 and a 20 ns largest step (-40 C, 3.6 V, as out fell). With
+ideal resistors in place of the rppd ladder four failing runs went through, and with the rppd
+units' thermal node tied to ground three of them did, so the kit resistor's model is the likely
+source; ngspice names the first node of its list once Newton fails everywhere. Each setting that
+ran the known failures was then tried on 20 or 30 mismatch samples of the residual bench
+(schematic, tt), and lost runs there: the trapezoidal method 6 of 34, gmin at 1e-14 S 15 of 30,
+gmin at 1e-10 S and vntol at 100 uV about a third, the defaults with a 20 ns step 4 of 20,
+chgtol = 1e-16 with a 20 ns step 1 of 20, and chgtol = 1e-16 with a 10 ns step none of 20. The
+trim, residual, enable and triangle-check benches run with that last setting. A static trip sweep
+at each temperature end was tried as well, but ``option temp`` does not take a variable inside a
+script that a deck sources, and the trip sweeps reset the circuit before each sweep.
 
 Clamp faults that the output alone no longer showed
 ---------------------------------------------------

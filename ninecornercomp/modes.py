@@ -79,13 +79,14 @@ def trim_figures(offsets, ladder, drift_offsets=None):
 # code-step cases: the state that out starts in, and whether the input sits inside the band
 TRIM_EDGE_CASES = {"high_above": "high", "high_below": "high", "low_above": "low", "low_below": "low",
                    "steer_high": "high", "steer_low": "low"}
-# the input has moved to its level by CODE_SETTLED; the code steps at 1.5 us and back at 3 us
-CODE_SETTLED, CODE_STEP = 1.2e-6, 1.5e-6
+# the input has moved to its level by CODE_SETTLED; the code steps at CODE_STEP and back at CODE_BACK
+CODE_SETTLED, CODE_STEP, CODE_BACK = 1.2e-6, 1.5e-6, 3e-6
 
 
 def code_step_edges(table, state):
-    """Edges of out once the input has settled, in a run where only the code moves, and whether out
-    ends at a rail. A case whose out is not in its starting state before the code steps is no case."""
+    """Edges of out after each of the two code steps, once the input has settled, in a run where only
+    the code moves, and whether out ends at a rail. A case whose out is not in its starting state
+    before the code steps is no case."""
     time = increasing(table, "time")
     out, vdd, code = table["out"], table["vdd"], table["code"]
     before = float(np.interp(CODE_STEP - 0.1e-6, time, out / vdd))
@@ -95,7 +96,9 @@ def code_step_edges(table, state):
         raise MeasureError(f"{table.name}: the code does not step")
     edge_time, _ = edge_times(time, out, vdd / 2)
     final = out[-1] / vdd[-1]
-    return int(np.sum(edge_time > CODE_SETTLED)), not 0.1 < final < 0.9
+    first = int(np.sum((edge_time > CODE_SETTLED) & (edge_time < CODE_BACK)))
+    second = int(np.sum(edge_time >= CODE_BACK))
+    return (first, second), not 0.1 < final < 0.9
 
 
 def trim(folder, options):
@@ -107,14 +110,14 @@ def trim(folder, options):
              for temperature in (-40, 125)}
     for name, value in trim_figures(offsets, ladder, drift).items():
         figure(name, value)
-    # Inside the band either state is right, so out may make one edge and settle; past the band it
-    # makes none.
+    # Inside the band either state is right, so out may make one edge after each code step and
+    # settle; past the band it makes none.
     wrong = 0
     for case, state in TRIM_EDGE_CASES.items():
         edges, settled = code_step_edges(read_table(folder / f"trim_edges_{case}.txt"), state)
         allowed = 0 if case.startswith("steer") else 1
-        figure(f"edges_{case}", edges)
-        wrong += max(0, edges - allowed) + (0 if settled else 1)
+        figure(f"edges_{case}", sum(edges))
+        wrong += sum(max(0, count - allowed) for count in edges) + (0 if settled else 1)
     figure("wrong_edges", wrong)
 
 

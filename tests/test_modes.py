@@ -164,8 +164,8 @@ def code_run(state, pulses=0, vdd=3.3):
 
 
 def test_code_step_edges():
-    assert modes.code_step_edges(code_run("low"), "low") == (0, True)
-    assert modes.code_step_edges(code_run("low", pulses=2), "low") == (4, True)
+    assert modes.code_step_edges(code_run("low"), "low") == ((0, 0), True)
+    assert modes.code_step_edges(code_run("low", pulses=2), "low") == ((4, 0), True)
     with pytest.raises(MeasureError):
         modes.code_step_edges(code_run("low"), "high")
     table = code_run("high")
