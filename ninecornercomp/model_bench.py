@@ -97,6 +97,7 @@ tran 0.1n 400n
 let vd = v(ioutn) - v(ioutp)
 wrdata preamp_step.txt vd
 
+rusage totalcputime
 .endc
 .end
 """
@@ -127,6 +128,7 @@ let vd = v(vd)
 let out = v(out)
 let vdd = v(vdd)
 wrdata decision_down.txt vd out vdd
+rusage totalcputime
 .endc
 .end
 """
@@ -142,6 +144,7 @@ foreach device diodep dioden crossp crossn
   let gm = @n.xhysteresis.x{$device}.nsg13_hv_nmos[gm]
   echo "gm_{$device} = $&gm"
 end
+rusage totalcputime
 .endc
 .end
 """
@@ -165,7 +168,8 @@ xload vdd 0 out load
 .control
 set wr_singlescale
 set wr_vecnames
-{steps}.endc
+{steps}rusage totalcputime
+.endc
 .end
 """
 
@@ -201,6 +205,7 @@ let hout = v(hout)
 let out = v(out)
 let vdd = v(vdd)
 wrdata buffer.txt hout out vdd
+rusage totalcputime
 .endc
 .end
 """
@@ -291,6 +296,7 @@ foreach temperature {temperatures}
   let vdd = v(vdd)
   wrdata trim_code_{$temperature}.txt code di ladder b0 b1 b2 b3 b4 b5 bsign vdd
 end
+rusage totalcputime
 .endc
 .end
 """
@@ -394,7 +400,7 @@ def noise_pairs(folder, start, netlist):
         for device in (first, second):
             for quantity in ("gm", "gmb", "ids"):
                 text += PROBE.format(cell=cell, device=device, kind=kind, quantity=quantity)
-    output = run(folder, "noise_probe", text + ".endc\n.end\n")
+    output = run(folder, "noise_probe", text + "rusage totalcputime\n.endc\n.end\n")
     pairs = {}
     for name, (cell, first, second, kind) in NOISE_PAIRS.items():
         width, length = device_sizes(netlist, cell, (first,))[first]
