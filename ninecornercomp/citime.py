@@ -210,17 +210,30 @@ def table(ci, configurations):
     return "\n".join(lines), over
 
 
+def pending_ci_time(path):
+    """Whether the pending list has a row keyed ci_time. A missing list is an error."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CITimeError(f"{path}: cannot read ({error})") from None
+    return any(line.split()[:1] == ["ci_time"] for line in lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m ninecornercomp.citime",
         description="Prints CI's time as one markdown table. Exits with 1 when the CPU total is over "
-                    f"{CPU_LIMIT_S:.0f} s and with 2 when a record cannot be read.")
+                    f"{CPU_LIMIT_S:.0f} s and the pending list has no ci_time row, and with 2 when a record "
+                    "cannot be read.")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--time", type=Path, default=Path("build/ci_time.txt"),
                         help="the record of /usr/bin/time -v")
     parser.add_argument("--signoff", type=Path, default=Path("signoff"), help="the configurations' folder")
+    parser.add_argument("--pending", type=Path, default=Path("signoff/pending"),
+                        help="the pending list, whose ci_time row lists an unmet CPU total")
     options = parser.parse_args(argv)
     try:
+        listed = pending_ci_time(options.pending)
         ci = read_ci_time(options.time)
         configurations = [(name, configuration_times(options.build, name))
                           for name in configuration_names(options.signoff)]
@@ -233,6 +246,9 @@ def main(argv=None):
     if over:
         cpu = ci["user"] + ci["system"]
         print(f"citime: CI took {cpu:.1f} CPU seconds, over the limit of {CPU_LIMIT_S:.0f} s", file=sys.stderr)
+        if listed:
+            print("citime: unmet and listed as ci_time in the pending list", file=sys.stderr)
+            return 0
         return OVER
     return 0
 

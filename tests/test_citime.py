@@ -11,8 +11,9 @@ TREE = CASES / "tree"
 RUNS = TREE / "signoff" / "buffer" / "spec" / "buffer_delay"
 
 
-def arguments(time="ci_time.txt", build=TREE):
-    return ["--build", str(build), "--time", str(CASES / time), "--signoff", str(CASES / "signoff")]
+def arguments(time="ci_time.txt", build=TREE, pending="pending"):
+    return ["--build", str(build), "--time", str(CASES / time), "--signoff", str(CASES / "signoff"),
+            "--pending", str(CASES / pending)]
 
 
 def test_two_runs_sum_to_their_total():
@@ -70,6 +71,17 @@ def test_cpu_over_the_limit_is_reported(capsys):
     assert "| CI | user + system CPU | | 9200.5 | over the limit of 9000 s |" in output.out
     assert "| CI | `make test` wall | | 7510.0 | exit status 2 |" in output.out
     assert "9200.5 CPU seconds, over the limit of 9000 s" in output.err
+
+
+def test_cpu_over_the_limit_listed_as_pending_passes(capsys):
+    assert citime.main(arguments("ci_time_over.txt", pending="pending_ci_time")) == 0
+    output = capsys.readouterr()
+    assert "| CI | user + system CPU | | 9200.5 | over the limit of 9000 s |" in output.out
+    assert "listed as ci_time" in output.err
+
+
+def test_missing_pending_list_fails(capsys):
+    assert citime.main(arguments(pending="no_such_pending")) == citime.UNREADABLE
 
 
 def test_missing_files_fail(tmp_path, capsys):

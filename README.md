@@ -246,16 +246,18 @@ The other targets:
 
 | Target | What it does | Record |
 |---|---|---|
-| `make layout` | draws the four leaf cells from the kit's PCells with `klayout -zz`, sizes read from `cells/*.spice`, into `build/gds/` | `doc/layout_*.png` |
+| `make layout` | draws the six leaf cells from the kit's PCells with `klayout -zz`, sizes read from `cells/*.spice`, into `build/gds/` | `doc/layout_*.png` |
 | `make rules` | measures LU.b and the wide-metal spacings on the drawn cells with `layout/rules.py` | printed |
 | `make extract` | the comparator bench on the extracted cells and on the schematic at the three corners and both common-mode ends, each drawn cell's area and wiring capacitance, with the decision path's inner nets | `doc/extract.txt` |
 | `make margins` | V_DS - V_Dsat of every device at balance and full steer, schematic | `doc/margins.txt`, `doc/margins_summary.txt`, read in `doc/margins.rst` |
 | `make corners` | every bench at tt, ss, ff, sf and fs over the range ends and one inside point, the crossings and the common-mode guard band, schematic (`JOBS=6` by default) | `doc/corners.rst`, `doc/corners.txt` |
 | `make mc` | the trip bench over 300 fixed-seed mismatch samples at both common-mode and both temperature ends of each corner | `doc/mc.txt` |
+| `make residual` | the residual bench over 300 fixed-seed mismatch samples at tt: each sample trimmed once at 27 C and 3.3 V, then measured at both temperature and supply ends, schematic | `doc/residual.txt`, `doc/residual.csv`, `doc/datasheet_residual.png` |
 | `make sizing` | the hand sizing of `design/sizing.toml`, with the drawn M7 and M6 beside it | printed, read in `doc/sizing.rst` |
 | `make model` | fits the Python model to block simulations at tt, ss_cold and ff_hot (extracted cells) and holds it against the whole comparator | `doc/model.rst`, `doc/model.csv`, `doc/model_delay.csv` |
 | `make compare` | the same signal path with its cascode gates from one plain diode per side, against the triode-referenced bias, schematic, at the CI corner points | `doc/compare.rst`, `doc/compare.csv`, `doc/compare.png` |
 | `make speed` | the 10 mV delay at the slowest point against the offset sigma at tt, transistors and model, for each sizing of the decision path tried (`design/speed.toml`), schematic | `doc/speed.rst`, `doc/speed.csv`, `doc/speed.png` |
+| `make citime` | CI's wall and CPU time, signoff's time for each check and each bench's summed simulation time, from the last `.ci/run` | printed |
 | `make datasheet` | the datasheet and its plots from the last signoff run, two short comparator runs and the records above (runs the whole signoff first if there is no signoff run) | `doc/datasheet.md`, `doc/datasheet_*.png` |
 
 `make typ` and `make test` make a venv in `build/` with NumPy, pytest and Matplotlib from PyPI on
@@ -271,7 +273,9 @@ met yet and every part not built yet. `.ci/run` installs what CI uses and runs `
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with all four cells extracted from their layouts, at tt, ss_cold and ff_hot; the overload bench; the model bench; the bias-valid clamp fault and the cross-pair fault on the model's hysteresis |
+| `signoff/ninecornercomp.toml` | models | every row of the specification and the project's own rows, with all six cells extracted from their layouts, at tt, ss_cold and ff_hot; the overload, enable, trim, residual and triangle-check benches; the model bench; the two clamp faults (drawn in the enable and hysteresis cells) and the cross-pair fault on the model's hysteresis |
+| `signoff/enable.toml` | analog | the drawn enable cell: DRC, LVS, every bias line at its off rail with `en` low |
+| `signoff/trim.toml` | analog | the drawn trim cell: DRC, LVS, the ladder's unit at the trim pair's gates; the sign bit decoded the wrong way round |
 | `signoff/bias.toml` | analog | the drawn bias cell: DRC, LVS, the bias lines' copied current and the margin they leave a source and a sink unit; the saturated-triode fault |
 | `signoff/preamp.toml` | analog | the drawn preamp cell: DRC, LVS, its transconductance; the cross-wired pair fault |
 | `signoff/hysteresis.toml` | analog | the drawn hysteresis cell: DRC, LVS, the decision stage's band at the diode nodes; a cross-coupled unit drawn as a diode |
