@@ -282,14 +282,20 @@ def read_corners(path):
 
 
 def read_extract(path):
-    """make extract's record: comparator figures per netlist and point, and each drawn cell's area and wiring."""
+    """make extract's record: comparator figures per netlist and point, and each drawn cell's area and wiring.
+    A schematic run without figures is counted in points["schematic_failed"]; an extracted one is an error,
+    since the datasheet's figures come from the extracted runs."""
     points = {"extracted": [], "schematic": []}
     areas, wiring = {}, {}
+    schematic_failed = 0
     for line, text in enumerate(read_text(path).splitlines(), 1):
         match = re.match(r"^(extracted|schematic) comparator (\S+(?: \w+=\S+)*): (.*)$", text)
         if match:
             netlist, where, rest = match.groups()
             if not re.match(r"^\w+=", rest):
+                if netlist == "schematic":
+                    schematic_failed += 1
+                    continue
                 raise DatasheetError(f"{path} line {line}: the {netlist} run at {where} gave no figures")
             points[netlist].append((parse_where(where), figure_list(rest, path, line)))
             continue
@@ -305,6 +311,7 @@ def read_extract(path):
             raise DatasheetError(f"{path}: no {netlist} comparator line")
     if not areas:
         raise DatasheetError(f"{path}: no cell area line")
+    points["schematic_failed"] = schematic_failed
     return points, areas, wiring
 
 
@@ -773,7 +780,7 @@ def document(inputs, plots, out):
         raise DatasheetError("supply/tt/post.log: no ibias_pin_v")
     supply_current = greatest(row_values(inputs, "supply_current"))[0]
     extracted = extracted_label(inputs)
-    _, areas, wiring = inputs.extract
+    points, areas, wiring = inputs.extract
     for cell in inputs.config["drawn"]:
         if cell not in areas or cell not in wiring:
             raise DatasheetError(f"extract.txt: no area or wiring line of {cell}")
@@ -857,7 +864,9 @@ def document(inputs, plots, out):
 
     text += ["## Layout", "",
              f"The {' and '.join(inputs.config['drawn'])} cells are drawn from the kit's PCells (`make layout`). "
-             "Their areas and wiring capacitance are from `make extract`.", "",
+             "Their areas and wiring capacitance are from `make extract`" +
+             (f", whose schematic half lost {points['schematic_failed']} of its runs (`doc/extract.txt`)."
+              if points["schematic_failed"] else "."), "",
              table(["Cell", "Area", "Wiring capacitance"],
                    [[cell, f"{areas[cell]:.0f} um2", f"{wiring[cell]:.0f} fF"] for cell in inputs.config["drawn"]]), ""]
     for cell in inputs.config["drawn"]:

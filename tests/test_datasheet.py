@@ -246,3 +246,14 @@ def test_model_delay_without_a_transistor_figure_fails(tmp_path):
                     "tt,delay_10mv_ns,36,,ns,make extract\n")
     with pytest.raises(DatasheetError, match="delay_10mv_ns has no transistor figure"):
         datasheet.read_model(path)
+
+
+def test_failed_schematic_extract_runs_are_counted(tmp_path):
+    text = (CASES / "doc/extract.txt").read_text().replace(
+        "schematic comparator tt temp=-40 vcm=0.0 vdd=2.2: hysteresis_mv=9.3, delay_5mv_ns=40.7, delay_10mv_ns=29.7, "
+        "delay_50mv_ns=16.1",
+        "schematic comparator tt temp=-40 vcm=0.0 vdd=2.2: hysteresis_mv=9.3, delay_5mv_ns=40.7, delay_10mv_ns=29.7, "
+        "delay_50mv_ns=16.1\nschematic comparator ss_cold temp=125 vcm=0.0 vdd=2.2: ngspice: Error: something")
+    (tmp_path / "extract.txt").write_text(text)
+    points, _, _ = datasheet.read_extract(tmp_path / "extract.txt")
+    assert points["schematic_failed"] == 1 and len(points["schematic"]) == 1
