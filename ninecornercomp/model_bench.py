@@ -52,6 +52,18 @@ xcw_ioutn ioutn 0 cparasitic c=5f
 xcw_hout hout 0 cparasitic c=3f
 """
 
+LOAD_STAGE = """\
+vip ioutp foldp dc 0
+vin ioutn foldn dc 0
+xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
+xbuffer vdd 0 hout out buffer
+xload vdd 0 out load
+
+.control
+set wr_singlescale
+set wr_vecnames
+"""
+
 PREAMP = """\
 * preamp with the trim cell at code zero and the hysteresis stage as load, clamp released, its
 * output currents through vip and vin, and vsink in its sink gate line for the sinks' gm
@@ -63,16 +75,7 @@ vstep vpattern 0 dc 0 pwl(0 0 1n -0.15 200n -0.15 201n 0.02 400n 0.02)
 vsink vbn vbn_preamp dc 0
 xtrim vdd 0 vbp vbpc vbn vbnc 0 0 0 0 0 0 0 trimp trimn trim
 xpreamp vdd 0 inp inn foldp foldn vbp vbpc vbn_preamp vbnc trimp trimn preamp
-vip ioutp foldp dc 0
-vin ioutn foldn dc 0
-xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
-xbuffer vdd 0 hout out buffer
-xload vdd 0 out load
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
+""" + LOAD_STAGE + """op
 let common = (v(ioutp) + v(ioutn)) / 2
 echo "balance_common = $&common"
 
@@ -267,16 +270,7 @@ vcode code 0 dc 0
 xcode vdd 0 code trim0 trim1 trim2 trim3 trim4 trim5 trimsign model_code
 xtrim vdd 0 vbp vbpc vbn vbnc trim0 trim1 trim2 trim3 trim4 trim5 trimsign trimp trimn trim
 xpreamp vdd 0 inp inn foldp foldn vbp vbpc vbn vbnc trimp trimn preamp
-vip ioutp foldp dc 0
-vin ioutn foldn dc 0
-xhysteresis vdd 0 ioutp ioutn vbp 0 hout hysteresis
-xbuffer vdd 0 hout out buffer
-xload vdd 0 out load
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach temperature {temperatures}
+""" + LOAD_STAGE + """foreach temperature {temperatures}
   option temp = $temperature
   dc vid -0.03 0.03 0.0001
   let x = v(vid)

@@ -75,82 +75,81 @@ meant to be bistable. So the specification's start-up and stability rows do not 
 
 ## Results
 
-The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures below with the
-transfer curve, delay against overdrive, temperature, mismatch and step plots.
+The datasheet, [`doc/datasheet.md`](doc/datasheet.md), gathers the figures of the revision before
+`en` and the trim with the transfer curve, delay against overdrive, temperature, mismatch and step
+plots; it is not yet regenerated from this revision (listed in `signoff/pending`), and the figures
+below are the current ones.
 
 Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
-empty HOME (run three times on 2026-12-26, 8 cores, 24.1, 26.6 and 27.4 minutes in all with the same
-figures, 396 unit tests passed, SIGNOFF PASS for bias, preamp, hysteresis and buffer and SIGNOFF
-OPEN for ninecornercomp). Every row of the
-comparator simulates all four cells as extracted from their drawn layouts (Magic, wiring
-capacitance), with estimated wire loads between the blocks. Corners tt, ss_cold and ff_hot, each
-at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps them; mismatch
-rows use fixed-seed samples, 30 a point (16 for the delay row under mismatch).
+empty HOME ({CIRUN}). Every row of the comparator simulates all six cells as extracted from their
+drawn layouts (Magic, wiring capacitance), with estimated wire loads between the blocks, in the
+default state (`en` high, trim code zero) unless the row is on a control. Corners tt, ss_cold and
+ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
+them; mismatch rows use fixed-seed samples, 30 a point (16 for the delay row under mismatch, 20
+for the residual after trim, 5 for the triangle check).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| delay at 10 mV overdrive, worse edge | at most 50 ns | 34.8 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
-| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.45 (34.8 / 24.0 ns) | all corners | met |
-| hysteresis (nominal) | 5 to 20 mV | 8.97 to 15.5 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | met |
-| untrimmed offset sigma, 30 samples | at most 3 mV | 2.08 mV | ff_hot (1.92 mV at ss_cold) | met |
-| tail current change, 2.2 to 3.6 V | at most 2 % | 0.47 % | ff_hot, 0 V | met |
-| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 153 uV | ss_cold, 125 C, 0 V | met |
-| supply current, typical, 3.3 V, 27 C | at most 120 uA | 56.2 uA | tt | met |
-| function over power-up and crossings | 0 errors | 0 | every corner, both common-mode ends | met |
-| model against transistors, delay at 10 mV | within 15 % | 2.5 % | tt (1.8 to 2.5 % at the three corners) | met |
-| delay at 5 mV overdrive (stretch) | at most 50 ns | 44.5 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
-| offset sigma at typical (stretch) | at most 1.5 mV | 1.97 mV | tt | missed, printed only |
-| delay at 10 mV from a settled 0.5 V overload (own row) | at most 50 ns | 39.2 ns | ss_cold, 125 C, 3.6 V, 0.8 V | met |
-| delay at 10 mV of each of 16 mismatch samples, slowest point (own row) | at most 50 ns | 32.9 to 36.1 ns | ss_cold, 125 C, 2.2 V, 0 V | met |
-| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 8.52 to 13.8 mV | tt | met |
-| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 2.11 mV | tt, 125 C, 0 V | met |
-| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 6.33 to 17.1 mV | least at tt, -40 C, 0 V | met |
-| mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.10 mV | tt | met |
-| hysteresis of the model (own row) | 5 to 20 mV | 9.85 to 14.0 mV | least at ss_cold | met |
+| delay at 10 mV overdrive, worse edge | at most 50 ns | 35.8 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
+| worst-to-best delay ratio at 10 mV | at most 2.5 | 1.40 (35.8 / 25.5 ns) | all corners | met |
+| hysteresis (nominal) | 5 to 20 mV | 8.09 to 14.3 mV | least at ff_hot, -40 C; most at ss_cold, 125 C | met |
+| untrimmed offset sigma, 30 samples | at most 3 mV | 1.70 mV | ff_hot | met |
+| tail current change, 2.2 to 3.6 V | at most 2 % | 0.46 % | ff_hot, 0 V | met |
+| input-referred noise, 1 kHz to 10 MHz (.noise estimate) | at most 250 uV | 157 uV | ss_cold, 125 C, 0 V | met |
+| supply current, typical, 3.3 V, 27 C | at most 120 uA | 57.3 uA | tt | met |
+| function over power-up, crossings, no reference and en low | 0 errors | 0 | every corner, both common-mode ends | met |
+| model against transistors, delay at 10 mV | within 15 % | 1.8 % | tt (1.2 to 1.8 % at the three corners) | met |
+| delay at 5 mV overdrive (stretch) | at most 50 ns | 45.5 ns | ss_cold, 125 C, 3.6 V, 0 V | met |
+| offset sigma at typical (stretch) | at most 1.5 mV | 1.59 mV | tt | missed, printed only |
+| delay at 10 mV from a settled 0.5 V overload (own row) | at most 50 ns | 40.2 ns | ss_cold, 125 C, 3.6 V, 0.8 V | met |
+| delay at 10 mV of each of 16 mismatch samples, slowest point (own row) | at most 50 ns | 33.2 to 37.1 ns | ss_cold, 125 C, 2.2 V, 0 V | met |
+| hysteresis of each mismatch sample, tt (own row) | 5 to 20 mV | 7.42 to 12.6 mV | tt | met |
+| offset sigma at both common-mode and temperature ends (own row, 30 samples a point) | at most 3 mV | 1.72 mV | tt, 125 C, 0 V | met |
+| hysteresis of each sample at both ends (own row) | 5 to 20 mV | 5.64 to 15.8 mV | least at tt, -40 C, 0 V | met |
+| mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.02 mV | tt | met |
+| hysteresis of the model (own row) | 5 to 20 mV | 8.97 to 12.9 mV | least at ss_cold | met |
+{MODEROWS}
 
-The project's own targets for this revision were a 10 mV delay of at most 45 ns at every CI point,
-from 100 mV outside the band and from an overload, both met with 34.8 and 39.2 ns, and a supply
-current of at most 60 uA at typical, met with 56.2 uA. The 30-sample offset sigma of CI (1.97 mV at
-tt) lies above the 300 samples of `make mc` (1.48 to 1.70 mV at tt), within what 30 samples can
-tell. Of the three planted faults of the comparator's configuration, two are caught; the third
-cannot be planted in the drawn hysteresis cell and is listed as a miss in `signoff/pending`, which
-is why that configuration ends SIGNOFF OPEN.
+The enable and the trim are the revision's own work. `en` takes `out` low 5 to 7 ns after it
+starts to fall, and wakes the macro to a valid output in 3.1 to 3.9 us at the CI points; the
+slowest wake seen is 4.40 us at ff, -40 C, 3.6 V (enable bench, extracted cells, run by hand), so
+that point has the least room under 5 us. With `en` low the macro draws 5 to 11 nA from `vdd` and
+`ibias` together. The trim moves the trip points 12.3 mV each way at tt (11.3 to 12.8 mV over the
+CI corners) in steps of 0.18 to 0.24 mV, and its step grows 1.14 times from -40 to 125 C, as the
+offset does. After one trim at 27 C and 3.3 V the offset left at the temperature and supply ends
+has a sigma of 0.09 to 0.12 mV over 20 samples, against 1.59 mV untrimmed. One row is missed: a
+code step from 32 back to 31 at tt, with the input inside the band, pulses `out` for 16 ns, the
+charge of the six bypass switches' gates reaching the ladder as every bit changes at once
+(`signoff/pending`). Changing the code with the input outside the band avoids it, and a code that
+is set once at power-up never meets it.
 
-The decision path was resized for speed in this revision (`doc/speed.rst` keeps every sizing
-tried, and `doc/failures.rst` the steps on the way). The input pair went from 60/3 to 60/1.5 um,
-nearer weak inversion, which raises its transconductance from 58.7 to 74.3 uS at tt and halves
-the area on its tail node, whose recovery after an overload set the extra delay there. The
-decision loads went from L = 1.8 to 1.2 um with alpha 7/5, and the decision tail from 10 to
-15 uA, which carries the drawn decision nodes' 8.5 fF of wiring. The 10 mV delay at the slowest
-point fell from 48.4 to 34.8 ns, and from 58.4 to 38.6 ns after overload, with all four cells
-extracted where only bias and preamp were before. The supply current rose from 51.7 to 56.2 uA.
-
-The hysteresis of the nominal circuit is least at ff_hot, -40 C (8.95 mV). It grows with
-temperature because the decision pair runs near weak inversion, where it scales with kT/q.
-
-The input pair has the least room of the signal path: at ff_hot, 125 C, 3.6 V and 0 V common
-mode it is 11 mV above V_Dsat at balance (64 mV at L = 3 um), which `make margins` records in
-`doc/margins.rst`. At L = 1 um it left saturation there.
+The supply current is 57.3 uA at typical, inside the project's 60 uA. The trim pair and ladder
+draw 3 uA of it, the enable cell's detectors about 0.2 uA. The untrimmed offset sigma of CI at
+tt is 1.59 mV; the trim pair's own mismatch adds about 0.19 mV in quadrature, from its gate area.
 
 The drawn cells and their own configurations, from their `signoff run` in the same CI run (the
-rows on the extracted cell):
+rows on the extracted cell, areas from `make extract`):
 
 | Cell | Area | Checks | Row on the block alone |
 |---|---|---|---|
+| `enable` | 1869 um2 | DRC clean, LVS match | every bias line and `iref` within {LINES} of its off rail with `en` low |
 | `bias` | 6007 um2 | DRC clean, LVS match | copied current 0.98 to 1.24 uA; unit margin 110 to 140 mV |
-| `preamp` | 9854 um2 | DRC clean, LVS match | transconductance 60.3 to 86.6 uS |
-| `hysteresis` | 1471 um2 | DRC clean, LVS match | decision stage's band at the diode nodes 34.8 to 42.4 mV |
+| `trim` | 6165 um2 | DRC clean, LVS match | ladder unit {UNIT} mV at the trim pair's gates; the sign fault caught |
+| `preamp` | 11825 um2 | DRC clean, LVS match | transconductance {GM} uS |
+| `hysteresis` | 1217 um2 | DRC clean, LVS match | decision stage's band at the diode nodes {BAND} mV |
 | `buffer` | 168 um2 | DRC clean, LVS match | delay from `hout` into the load 1.01 to 1.58 ns |
 
-`make extract` (run on 2026-12-26, `doc/extract.txt`) records delay and hysteresis with all four
-cells extracted beside the schematic over the 24 CI points, with each cell's wiring capacitance.
-Extraction adds about 4 ns to the 10 mV delay: 34.8 ns against 30.6 ns on the schematic at
-ss_cold, 125 C, 3.6 V, 0 V, and a spread of 1.45 against 1.43. The hysteresis is the same to
-within 0.01 mV. The hysteresis cell is drawn about a compact decision core, which puts 8.5 and
-8.6 fF of wiring on the decision nodes, 5.8 and 5.6 fF on the diode nodes and 0.9 fF on `hout`;
-its first drawing, in long rows, put 29 to 31 fF on the decision nodes and took the 10 mV delay
-to 54.7 ns (`doc/failures.rst`). The preamp's fold cascodes are two-finger units on a shared drain,
-which brought the preamp's wiring on each diode node from 17 to 9.5 fF.
+`make extract` (run on 2026-12-26, `doc/extract.txt`) records the comparator bench with all six
+cells extracted at the 24 CI points: 10 mV delay 25.5 to 35.8 ns, 5 mV delay 32.0 to 45.5 ns and
+hysteresis 8.09 to 14.3 mV, and each drawn cell's area and wiring capacitance. Its schematic half
+ran while a temperature hook of the trip sweeps was being tried and lost 12 of its 24 runs to it
+(the hook was removed); the other 12 give 10 mV delays about 3 ns under the extracted ones. The
+trim cell carries 780 fF of wiring, most of it on the code lines (about 50 fF each), and the trim
+pair adds 7 fF to each of `trimp` and `trimn`; with the trim pair on the fold nodes the slowest
+10 mV delay went from 34.8 to 35.8 ns and the slowest delay after overload from 39.2 to 40.2 ns.
+
+The records below were made on the cells before `en` and the trim, with every trim-free figure of
+the signal path the same then as the default state is now to within the figures above.
 
 `make mc` (schematic, 300 fixed-seed samples at each of twelve points, run on 2026-12-26,
 `doc/mc.txt` and every sample in `doc/mc_samples.csv`) gives an offset sigma of 1.47 to 1.72 mV
@@ -159,15 +158,17 @@ project's own target of 1 mV inside it at ff_hot and tt, -40 C (5.28 and 5.70 mV
 the 3600 (ff_hot, -40 C, 0.8 V, sample 189) found no operating point just past a trip point, with
 the first fine steps of 0.04 mV; the trip sweeps now step 0.09 and 0.11 mV (`doc/failures.rst`).
 
-`make model` (run on 2026-12-26, `doc/model.rst`) fits the Python model of
-`ninecornercomp/model.py` to block simulations at tt, ss_cold and ff_hot, each at its own supply
-and temperature, with all four cells extracted. Its 10 mV delay is 1.6 to 2.6 % short of the
-whole comparator's at the three corners (limit 15 %), its 5 mV delay 3 to 4 % short and its
-50 mV delay within 1.3 %. Its hysteresis is within 1.2 %. Its offset sigma, the root sum of each
-device pair's Pelgrom term over the gain in front of it, is 1.43 to 1.56 mV (fold sinks 0.80 mV,
-input pair 0.67 mV, decision loads 0.67 mV, decision pair 0.61 mV, diode loads 0.53 mV at tt).
-The decision stage's gm is probed on its schematic, since the drawn cell's devices are numbered
-afresh. `doc/sizing.rst` sets the hand sizing beside it.
+`doc/model.rst` gives the Python model of `ninecornercomp/model.py` fitted to block simulations at
+tt, ss_cold and ff_hot on the schematic of this revision's cells (the commands it names), with
+its noise from an equation: the thermal noise of the input pair, the fold sinks, the diode loads
+and the trim pair, each referred to the input through its gm over the input pair's, and flicker
+noise from each pair's gate area with one coefficient fitted at tt. That equation gives 112.7 uV
+against the noise bench's 114.6 uV at tt (-1.7 %), and -1.1 and -2.3 % at ss_cold and ff_hot.
+The model also learns the trim: its step (0.195 mV at tt) and range from the trim cell on the
+preamp, and the residual after a 27 C trim from the offset's drift in the make mc record. In CI
+the model bench runs on the extracted cells, and its 10 mV delay is 1.2 to 1.8 % from the whole
+comparator's. `make model` itself was not run on the extracted cells this revision.
+`doc/sizing.rst` sets the hand sizing beside it.
 
 `make speed` (schematic, `doc/speed.rst`, run on 2026-12-26) runs the overload, trip and model
 benches for each sizing tried on the way, from the first cut to the chosen one. On the schematic
@@ -176,29 +177,10 @@ overload, and the 30-sample offset sigma at tt from 1.46 to 1.48 mV. The overloa
 sizings were run again through the driver after the overload measurement's settle allowance was
 widened from 2 to 10 ns, which those sizings' larger input pairs needed.
 
-Note that `make extract`, `make mc`, `make model` and `make speed` (but for its four repeated
-overload runs) ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before they went
-to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a step
-either way, which moves no delay or row here. They also ran on the benches before the CI-time
-changes below, which moved no delay by more than 0.05 ns and no trip point by more than a fine
-step where both were run.
-
-CI time. The clean-clone CI run took 29 minutes before this revision's bench changes and 24.1,
-26.6 and 27.4 minutes in three runs after them, against the project's aim of 15 (listed in
-`signoff/pending`). The comparator bench runs its 5, 10 and 50 mV steps in one transient of
-150 ns phases from an operating point outside the band, where it ran three transients of 1.4 us
-(about a quarter of the time; delays within 0.03 ns in one `signoff sim` run of each bench at
-ss_cold, 125 C, 2.2 V, 0 V, all four cells extracted); the overload bench's normal steps take the
-same phases and its overload steps 10 ns of hold from their operating point (the same run: normal
-delays within 0.04 ns, overload delays unchanged); the function
-pattern's levels hold 1 us instead of 3 us; the model bench's decision steps hold 150 ns
-instead of 500 ns. Each trip sweep after the first now starts from the last solution of the one
-before, through nodesets on 44 nets (`benches/make_sweep_aid.py`), which spares most runs a
-second solve by gmin stepping. The rest of a trip run is mostly Newton's attempts at each jump
-past a trip point: with 200 steps instead of 1000 (`itl2`) CI took 19.3 minutes, but a function
-run of its faults check found no operating point past a trip point, and with the nodesets as
-well one run in 126 (120 trip samples at tt, -40 C, 0.8 V and the six function points of CI) got
-through only by ngspice's last fallback, so the benches keep 1000 steps (`doc/failures.rst`).
+`make mc` and `make speed` ran with the trip sweeps' first fine steps of 0.04 and 0.05 mV, before
+they went to 0.09 and 0.11 mV (the cells were the same); their trip points are resolved to half a
+step either way, which moves no delay or row here. The CI time of each run is given under "CI
+time" below.
 
 `make margins` (schematic, run on 2026-12-26) records every device's V_DS - V_Dsat at balance and
 full steer (`doc/margins.rst`).
