@@ -108,16 +108,26 @@ for the residual after trim, 5 for the triangle check).
 | hysteresis of each sample at both ends (own row) | 5 to 20 mV | 5.64 to 15.8 mV | least at tt, -40 C, 0 V | met |
 | mean offset of the mismatch samples (own row) | -1 to 1 mV | -0.02 mV | tt | met |
 | hysteresis of the model (own row) | 5 to 20 mV | 8.97 to 12.9 mV | least at ss_cold | met |
-{MODEROWS}
+| current with `en` low, from `vdd` and into `ibias` (own row) | at most 1000 nA | 10.9 nA | ff_hot | met |
+| `en` falling to `out` low (own row) | at most 100 ns | 9.13 ns | ss_cold | met |
+| `en` rising to a valid `out` (own row) | at most 5 us | 3.47 us | tt (4.40 us at ff, -40 C, 3.6 V, outside the row) | met |
+| wrong edges of `out` across `en` steps (own rows) | 0 | 0 | every corner, ss at 125 C, ff at -40 C | met |
+| trim range, code 0 to +63 and to -63 (own rows) | at least 9.88 mV | 12.0 mV | ff_hot | met |
+| largest trim step (own row) | at most 0.344 mV | 0.242 mV | ss_cold | met |
+| least trim step, the code against trip point monotonic (own row) | at least 0 mV | 0.174 mV | ff_hot | met |
+| trim step at 125 C over -40 C (own row) | 1.044 to 1.236 | 1.139 to 1.147 | tt, ss_cold, ff_hot | met |
+| wrong edges of `out` across code steps (own row) | 0 | 2 | tt (0 at ss_cold and ff_hot) | missed, listed in `signoff/pending` |
+| offset sigma after one trim at 27 C, 3.3 V, at the temperature and supply ends, 20 samples (own rows) | at most 0.5 mV | 0.091 to 0.119 mV | tt | met |
+| triangle offset less the static trip sweep's, 5 samples (own row) | -0.05 to 0.05 mV | -0.030 to 0.012 mV | tt | met |
 
-The enable and the trim are the revision's own work. `en` takes `out` low 5 to 7 ns after it
-starts to fall, and wakes the macro to a valid output in 3.1 to 3.9 us at the CI points; the
-slowest wake seen is 4.40 us at ff, -40 C, 3.6 V (enable bench, extracted cells, run by hand), so
-that point has the least room under 5 us. With `en` low the macro draws 5 to 11 nA from `vdd` and
-`ibias` together. The trim moves the trip points 12.3 mV each way at tt (11.3 to 12.8 mV over the
-CI corners) in steps of 0.18 to 0.24 mV, and its step grows 1.14 times from -40 to 125 C, as the
-offset does. After one trim at 27 C and 3.3 V the offset left at the temperature and supply ends
-has a sigma of 0.09 to 0.12 mV over 20 samples, against 1.59 mV untrimmed. One row is missed: a
+The enable and the trim are the revision's own work. `en` takes `out` below a tenth of the supply
+5.8 to 9.1 ns after it leaves its high level at the CI corners (10.3 ns at ss, 125 C, 2.2 V), and
+wakes the macro to a valid output in 3.1 to 3.5 us; the slowest wake is 4.40 us at ff, -40 C,
+3.6 V, the point of the cold edge row, which has the least room under 5 us. With `en` low the
+macro draws 4.2 to 10.9 nA from `vdd` and `ibias` together. The trim moves the trip points 12.0 to
+12.8 mV each way over the CI corners in steps of 0.17 to 0.24 mV, and its step grows 1.14 to 1.15
+times from -40 to 125 C, as the offset does. After one trim at 27 C and 3.3 V the offset left at
+the temperature and supply ends has a sigma of 0.09 to 0.12 mV over 20 samples, against 1.59 mV untrimmed. One row is missed: a
 code step from 32 back to 31 at tt, with the input inside the band, pulses `out` for 16 ns, the
 charge of the six bypass switches' gates reaching the ladder as every bit changes at once
 (`signoff/pending`). Changing the code with the input outside the band avoids it, and a code that
@@ -132,11 +142,11 @@ rows on the extracted cell, areas from `make extract`):
 
 | Cell | Area | Checks | Row on the block alone |
 |---|---|---|---|
-| `enable` | 1869 um2 | DRC clean, LVS match | every bias line and `iref` within {LINES} of its off rail with `en` low |
+| `enable` | 1869 um2 | DRC clean, LVS match | every bias line and `iref` within 0.002 mV of its off rail with `en` low |
 | `bias` | 6007 um2 | DRC clean, LVS match | copied current 0.98 to 1.24 uA; unit margin 110 to 140 mV |
-| `trim` | 6165 um2 | DRC clean, LVS match | ladder unit {UNIT} mV at the trim pair's gates; the sign fault caught |
-| `preamp` | 11825 um2 | DRC clean, LVS match | transconductance {GM} uS |
-| `hysteresis` | 1217 um2 | DRC clean, LVS match | decision stage's band at the diode nodes {BAND} mV |
+| `trim` | 6165 um2 | DRC clean, LVS match | ladder unit 1.11 to 1.26 mV at the trim pair's gates; the sign fault caught |
+| `preamp` | 11825 um2 | DRC clean, LVS match | transconductance 60.2 to 86.5 uS |
+| `hysteresis` | 1217 um2 | DRC clean, LVS match | decision stage's band at the diode nodes 34.8 to 42.4 mV |
 | `buffer` | 168 um2 | DRC clean, LVS match | delay from `hout` into the load 1.01 to 1.58 ns |
 
 `make extract` (run on 2026-12-26, `doc/extract.txt`) records the comparator bench with all six
