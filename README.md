@@ -81,7 +81,7 @@ plots; it is not yet regenerated from this revision (listed in `signoff/pending`
 below are the current ones.
 
 Figures from the whole `signoff run` of each configuration in `.ci/run` on a clean clone with an
-empty HOME ({CIRUN}). Every row of the comparator simulates all six cells as extracted from their
+empty HOME (two runs on 2026-12-26, 8 cores; the second took 74.7 minutes and 30,868 s of CPU, far over the 9,000 s limit, and ended SIGNOFF PASS for bias, buffer, enable and hysteresis and SIGNOFF FAIL for ninecornercomp on a planted fault's run that stopped on a too small timestep, now listed in `signoff/pending`; preamp and trim ended SIGNOFF PASS in their own `signoff run` the same day, outside CI). Every row of the comparator simulates all six cells as extracted from their
 drawn layouts (Magic, wiring capacitance), with estimated wire loads between the blocks, in the
 default state (`en` high, trim code zero) unless the row is on a control. Corners tt, ss_cold and
 ff_hot, each at 2.2 and 3.6 V, -40 and 125 C, and 0 and 0.8 V common mode where the row sweeps
@@ -219,6 +219,12 @@ check's runs apart from the faults check's. A run's simulation time is the last
 `Total elapsed time` (or `Total CPU time`) line of each ngspice log in its run folder, which a deck
 prints with `rusage totalcputime`. With this ngspice it is the run's wall time, so it grows when
 more runs than cores share the machine.
+
+The second clean-clone run of the enable and trim revision (2026-12-26, 8 cores) took 74.7
+minutes of wall time and 30,868 s of CPU (user 30,744.5 s, system 123.5 s), over the limit and
+listed as `ci_time` in `signoff/pending`. Signoff's spec check of the macro's configuration took
+3,430 s of it and its faults check 961 s. Its table was not printed, since that run stopped before
+the preamp and trim configurations.
 
 The limit holds CPU time rather than wall time because the wall time follows the machine's cores,
 and a machine with 2 cores must still finish inside CI's hard limit of 120 minutes. The table's
