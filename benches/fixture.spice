@@ -83,9 +83,8 @@ xload vdd vss out load
 * The code is a signed integer voltage on node code: its magnitude in binary on trim0 to trim5,
 * its sign on trimsign (high for a negative code), each at the supply. The bits take the magnitude
 * plus a half, since mag can settle a hair under its integer and floor would then give the code
-* below. Each level reaches its pin
-* through 1 kOhm and 1 pF, edges of about 2 ns, since a step straight from the decoder stopped a
-* code-step transient on a too small timestep.
+* below. Each level reaches its pin through 1 kOhm and 1 pF, edges of about 2 ns, since a step
+* straight from the decoder stopped a code-step transient on a too small timestep.
 .subckt code vdd vss code trim0 trim1 trim2 trim3 trim4 trim5 trimsign
 bmag mag vss v = min(63, floor(abs(v(code, vss)) + 0.5))
 b0 level0 vss v = v(vdd, vss) * (floor((v(mag, vss) + 0.5) / 1) - 2 * floor((v(mag, vss) + 0.5) / 2))
