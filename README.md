@@ -43,11 +43,10 @@ drive PMOS diode loads, whose voltage a PMOS decision pair with NMOS diode and c
 loads turns into a push-pull swing on `hout`. Two inverters drive `out`.
 
 `out` is low whenever the bias is absent or still settling, and, on a slow supply ramp, until the
-supply passes one PMOS V_SG plus one NMOS V_TN (about 1.7 V at ss, -40 C, and lower hot or fast),
-so a missing reference never reads as a trip. A clamp in the hysteresis cell holds `hout` low
-while `hold` is high. The enable cell releases `hold` only once a sink unit on `vbn` and a
-supply-valid switch both conduct and a settled detector sees the fold sinks carry well over half
-their current.
+supply passes one PMOS V_SG plus one NMOS V_TN (highest slow and cold), so a missing reference
+never reads as a trip. A clamp in the hysteresis cell holds `hout` low while `hold` is high. The
+enable cell releases `hold` only once a sink unit on `vbn` and a supply-valid switch both conduct
+and a settled detector sees the fold sinks carry well over half their current.
 
 ### Controls
 
